@@ -1,0 +1,160 @@
+#!/usr/bin/env python3
+"""Bandpass bench: trim search at 27 C and 3.3 V, then f0 and Q at the corner from the LP, BP and HP responses."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import biquad  # noqa: E402
+
+TARGET = 125e3
+RESET_CODE = 8
+CODES = range(16)
+
+CIRCUIT = """
+.include "{root}/ip/filter_core.spice"
+.param search=1 code={code}
+.param vsup={{search*3.3+(1-search)*vdd}}
+.param vlogic={{search*1.2+(1-search)*vddd}}
+.param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}}
+.param bit2={{floor(code/4)-2*floor(code/8)}} bit3={{floor(code/8)}}
+
+vsup vdd 0 {{vsup}}
+vlogic vddd 0 {{vlogic}}
+vpd pd_source 0 0
+rpd pd_source pd_lv 10k
+vtrim0 trim_source0 0 {{bit0*vlogic}}
+vtrim1 trim_source1 0 {{bit1*vlogic}}
+vtrim2 trim_source2 0 {{bit2*vlogic}}
+vtrim3 trim_source3 0 {{bit3*vlogic}}
+rtrim0 trim_source0 trim_lv0 10k
+rtrim1 trim_source1 trim_lv1 10k
+rtrim2 trim_source2 trim_lv2 10k
+rtrim3 trim_source3 trim_lv3 10k
+
+xpdnet pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 bgood vdd vddd 0 pd pdb trim0 trim1 trim2 trim3 run blank pdnet
+xbias trim0 trim1 trim2 trim3 vdd 0 pd pdb ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 ibr ibs ith vcm bgood bias
+xfilter inp inn vcm bp lp hp iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd 0 pd run filter_core
+
+* differential drive through 100 Ohm each side, centred on vcm
+ein drive 0 vcm 0 1
+vin_p inp_source drive dc 0 ac 0.5
+vin_n drive inn_source dc 0 ac 0.5
+rin_p inp_source inp 100
+rin_n inn_source inn 100
+
+* test outputs back to vcm through ammeters, iop into a stand-in for the rectifier input
+vlp lp vcm 0
+vhp hp vcm 0
+viop iop vcm 0
+
+* slicer and rectifier loads of the bias
+xloadr ibr ibr 0 0 sg13_hv_nmos w=2u l=4u
+xloads ibs ibs 0 0 sg13_hv_nmos w=2u l=4u
+xloadt ith ith 0 0 sg13_hv_nmos w=2u l=4u
+"""
+
+SEARCH = """
+.control
+set wr_singlescale
+set wr_vecnames
+let codes = vector(16)
+foreach code {codes}
+  alterparam code = $code
+  reset
+  option temp = 27
+  save v(bp) v(inp) v(inn)
+  ac lin 3001 30k 480k
+  wrdata search_$code.txt mag(v(bp) / (v(inp) - v(inn)))
+end
+.endc
+"""
+
+CORNER = """
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code {codes}
+  alterparam search = 0
+  alterparam code = $code
+  reset
+  save v(bp) v(inp) v(inn) v(xfilter.{lp_node}) i(vlp) i(vhp)
+  ac dec 200 1k 10meg
+  let vin = v(inp) - v(inn)
+  wrdata corner_$code.txt real(v(bp) / vin) imag(v(bp) / vin) real(v(xfilter.{lp_node}) / vin) imag(v(xfilter.{lp_node}) / vin) real(i(vhp) / vin) imag(i(vhp) / vin) real(i(vlp) / vin) imag(i(vlp) / vin)
+end
+.endc
+"""
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode or bad:
+        raise SystemExit(f"ngspice failed on {name}: {bad[:3] or done.returncode}")
+
+
+def read(path, columns):
+    if not path.exists():
+        raise SystemExit(f"{path.name} was not written")
+    data = numpy.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise SystemExit(f"{path.name} has {data.shape} values, not {columns} columns")
+    return data
+
+
+def deck(title, header, netlist, body, code):
+    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{CIRCUIT.format(root=ROOT, code=code)}{body}\n.end\n"
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    lp_node = os.environ.get("LP_NODE", "lp_node")
+
+    ngspice(folder, "search", deck("bandpass trim search", header, netlist, SEARCH.format(codes=" ".join(map(str, CODES))), RESET_CODE))
+    f0 = {}
+    for code in CODES:
+        data = read(folder / f"search_{code}.txt", 2)
+        f0[code], _, _ = biquad.bandpass(data[:, 0], data[:, 1].astype(complex))
+    trimmed = min(CODES, key=lambda code: abs(f0[code] - TARGET))
+    print(f"trim_code = {trimmed}")
+    print(f"trim_f0_khz = {f0[trimmed] / 1e3:.3f}")
+    print(f"f0_lowest_code_khz = {min(f0.values()) / 1e3:.3f}")
+    print(f"f0_highest_code_khz = {max(f0.values()) / 1e3:.3f}")
+
+    codes = sorted({trimmed, RESET_CODE})
+    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes)), lp_node=lp_node), RESET_CODE))
+    for code in codes:
+        data = read(folder / f"corner_{code}.txt", 9)
+        frequency = data[:, 0]
+        bp = data[:, 1] + 1j * data[:, 2]
+        lp = data[:, 3] + 1j * data[:, 4]
+        hp = data[:, 5] + 1j * data[:, 6]
+        centre, quality, peak = biquad.bandpass(frequency, bp)
+        if code == trimmed:
+            rejection = 20 * numpy.log10(peak / biquad.gain_at(frequency, bp, 250e3))
+            lp_f0, lp_q = biquad.lowpass(frequency, lp)
+            hp_f0, hp_q = biquad.highpass(frequency, hp)
+            print(f"f0_khz = {centre / 1e3:.3f}")
+            print(f"q_trimmed = {quality:.3f}")
+            print(f"peak_gain = {peak:.4f}")
+            print(f"rejection_250k_db = {rejection:.2f}")
+            print(f"lp_f0_khz = {lp_f0 / 1e3:.3f}")
+            print(f"lp_q = {lp_q:.3f}")
+            print(f"hp_f0_khz = {hp_f0 / 1e3:.3f}")
+            print(f"hp_q = {hp_q:.3f}")
+        if code == RESET_CODE:
+            print(f"q_untrimmed = {quality:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,18 @@
+* supplies and trim lines; the deck adds pd_source
+.param search=1 code=8 emf=0
+.param vsup={search*3.3+(1-search)*vdd}
+.param vlogic={search*1.2+(1-search)*vddd}
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+vsup vdd 0 {vsup}
+vlogic vddd 0 {vlogic}
+rpd pd_source pd_lv 10k
+vtrim0 trim_source0 0 {bit0*vlogic}
+vtrim1 trim_source1 0 {bit1*vlogic}
+vtrim2 trim_source2 0 {bit2*vlogic}
+vtrim3 trim_source3 0 {bit3*vlogic}
+rtrim0 trim_source0 trim_lv0 10k
+rtrim1 trim_source1 trim_lv1 10k
+rtrim2 trim_source2 trim_lv2 10k
+rtrim3 trim_source3 trim_lv3 10k

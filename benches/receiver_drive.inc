@@ -1,0 +1,14 @@
+* receiver xrx with its coil; the deck adds vmod and pd_source
+.include drive.inc
+
+xrx inp inn pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 data vdd vddd 0 receiver
+
+* coil with its induced voltage in series
+xcoil inp inn emf_top coil
+vac emf_top emf_ac dc 0 ac 1
+bemf emf_ac inn v = {emf} * sin(2 * pi * 125k * time) * v(modulation)
+xdata_load data 0 cparasitic c=10f
+
+.control
+set trim_bp = "xrx.bp"
+.endc

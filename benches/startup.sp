@@ -1,0 +1,97 @@
+* bias start-up after power-down release and after a slow supply ramp
+.include ../ip/bias.spice
+.include ../ip/vcmbuf.spice
+.options method=gear reltol=1e-4
+
+.param release=20u ramp=1m
+
+* release from power-down with the supply present
+vsupply1 vdd1 0 {vdd}
+vpd1 pd1_drive 0 pwl(0 {vdd} {release} {vdd} {release+100n} 0)
+vpdb1 pdb1_drive 0 pwl(0 0 {release} 0 {release+100n} {vdd})
+rpd1 pd1_drive pd1 10k
+rpdb1 pdb1_drive pdb1 10k
+xbias1 0 0 0 vdd1 vdd1 0 pd1 pdb1 b1_ib1_1 b1_ib1_2 b1_ib1_3 b1_ib2_1 b1_ib2_2 b1_ib2_3 b1_ibr b1_ibs b1_ith vcm1 bgood1 bias
+vsense1 b1_ibr b1_ibr_load 0
+xload1_ib1_1 b1_ib1_1 b1_ib1_1 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload1_ib1_2 b1_ib1_2 b1_ib1_2 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload1_ib1_3 b1_ib1_3 b1_ib1_3 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload1_ib2_1 b1_ib2_1 b1_ib2_1 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload1_ib2_2 b1_ib2_2 b1_ib2_2 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload1_ib2_3 b1_ib2_3 b1_ib2_3 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload1_ibr b1_ibr_load b1_ibr_load 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload1_ibs b1_ibs b1_ibs 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload1_ith b1_ith b1_ith 0 0 sg13_hv_nmos w=2u l=4u ng=1
+cfilter1 vcm1 0 20p
+ifilter1 vcm1 0 sin(0 0.3u 125k)
+
+* supply ramp with power-down low
+vsupply2 vdd2 0 pwl(0 0 {ramp} {vdd})
+rpd2 0 pd2 10k
+rpdb2 vdd2 pdb2 10k
+xbias2 0 0 0 vdd2 vdd2 0 pd2 pdb2 b2_ib1_1 b2_ib1_2 b2_ib1_3 b2_ib2_1 b2_ib2_2 b2_ib2_3 b2_ibr b2_ibs b2_ith vcm2 bgood2 bias
+vsense2 b2_ibr b2_ibr_load 0
+xload2_ib1_1 b2_ib1_1 b2_ib1_1 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload2_ib1_2 b2_ib1_2 b2_ib1_2 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload2_ib1_3 b2_ib1_3 b2_ib1_3 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload2_ib2_1 b2_ib2_1 b2_ib2_1 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload2_ib2_2 b2_ib2_2 b2_ib2_2 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload2_ib2_3 b2_ib2_3 b2_ib2_3 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload2_ibr b2_ibr_load b2_ibr_load 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload2_ibs b2_ibs b2_ibs 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload2_ith b2_ith b2_ith 0 0 sg13_hv_nmos w=2u l=4u ng=1
+cfilter2 vcm2 0 20p
+ifilter2 vcm2 0 sin(0 0.3u 125k)
+
+.control
+save i(vsense1) i(vsense2) i(vsupply1) v(bgood1) v(vdd1)
+tran 50n 1.25m 0 0.5u
+
+* case 1, release
+meas tran final1 avg i(vsense1) from=150u to=200u
+let level1 = 0.9*final1
+meas tran rise1 when i(vsense1)=level1 cross=last
+meas tran over1 when i(vsense1)='1.1*final1' cross=last
+meas tran supply_level find v(vdd1) at=100u
+let half_supply = 0.5*supply_level
+meas tran bgood_rise when v(bgood1)=half_supply rise=1
+meas tran supply1 avg i(vsupply1) from=150u to=200u
+meas tran parked1 avg i(vsupply1) from=5u to=18u
+
+* case 2, supply ramp, counted from 90% of the final supply
+meas tran final2 avg i(vsense2) from=1.15m to=1.25m
+let level2 = 0.9*final2
+meas tran rise2 when i(vsense2)=level2 cross=last
+
+let release = 20.05e-6
+let settle1 = 1e3
+if rise1 > 0
+  let settle1 = (rise1 - release)*1e6
+end
+if over1 > 0
+  if (over1 - release)*1e6 > settle1
+    let settle1 = (over1 - release)*1e6
+  end
+end
+let settle2 = 1e3
+if rise2 > 0
+  let settle2 = (rise2 - 0.9e-3)*1e6
+  if settle2 < 0
+    let settle2 = 0
+  end
+end
+let bgood_time = 1e3
+if bgood_rise > 0
+  let bgood_time = (bgood_rise - release)*1e6
+end
+let supply_ua = -supply1*1e6
+let parked_ua = -parked1*1e6
+let ibr_na = final1*1e9
+echo "settle_us = $&settle1"
+echo "settle_us = $&settle2"
+echo "bgood_us = $&bgood_time"
+echo "startup_current_ua = $&supply_ua"
+echo "powerdown_current_ua = $&parked_ua"
+echo "ibr_na = $&ibr_na"
+.endc
+.end

@@ -1,0 +1,43 @@
+* hoist-wake wake: power-down release with the carrier present, then with the input idle
+.include ../ip/dvcccta.spice
+.include ../ip/filter_core.spice
+.include ../ip/bias.spice
+.include ../ip/rectifier.spice
+.include ../ip/slicer.spice
+.include ../ip/levelshift.spice
+.include ../ip/pdnet.spice
+.include ../ip/receiver.spice
+.include coil.spice
+.include receiver_drive.inc
+
+* carrier on from the start, so the coil has rung up by the release at 250 us
+.param release=250u pd_high={(1-search)*vlogic}
+vmod modulation 0 dc 1
+vpd pd_source 0 pwl(0 {pd_high} {release} {pd_high} {release+100n} 0)
+
+.include trim_search.inc
+
+.control
+if trim_ok = 1
+  save v(inp) v(inn)
+  ac lin 3 124k 126k
+  let coil_gain = mag(v(inp) - v(inn))
+  let emf_peak = 10m / coil_gain[1]
+  alterparam emf = $&emf_peak
+  reset
+  save v(data) v(xrx.run) v(xrx.blank)
+  tran 0.2u 400u 0 0.2u
+  wrdata wake_carrier.txt v(data) v(xrx.run) v(xrx.blank)
+
+  alterparam emf = 0
+  reset
+  save v(data)
+  tran 0.2u 450u 0 0.2u
+  wrdata wake_idle.txt v(data)
+end
+if trim_ok = 0
+  echo wake_us = 1000
+  echo idle_glitches = 99
+end
+.endc
+.end

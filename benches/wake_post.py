@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Wake time and idle glitches from the wake bench's two releases."""
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import pulses, ramp  # noqa: E402
+
+RELEASE = 250e-6
+IDLE_END = 450e-6
+
+
+def waveform(folder, name, columns):
+    path = folder / name
+    if not path.exists():
+        sys.exit(f"{name} was not written, so the transient did not run")
+    data = numpy.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 2 * columns:
+        sys.exit(f"{name} holds no waveform")
+    return data
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    logic, supply = float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_VDD"])
+    carrier = waveform(folder, "wake_carrier.txt", 3)
+    idle = waveform(folder, "wake_idle.txt", 1)
+
+    time = carrier[:, 0]
+    rising, _, _ = pulses.edges(time, carrier[:, 1], logic / 2)
+    after = [moment for moment in rising if moment > RELEASE]
+    print(f"wake_us = {(after[0] - RELEASE) * 1e6:.2f}" if after else "wake_us = 1000")
+    run, _, _ = pulses.edges(time, carrier[:, 3], supply / 2)
+    _, blank, _ = pulses.edges(time, carrier[:, 5], supply / 2)
+    run = [moment for moment in run if moment > RELEASE]
+    blank = [moment for moment in blank if moment > RELEASE]
+    if run:
+        print(f"run_us = {(run[0] - RELEASE) * 1e6:.2f}")
+    if run and blank:
+        print(f"blank_after_run_us = {(blank[0] - run[0]) * 1e6:.2f}")
+
+    print(f"idle_glitches = {ramp.toggles(idle[:, 0], idle[:, 1], logic / 2, RELEASE, IDLE_END)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,72 @@
+.subckt dvcccta y1 y2 x z zc op on onc ib1 ib2 vcm vdd vss pd
+
+* x stage bias
+xm1 ib1 ib1 vss vss sg13_hv_nmos w=4u l=4u ng=1 $ long l for tail ratio matching
+xm2 xtailgate ib1 vss vss sg13_hv_nmos w=4u l=4u ng=1 $ 1:1 copy of ib1
+xm3 xtailgate xtailgate vdd vdd sg13_hv_pmos w=12u l=4u ng=4 $ unit 3u/4u, 4 units
+xm4 xtail xtailgate vdd vdd sg13_hv_pmos w=51u l=4u ng=17 $ 17:4 sets rx2 and rx3 near 127k
+
+* x stage pair and loads
+* x returns to vcm in every instance, so the x follower is reduced to a pmos pair with
+* 1/rx = i_tail/(2 n ut). the pair compresses where a class-ab stage would expand.
+xm5 xleft y1 xtail xtail sg13_hv_pmos w=80u l=1u ng=8 $ wide for weak inversion at 0.3 ua, own well
+xm6 xright y2 xtail xtail sg13_hv_pmos w=80u l=1u ng=8 $ wide for weak inversion at 0.3 ua, own well
+xm7 xleft xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ small area keeps the mirror pole high
+xm8 xright xright vss vss sg13_hv_nmos w=4u l=2u ng=1 $ small area keeps the mirror pole high
+xm9 xup xright vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 copy of right half
+xm10 xup xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ small area keeps the mirror pole high
+
+* conveyed currents
+xm11 x xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ 1:1 with xm10
+xm12 x xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
+xm13 z xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ 1:1 with xm10
+xm14 z xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
+xm15 zc xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ 1:1 with xm10
+xm16 zc xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
+
+* o stage bias
+xm17 ib2 ib2 vss vss sg13_hv_nmos w=4u l=4u ng=1 $ long l for tail ratio matching
+xm18 otailgate ib2 vss vss sg13_hv_nmos w=4u l=4u ng=1 $ 1:1 copy of ib2
+xm19 otailgate otailgate vdd vdd sg13_hv_pmos w=21u l=4u ng=7 $ unit 3u/4u, 7 units
+xm20 otail otailgate vdd vdd sg13_hv_pmos w=27u l=4u ng=9 $ 9:7 raises gm1 to cover the loop excess phase
+
+* o stage pair and loads
+xm21 oleft z otail otail sg13_hv_pmos w=80u l=1u ng=8 $ same as the x pair, so n cancels in a0 and q
+xm22 oright vcm otail otail sg13_hv_pmos w=80u l=1u ng=8 $ same as the x pair, so n cancels in a0 and q
+xm23 oleft oleft vss vss sg13_hv_nmos w=2u l=3u ng=1 $ unit of the o+ mirror
+xm24 oright oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ unit of the o- mirror
+xm25 oup oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 copy of right half
+xm26 oup oup vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ unit of the o+ mirror
+xm27 odown oleft vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 copy of left half
+xm28 odown odown vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ unit of the o- mirror
+
+* o+ scaled by 26
+* every instance carries this mirror and burns its 1.9 ua. a separate scaled pair for d1
+* alone would cost as much and add an offset of its own.
+xm29 op oup vdd vdd sg13_hv_pmos w=104u l=3u ng=26 $ 26 units of the raised gm1 give 43 us to iop
+xm30 op oleft vss vss sg13_hv_nmos w=52u l=3u ng=26 $ 26 units of the raised gm1 give 43 us to iop
+
+* o- and its copy
+xm31 on odown vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ 1:1 with xm28
+xm32 on oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 with xm24
+xm33 onc odown vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ 1:1 with xm28
+xm34 onc oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 with xm24
+
+* power-down
+xm35 pdb pd vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum inverter
+xm36 pdb pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum inverter
+xm37 ib1 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm38 ib2 pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm39 xleft pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm40 xright pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm41 oleft pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm42 oright pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm43 xtail pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm44 otail pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm45 xtailgate pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm46 otailgate pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm47 xup pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm48 oup pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm49 odown pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+
+.ends
