@@ -68,8 +68,8 @@ foreach code {codes}
   reset
   option temp = 27
   save v(bp) v(inp) v(inn)
-  ac lin 3001 30k 480k
-  wrdata search_$code.txt mag(v(bp) / (v(inp) - v(inn)))
+  ac dec 500 30k 480k
+  wrdata search_$code mag(v(bp) / (v(inp) - v(inn)))
 end
 .endc
 """
@@ -83,9 +83,9 @@ foreach code {codes}
   alterparam code = $code
   reset
   save v(bp) v(inp) v(inn) v(xfilter.{lp_node}) i(vlp) i(vhp)
-  ac dec 200 1k 10meg
+  ac dec 200 10k 10meg
   let vin = v(inp) - v(inn)
-  wrdata corner_$code.txt real(v(bp) / vin) imag(v(bp) / vin) real(v(xfilter.{lp_node}) / vin) imag(v(xfilter.{lp_node}) / vin) real(i(vhp) / vin) imag(i(vhp) / vin) real(i(vlp) / vin) imag(i(vlp) / vin)
+  wrdata corner_$code real(v(bp) / vin) imag(v(bp) / vin) real(v(xfilter.{lp_node}) / vin) imag(v(xfilter.{lp_node}) / vin) real(i(vhp) / vin) imag(i(vhp) / vin) real(i(vlp) / vin) imag(i(vlp) / vin)
 end
 .endc
 """
@@ -118,12 +118,12 @@ def deck(title, header, netlist, body, code):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    lp_node = os.environ.get("LP_NODE", "lp_node")
+    lp_node = "lowpass"
 
     ngspice(folder, "search", deck("bandpass trim search", header, netlist, SEARCH.format(codes=" ".join(map(str, CODES))), RESET_CODE))
     f0 = {}
     for code in CODES:
-        data = read(folder / f"search_{code}.txt", 2)
+        data = read(folder / f"search_{code}", 2)
         f0[code], _, _ = biquad.bandpass(data[:, 0], data[:, 1].astype(complex))
     trimmed = min(CODES, key=lambda code: abs(f0[code] - TARGET))
     print(f"trim_code = {trimmed}")
@@ -134,7 +134,7 @@ def main():
     codes = sorted({trimmed, RESET_CODE})
     ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes)), lp_node=lp_node), RESET_CODE))
     for code in codes:
-        data = read(folder / f"corner_{code}.txt", 9)
+        data = read(folder / f"corner_{code}", 9)
         frequency = data[:, 0]
         bp = data[:, 1] + 1j * data[:, 2]
         lp = data[:, 3] + 1j * data[:, 4]

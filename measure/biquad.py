@@ -53,44 +53,43 @@ def bandpass(frequency, response):
     return f0, f0 / (above[0] - below[-1]), peak
 
 
-def _flat(frequency, response, at):
-    """Whether the response is flat within 5% over a factor of two from its end at index at."""
-    other = numpy.interp(numpy.log(frequency[at] * (2.0 if at == 0 else 0.5)), numpy.log(frequency), abs(response))
-    return abs(other / abs(response[at]) - 1) < 0.05
+def _ratio(frequency, response, at, factor):
+    """|H| a factor of two inward from the end at index at, over |H| at that end."""
+    other = numpy.interp(numpy.log(frequency[at] * factor), numpy.log(frequency), abs(response))
+    return other / abs(response[at])
 
 
-def _quadrature(frequency, response, degrees):
-    """f0 where the phase, relative to the asymptote, passes degrees, and |H(f0)|."""
-    phase = numpy.degrees(numpy.unwrap(numpy.angle(response)))
-    found = _crossing(frequency, phase, degrees, degrees < phase[0]) or _crossing(frequency, phase, degrees, degrees > phase[0])
+def _quadrature(frequency, response):
+    """f0 where the phase has fallen 90 degrees from its low-frequency value, and |H(f0)|."""
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(response * numpy.exp(-1j * numpy.angle(response[0])))))
+    found = _crossing(frequency, phase, -90.0, False)
     if len(found) != 1:
-        raise MeasureError(f"the phase passes {degrees:g} degrees {len(found)} times")
+        raise MeasureError(f"the phase passes -90 degrees from its low-frequency value {len(found)} times")
     f0 = found[0]
-    return f0, float(numpy.interp(numpy.log(f0), numpy.log(frequency), abs(response)))
+    if frequency[0] > f0 / 10:
+        raise MeasureError("the sweep starts too close to f0 for the low-frequency asymptote")
+    return f0, float(numpy.exp(numpy.interp(numpy.log(f0), numpy.log(frequency), numpy.log(abs(response)))))
 
 
 def lowpass(frequency, response):
     """(f0, Q) of a low-pass response: -90 degrees from its DC phase, and the gain there over the DC gain."""
     frequency, response = _check(frequency, response)
-    if not _flat(frequency, response, 0):
+    if abs(_ratio(frequency, response, 0, 2.0) - 1) > 0.05:
         raise MeasureError("the response is not flat at the low end, so it is no low-pass")
-    start = numpy.angle(response[0], deg=True)
-    f0, gain = _quadrature(frequency, response * numpy.exp(-1j * numpy.radians(start)), -90.0)
-    if frequency[0] > f0 / 10:
-        raise MeasureError("the sweep starts too close to f0 for the DC gain")
+    f0, gain = _quadrature(frequency, response)
     return f0, gain / abs(response[0])
 
 
 def highpass(frequency, response):
-    """(f0, Q) of a high-pass response: +90 degrees from its high-frequency phase, over the high-frequency gain."""
+    """(f0, Q) of a high-pass response: -90 degrees from its low-frequency phase, and the gain there over the
+    high-frequency gain that the 40 dB/decade asymptote at the low end gives. The high end is not used, because
+    the poles of a real section roll it off."""
     frequency, response = _check(frequency, response)
-    if not _flat(frequency, response, -1):
-        raise MeasureError("the response is not flat at the high end, so it is no high-pass")
-    end = numpy.angle(response[-1], deg=True)
-    f0, gain = _quadrature(frequency, response * numpy.exp(-1j * numpy.radians(end)), 90.0)
-    if frequency[-1] < f0 * 10:
-        raise MeasureError("the sweep ends too close to f0 for the high-frequency gain")
-    return f0, gain / abs(response[-1])
+    if abs(_ratio(frequency, response, 0, 2.0) / 4 - 1) > 0.05:
+        raise MeasureError("the response does not rise 40 dB a decade at the low end, so it is no high-pass")
+    f0, gain = _quadrature(frequency, response)
+    low = frequency[0] / f0
+    return f0, gain / (abs(response[0]) * (1 - low**2) / low**2)
 
 
 def gain_at(frequency, response, where):

@@ -72,3 +72,19 @@ def test_garbled_input_fails(broken):
         frequency, bp = [], []
     with pytest.raises(biquad.MeasureError):
         biquad.bandpass(frequency, bp)
+
+
+def test_parasitic_pole_far_above_f0_barely_moves_the_result():
+    frequency, bp, lp, hp = responses()
+    pole = 1 / (1 + 1j * frequency / 10e6)
+    for measure, response in ((biquad.lowpass, lp * pole), (biquad.highpass, hp * pole)):
+        found, quality = measure(frequency, response)
+        assert found == pytest.approx(F0, rel=5e-3)
+        assert quality == pytest.approx(Q, rel=2e-2)
+
+
+def test_wrong_section_fails():
+    frequency, bp, lp, hp = responses()
+    for measure, response in ((biquad.lowpass, bp), (biquad.lowpass, hp), (biquad.highpass, lp), (biquad.highpass, bp)):
+        with pytest.raises(biquad.MeasureError):
+            measure(frequency, response)

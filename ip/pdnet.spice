@@ -1,0 +1,42 @@
+.subckt pdnet pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 bgood vdd vddd vss pd pdb trim0 trim1 trim2 trim3 run blank
+
+* level shifters
+xlpd pd_lv pd pdb vdd vddd vss levelshift
+xlt0 trim_lv0 trim0 trimb0 vdd vddd vss levelshift
+xlt1 trim_lv1 trim1 trimb1 vdd vddd vss levelshift
+xlt2 trim_lv2 trim2 trimb2 vdd vddd vss levelshift
+xlt3 trim_lv3 trim3 trimb3 vdd vddd vss levelshift
+
+* run
+xpr1 runb pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xpr2 runb bgood vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xnr1 runb pdb nr vss sg13_hv_nmos w=1u l=0.45u ng=1
+xnr2 nr bgood vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xpr3 run runb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xnr3 run runb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* blank timer
+xpch rt runb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xrt rt ct vss rppd w=0.5u l=4080u b=0 ; 2.12 MOhm, 21 us with the capacitor
+xct ct vss cap_cmim w=81.6u l=81.6u ; 10 pF
+xnrs ct runb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; clears the capacitor at once when run falls
+
+* threshold near vdd minus the pmos threshold
+xpdt det ct vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 ; strong, the trip tracks vdd - vtp and offsets the rc spread
+xnd1 det ct nd1 vss sg13_hv_nmos w=0.3u l=10u ng=1 ; weak stack limits the crowbar current
+xnd2 nd1 ct nd2 vss sg13_hv_nmos w=0.3u l=10u ng=1
+xnd3 nd2 ct vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+
+* schmitt trigger
+xps1 ps det vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xps2 done det ps vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xns2 done det ns vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xns1 ns det vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xps3 ps done vss vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xns3 ns done vdd vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* blank
+xpb blank done vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xnb blank done vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+.ends pdnet

@@ -1,0 +1,51 @@
+.subckt slicer env ith ibs blank data vdd vddd vss pd
+
+* envelope
+xrenv env vss vss rppd w=0.5u l=4762u b=0 ; 2.48 MOhm, pi/2 of the reference over the rectifier gain
+xcenv env vss cap_cmim w=52u l=52u ; 4.06 pF gives 10 us with the envelope resistor
+
+* threshold reference
+xrref ith hys vss rppd w=0.5u l=2769u b=0 ; 1.44 MOhm, ith drops 0.24 V over both parts
+xrhys hys vss vss rppd w=0.5u l=307.7u b=0 ; tenth of the reference, shorted when tripped
+xmhys hys trip vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* bias from ibs
+xmb0 ibs ibs vss vss sg13_hv_nmos w=4u l=4u ng=4 ; four 25 nA units
+xmb1 bp ibs vss vss sg13_hv_nmos w=4u l=4u ng=4
+xmp0 bp bp vdd vdd sg13_hv_pmos w=4u l=4u ng=4
+xmp1 tail bp vdd vdd sg13_hv_pmos w=4u l=4u ng=4 ; 100 nA tail
+xmp2 o2 bp vdd vdd sg13_hv_pmos w=8u l=4u ng=8 ; 200 nA second stage
+
+* comparator
+xm1 a env tail vdd sg13_hv_pmos w=8u l=4u ng=2 ; 64 um2 pair keeps the offset near 1 mV
+xm2 o1 ith tail vdd sg13_hv_pmos w=8u l=4u ng=2
+xm3 a a vss vss sg13_hv_nmos w=2u l=4u ng=1
+xm4 o1 a vss vss sg13_hv_nmos w=2u l=4u ng=1
+xm5 o2 o1 vss vss sg13_hv_nmos w=4u l=4u ng=2 ; twice the load density, no systematic offset
+
+* hold and output logic
+xpi pdb pd vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xni pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xpn1 n1 o2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xpn2 n2 blank n1 vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xpn3 trip pd n2 vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xnn1 trip o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xnn2 trip blank vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xnn3 trip pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xpt tripb trip vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xnt tripb trip vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* shift down to vddd
+xpd data tripb vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1 ; 1.08 V drive at -40 C for 10 fF
+xnd data tripb vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* hold and power-down switches
+xsw1 env blank vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xsw2 env pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xsw3 ibs pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsw4 bp pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xsw6 o1 pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsw7 a pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsw8 o2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+
+.ends slicer
