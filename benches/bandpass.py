@@ -17,6 +17,8 @@ CODES = range(16)
 
 CIRCUIT = """
 .include "{root}/ip/filter_core.spice"
+.include "{root}/ip/bias.spice"
+.include "{root}/ip/pdnet.spice"
 .param search=1 code={code}
 .param vsup={{search*3.3+(1-search)*vdd}}
 .param vlogic={{search*1.2+(1-search)*vddd}}

@@ -2,6 +2,7 @@
 .include ../ip/dvcccta.spice
 .include ../ip/filter_core.spice
 .include ../ip/bias.spice
+.include ../ip/vcmbuf.spice
 .include ../ip/rectifier.spice
 .include ../ip/slicer.spice
 .include ../ip/levelshift.spice
@@ -10,9 +11,10 @@
 .include coil.spice
 .include receiver_drive.inc
 
-* pattern 10110010 from 100 us, 125 us a bit, 1 us edges
-vmod modulation 0 pwl(0 0 100u 0 101u 1 225u 1 226u 0 350u 0 351u 1 600u 1 601u 0 850u 0 851u 1 975u 1 976u 0)
-vpd pd_source 0 0
+* release at 10 us, then 10110010 from 150 us, 125 us a bit, 1 us edges
+.param pd_high={(1-search)*vlogic}
+vpd pd_source 0 pwl(0 {pd_high} 10u {pd_high} 10.1u 0)
+vmod modulation 0 pwl(0 0 150u 0 151u 1 275u 1 276u 0 400u 0 401u 1 650u 1 651u 0 900u 0 901u 1 1025u 1 1026u 0)
 
 .include trim_search.inc
 
@@ -28,7 +30,7 @@ if trim_ok = 1
   reset
   save v(data) v(inp) v(inn)
   tran 0.2u 1.3m 0 0.2u
-  meas tran coil_peak max v(inp,inn) from=500u to=600u
+  meas tran coil_peak max v(inp,inn) from=550u to=650u
   let coil_peak_mv = coil_peak * 1k
   echo coil_peak_mv = $&coil_peak_mv
   wrdata pattern.txt v(data)

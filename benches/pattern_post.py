@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import pulses  # noqa: E402
 
 PATTERN = "10110010"
-START = 100e-6
+START = 150e-6
 BIT = 125e-6
 
 

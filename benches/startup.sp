@@ -44,7 +44,7 @@ cfilter2 vcm2 0 20p
 ifilter2 vcm2 0 sin(0 0.3u 125k)
 
 .control
-save i(vsense1) i(vsense2) i(vsupply1) v(bgood1) v(vdd1)
+save i(vsense1) i(vsense2) i(vsupply1) v(bgood1) v(vdd1) v(bgood2) v(vdd2) v(vcm1)
 tran 50n 1.25m 0 0.5u
 
 * case 1, release
@@ -62,6 +62,39 @@ meas tran parked1 avg i(vsupply1) from=5u to=18u
 meas tran final2 avg i(vsense2) from=1.15m to=1.25m
 let level2 = 0.9*final2
 meas tran rise2 when i(vsense2)=level2 cross=last
+
+* bgood as a fraction of its own supply, so a glitch during the ramp counts too
+* below 0.8 V the logic has no defined level and is not judged
+let good1 = (v(bgood1)/(v(vdd1) + 1e-3))*(v(vdd1) gt 0.8)
+let good2 = (v(bgood2)/(v(vdd2) + 1e-3))*(v(vdd2) gt 0.8)
+meas tran vcm_final find v(vcm1) at=200u
+meas tran good_end find good2 at=1.25m
+
+* falling edges of bgood
+let falls1 = 0
+let falls2 = 0
+let high1 = 0
+let high2 = 0
+let k = 0
+while k < length(good1)
+  if good1[k] > 0.5
+    let high1 = 1
+  else
+    if high1 = 1
+      let falls1 = falls1 + 1
+      let high1 = 0
+    end
+  end
+  if good2[k] > 0.5
+    let high2 = 1
+  else
+    if high2 = 1
+      let falls2 = falls2 + 1
+      let high2 = 0
+    end
+  end
+  let k = k + 1
+end
 
 let release = 20.05e-6
 let settle1 = 1e3
@@ -90,6 +123,10 @@ let ibr_na = final1*1e9
 echo "settle_us = $&settle1"
 echo "settle_us = $&settle2"
 echo "bgood_us = $&bgood_time"
+echo "bgood_glitches = $&falls1"
+echo "bgood_glitches = $&falls2"
+echo "bgood_end_ramp = $&good_end"
+echo "vcm_v = $&vcm_final"
 echo "startup_current_ua = $&supply_ua"
 echo "powerdown_current_ua = $&parked_ua"
 echo "ibr_na = $&ibr_na"

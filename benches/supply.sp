@@ -2,6 +2,7 @@
 .include ../ip/dvcccta.spice
 .include ../ip/filter_core.spice
 .include ../ip/bias.spice
+.include ../ip/vcmbuf.spice
 .include ../ip/rectifier.spice
 .include ../ip/slicer.spice
 .include ../ip/levelshift.spice
@@ -10,22 +11,23 @@
 .include coil.spice
 .include receiver_drive.inc
 
-.param powerdown=0
+* release at 10 us; a release time past the run keeps the part in power-down
+.param release=10u pd_high={(1-search)*vlogic}
 vmod modulation 0 dc 0
-vpd pd_source 0 {(1-search)*powerdown*vlogic}
+vpd pd_source 0 pwl(0 {pd_high} {release} {pd_high} {release+100n} 0)
 
 .include trim_search.inc
 
 .control
 if trim_ok = 1
   save i(vsup) i(vlogic)
-  tran 0.5u 80u 0 0.5u
-  meas tran active_supply avg i(vsup) from=40u to=80u
-  meas tran active_logic avg i(vlogic) from=40u to=80u
+  tran 0.5u 200u 0 0.5u
+  meas tran active_supply avg i(vsup) from=150u to=200u
+  meas tran active_logic avg i(vlogic) from=150u to=200u
   let active_ua = -(active_supply + active_logic) * 1e6
   echo active_ua = $&active_ua
 
-  alterparam powerdown = 1
+  alterparam release = 1
   reset
   save i(vsup) i(vlogic)
   tran 0.5u 80u 0 0.5u

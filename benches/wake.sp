@@ -2,6 +2,7 @@
 .include ../ip/dvcccta.spice
 .include ../ip/filter_core.spice
 .include ../ip/bias.spice
+.include ../ip/vcmbuf.spice
 .include ../ip/rectifier.spice
 .include ../ip/slicer.spice
 .include ../ip/levelshift.spice

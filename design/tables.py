@@ -12,7 +12,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import header  # noqa: E402
 
-LENGTHS = {"nmos": [0.45, 1.0, 2.0, 4.0, 8.0], "pmos": [0.4, 1.0, 2.0, 4.0, 8.0]}
+LENGTHS = {"nmos": [0.45, 1.0, 2.0, 3.0, 4.0, 8.0, 10.0], "pmos": [0.4, 1.0, 2.0, 3.0, 4.0, 8.0, 10.0]}
 WIDTH = 10.0
 VDS = 0.8
 STEP = 0.005
@@ -56,7 +56,7 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         (folder / "hdr.spice").write_text(header.header("tt"))
-        (folder / ".spiceinit").write_text(header.spiceinit())
+        (folder / ".spiceinit").write_text(header.spiceinit(power_on=False))
         for kind, lengths in LENGTHS.items():
             tables = {f"l{length:g}": sweep(kind, length, folder) for length in lengths}
             numpy.savez(output / f"{kind}.npz", width=WIDTH, vds=VDS, columns=COLUMNS, lengths=lengths, **tables)

@@ -11,8 +11,8 @@ xwire_vgp vgp vss cparasitic c=50f
 * start-up
 xkick_hold vdd kick cap_cmim w=8u l=8u $ 96 fF pulls kick up with a supply ramp
 xkick_preset kick pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xkick_release kick vgn vss vss sg13_hv_nmos w=20u l=2u ng=2 $ copy of the core, clears kick once current flows
-xstart vgp kick enable vss sg13_hv_nmos w=0.5u l=4u ng=1 $ a few uA pulls vgp down
+xkick_release kick vgn vss vss sg13_hv_nmos w=80u l=2u ng=8 $ four core copies, clears kick early to keep the overshoot small
+xstart vgp kick enable vss sg13_hv_nmos w=0.5u l=10u ng=1 $ about 1 uA pulls vgp down
 xstart_enable enable pdb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * trim inverters
@@ -45,7 +45,7 @@ xptat_diode vtp vtp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 0.1 uA at code 8
 xwire_vtp vtp vss cparasitic c=100f
 
 * ptat outputs
-xout_ib1_1 ib1_1 vtp vdd vdd sg13_hv_pmos w=3u l=10u ng=2 $ 20 nA
+xout_ib1_1 ib1_1 vtp vdd vdd sg13_hv_pmos w=2.58u l=10u ng=2 $ 17.5 nA, a0 of 0.8
 xout_ib1_2 ib1_2 vtp vdd vdd sg13_hv_pmos w=19.5u l=10u ng=13 $ 130 nA
 xout_ib1_3 ib1_3 vtp vdd vdd sg13_hv_pmos w=19.5u l=10u ng=13 $ 130 nA
 xout_ib2_1 ib2_1 vtp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 100 nA
@@ -121,10 +121,13 @@ xnand_n1 window above_low series1 vss sg13_hv_nmos w=1u l=0.5u ng=1
 xnand_n2 series1 below_high series2 vss sg13_hv_nmos w=1u l=0.5u ng=1
 xnand_n3 series2 running vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
-* release delay
-xdelay_charge delayed vtp vdd vdd sg13_hv_pmos w=1.5u l=10u ng=1 $ 10 nA into 0.1 pF, about 15 us
-xdelay_clear delayed window vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xdelay_cap delayed vss cap_cmim w=8u l=8u $ rides out the window race at release
+* release delay and latch
+xdelay_charge delayed vfp vdd vdd sg13_hv_pmos w=1.5u l=10u ng=1 $ 10 nA flat into 0.15 pf
+xdelay_clear delayed window clear vss sg13_hv_nmos w=1u l=0.5u ng=1
+xclear_enable clear shaped vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xdelay_cap delayed vss cap_cmim w=10u l=10u $ 0.15 pf, outlasts the start-up overshoot
+xdelay_hold delayed shaped vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, loses to the reset switches
+xdelay_reset delayed kick vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xshape_p shaped delayed vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xshape_n shaped delayed vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 xgood_p bgood shaped vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1

@@ -1,30 +1,35 @@
 .subckt vcmbuf inp inn out ib vdd vss pd pdb
 
 * bias
-xbias_in ib ib vss vss sg13_hv_nmos w=4u l=4u ng=1 $ 0.1 uA input, long l for matching
-xbias_sink pbias ib vss vss sg13_hv_nmos w=4u l=4u ng=1 $ 1:1 copy into the pmos diode
-xbias_diode pbias pbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 $ 0.1 uA reference for the tail and the pull-up
-xtail tail pbias vdd vdd sg13_hv_pmos w=40u l=2u ng=20 $ 2 uA tail
-xpullup out pbias vdd vdd sg13_hv_pmos w=120u l=2u ng=60 $ 6 uA, covers 1 uA dc return either way
+xbias_in ib ib vss vss sg13_hv_nmos w=1u l=4u ng=1 $ 0.1 uA input, narrow so the sink stays small
+xbias_sink pbias ib vss vss sg13_hv_nmos w=1u l=4u ng=1
+xbias_diode pbias pbias vdd vdd sg13_hv_pmos w=2u l=2u ng=1 $ 0.1 uA reference for the pull-up and the servo tail
+xsink x ib vss vss sg13_hv_nmos w=20u l=4u ng=4 $ 2 uA through the follower, narrow for a small drain at x
+xpullup out pbias vdd vdd sg13_hv_pmos w=90u l=2u ng=45 $ 4.5 uA, leaves 2.5 uA in the shunt, 1 uA either way
 
-* input pair
-xpair_plus x inp tail vdd sg13_hv_pmos w=20u l=1u ng=2 $ short and narrow, keeps the fold pole clear of the crossover
-xpair_minus fold inn tail vdd sg13_hv_pmos w=20u l=1u ng=2 $ short and narrow, keeps the fold pole clear of the crossover
-xload_diode fold fold vss vss sg13_hv_nmos w=2u l=1u ng=1 $ small gates for the same reason
-xload x fold vss vss sg13_hv_nmos w=2u l=1u ng=1
+* flipped follower
+* inn is the follower source and carries its 2 uA, so inn must be tied to out outside the cell.
+xfollower x gate inn inn sg13_hv_pmos w=40u l=0.5u ng=4 $ weak inversion for gm, own well on its source
+xshunt out x vss vss sg13_hv_nmos w=40u l=0.5u ng=4 $ weak inversion for gm, small gate at x
 
-* shunt output
-xshunt out x vss vss sg13_hv_nmos w=60u l=1u ng=6 $ 6 uA, wide for gm at the shunt
-
-* x is the dominant pole and rz adds the zero that keeps the 20 pf load stable
-xzero x comp vss rppd w=0.5u l=300u b=0 $ 156 kohm zero, higher values lose margin to the fold pole
-xcomp comp vss cap_cmim w=26u l=26u $ 1 pf for 45 degrees, sets zout at 125 khz
+* x sets the dominant pole and rz the zero that holds the 20 pf load
+xzero x comp vss rppd w=0.5u l=500u b=0 $ 260 kohm
+xcomp comp vss cap_cmim w=21u l=21u $ 0.66 pf
 xwire_x x vss cparasitic c=20f
+
+* gate servo
+xservo_tail servo_tail pbias vdd vdd sg13_hv_pmos w=4u l=2u ng=2 $ 0.2 uA
+xservo_plus mirror inp servo_tail vdd sg13_hv_pmos w=8u l=2u ng=2
+xservo_minus gate inn servo_tail vdd sg13_hv_pmos w=8u l=2u ng=2
+xservo_diode mirror mirror vss vss sg13_hv_nmos w=2u l=4u ng=1
+xservo_load gate mirror vss vss sg13_hv_nmos w=2u l=4u ng=1
+xhold gate vss cap_cmim w=32u l=32u $ 1.5 pf, servo zero well below the follower loop crossover
 
 * power-down
 xpark_pbias pbias pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpark_ib ib pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xpark_fold fold pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_mirror mirror pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_gate gate pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_x x pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_out out pd vss vss sg13_hv_nmos w=4u l=0.5u ng=1 $ holds vcm with 20 pf on it
 
