@@ -9,11 +9,10 @@
 .include ../ip/pdnet.spice
 .include ../ip/receiver.spice
 .include coil.spice
+.param release_run=10u
 .include receiver_drive.inc
 
 * release at 10 us, then 10110010 from 150 us, 125 us a bit, 1 us edges
-.param pd_high={(1-search)*vlogic}
-vpd pd_source 0 pwl(0 {pd_high} 10u {pd_high} 10.1u 0)
 vmod modulation 0 pwl(0 0 150u 0 151u 1 275u 1 276u 0 400u 0 401u 1 650u 1 651u 0 900u 0 901u 1 1025u 1 1026u 0)
 
 .include trim_search.inc
@@ -30,7 +29,8 @@ if trim_ok = 1
   reset
   save v(data) v(inp) v(inn)
   tran 0.2u 1.3m 0 0.2u
-  meas tran coil_peak max v(inp,inn) from=550u to=650u
+  let coil = v(inp) - v(inn)
+  meas tran coil_peak max coil from=550u to=650u
   let coil_peak_mv = coil_peak * 1k
   echo coil_peak_mv = $&coil_peak_mv
   wrdata pattern.txt v(data)

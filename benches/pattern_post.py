@@ -12,6 +12,7 @@ from measure import pulses  # noqa: E402
 PATTERN = "10110010"
 START = 150e-6
 BIT = 125e-6
+END = 1.29e-3
 
 
 def main():
@@ -22,6 +23,8 @@ def main():
     data = numpy.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 2:
         sys.exit("pattern.txt holds no waveform")
+    if data[-1, 0] < END:
+        sys.exit(f"pattern.txt ends at {data[-1, 0] * 1e6:.1f} us, before {END * 1e6:.0f} us")
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     errors, width, latency = pulses.decode(data[:, 0], data[:, 1], level, PATTERN, START, BIT)
     print(f"bit_errors = {errors}")

@@ -9,12 +9,11 @@
 .include ../ip/pdnet.spice
 .include ../ip/receiver.spice
 .include coil.spice
+.param release_run=10u
 .include receiver_drive.inc
 
 * release at 10 us; a release time past the run keeps the part in power-down
-.param release=10u pd_high={(1-search)*vlogic}
 vmod modulation 0 dc 0
-vpd pd_source 0 pwl(0 {pd_high} {release} {pd_high} {release+100n} 0)
 
 .include trim_search.inc
 
@@ -27,7 +26,7 @@ if trim_ok = 1
   let active_ua = -(active_supply + active_logic) * 1e6
   echo active_ua = $&active_ua
 
-  alterparam release = 1
+  alterparam release_run = 1
   reset
   save i(vsup) i(vlogic)
   tran 0.5u 80u 0 0.5u

@@ -9,12 +9,11 @@
 .include ../ip/pdnet.spice
 .include ../ip/receiver.spice
 .include coil.spice
+.param release_run=250u
 .include receiver_drive.inc
 
 * carrier on from the start, so the coil has rung up by the release at 250 us
-.param release=250u pd_high={(1-search)*vlogic}
 vmod modulation 0 dc 1
-vpd pd_source 0 pwl(0 {pd_high} {release} {pd_high} {release+100n} 0)
 
 .include trim_search.inc
 

@@ -10,24 +10,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import pulses, ramp  # noqa: E402
 
 RELEASE = 250e-6
-IDLE_END = 450e-6
+IDLE_END = 449e-6
+CARRIER_END = 399e-6
 
 
-def waveform(folder, name, columns):
+def waveform(folder, name, columns, end):
     path = folder / name
     if not path.exists():
         sys.exit(f"{name} was not written, so the transient did not run")
     data = numpy.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 2 * columns:
         sys.exit(f"{name} holds no waveform")
+    if data[-1, 0] < end:
+        sys.exit(f"{name} ends at {data[-1, 0] * 1e6:.1f} us, before {end * 1e6:.0f} us")
     return data
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     logic, supply = float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_VDD"])
-    carrier = waveform(folder, "wake_carrier.txt", 3)
-    idle = waveform(folder, "wake_idle.txt", 1)
+    carrier = waveform(folder, "wake_carrier.txt", 3, CARRIER_END)
+    idle = waveform(folder, "wake_idle.txt", 1, IDLE_END)
 
     time = carrier[:, 0]
     rising, _, _ = pulses.edges(time, carrier[:, 1], logic / 2)

@@ -39,4 +39,34 @@ VCM buffer margin
 
 bgood before the bias
    bgood rose 0.16 us after release, because the buffer charged vcm faster than the divider taps rose, so the
-   window passed against an unsettled reference.
+   window passed against an unsettled reference. A 10 nA into 0.1 pF delay only moved it to 2 to 11 us, because
+   the start-up kick drove the core to 8.5 times its final current. The kick was weakened, its release made
+   stronger, and bgood now waits on a delay charged from the flat current into 0.15 pF and held by a latch that
+   pd and the kick reset. bgood then rises 16 to 25 us after release.
+
+VCM output impedance
+   The first two-stage VCM buffer gave 305 to 503 Ohm at 125 kHz and drew 8 uA. It was replaced by a
+   flipped-voltage follower with a slow gate-correction loop, which gives 104 to 208 Ohm at 4.9 uA. With 1 uA
+   drawn out of vcm the shunt device is starved and the impedance rises to 471 Ohm at slow.
+
+Trim range short at slow
+   With a trim factor of (22 + code)/30 the highest code reached 124.4 kHz at the slow corner (27 C, 3.3 V), below
+   125 kHz. The trim mirrors were changed to 20 fixed units out of 28, so the factor is (20 + code)/28, from 0.714
+   to 1.25.
+
+Receiver
+--------
+
+No operating point in the active state
+   ngspice's Newton iteration, gmin stepping and source stepping often fail on the whole receiver with pd low,
+   and the result then depends on the order of the runs. Its default fallback, a 10 us transient, ends before
+   bgood and run rise, so every ac analysis of the receiver saw a parked filter, and the first trim search chose
+   codes from wrong f0 values. Replacing the rectifier by a wire does not cure it. The cause is not found yet.
+   The benches now take every operating point that Newton misses from a 250 us power-on transient with a 20 us
+   supply ramp (``optran``), and the trim search of the receiver benches runs in the time domain from a
+   power-down release, measuring the band-pass response at 112.5 kHz and 137.5 kHz. The bandpass bench, whose
+   circuit has no rectifier, slicer or coil, still uses ac analyses.
+
+Coil drive calibration
+   The carrier amplitude is set from an ac run of the coil at 125 kHz. In the transient at fast the coil then
+   showed 9.3 mV instead of 10 mV.

@@ -26,9 +26,9 @@ xtrim_p3 trimb3 trim3 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xtrim_n3 trimb3 trim3 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
 * ptat trim mirror
-xptat_copy ptn vgp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 0.1 uA into 30 units
-xptat_input ptn ptn vss vss sg13_hv_nmos w=15u l=10u ng=30 $ 30 units, long l for matching
-xptat_fixed vtp ptn vss vss sg13_hv_nmos w=11u l=10u ng=22 $ 22 fixed units
+xptat_copy ptn vgp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 0.1 uA into 28 units
+xptat_input ptn ptn vss vss sg13_hv_nmos w=14u l=10u ng=28 $ 28 units, long l for matching
+xptat_fixed vtp ptn vss vss sg13_hv_nmos w=10u l=10u ng=20 $ 20 fixed units, (20 + code)/28 reaches 1.25 at code 15
 xptat_bit0 vtp ptg0 vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 xptat_bit1 vtp ptg1 vss vss sg13_hv_nmos w=1u l=10u ng=2
 xptat_bit2 vtp ptg2 vss vss sg13_hv_nmos w=2u l=10u ng=4
@@ -65,8 +65,8 @@ xctat_diode ctat ctat vdd vdd sg13_hv_pmos w=30u l=10u ng=20 $ 17 nA a finger
 xctat_copy fn ctat vdd vdd sg13_hv_pmos w=7.5u l=10u ng=5 $ a quarter of the vgs/r current
 
 * flat trim mirror
-xflat_input fn fn vss vss sg13_hv_nmos w=15u l=10u ng=30 $ 30 units, long l for matching
-xflat_fixed vfp fn vss vss sg13_hv_nmos w=11u l=10u ng=22 $ 22 fixed units
+xflat_input fn fn vss vss sg13_hv_nmos w=14u l=10u ng=28 $ 28 units, long l for matching
+xflat_fixed vfp fn vss vss sg13_hv_nmos w=10u l=10u ng=20 $ 20 fixed units, as the ptat mirror
 xflat_bit0 vfp ftg0 vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 xflat_bit1 vfp ftg1 vss vss sg13_hv_nmos w=1u l=10u ng=2
 xflat_bit2 vfp ftg2 vss vss sg13_hv_nmos w=2u l=10u ng=4
