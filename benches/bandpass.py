@@ -37,6 +37,11 @@ rtrim0 trim_source0 trim_lv0 10k
 rtrim1 trim_source1 trim_lv1 10k
 rtrim2 trim_source2 trim_lv2 10k
 rtrim3 trim_source3 trim_lv3 10k
+xload_pd pd_lv 0 cparasitic c=50f
+xload_trim0 trim_lv0 0 cparasitic c=50f
+xload_trim1 trim_lv1 0 cparasitic c=50f
+xload_trim2 trim_lv2 0 cparasitic c=50f
+xload_trim3 trim_lv3 0 cparasitic c=50f
 
 xpdnet pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 bgood vdd vddd 0 pd pdb trim0 trim1 trim2 trim3 run blank pdnet
 xbias trim0 trim1 trim2 trim3 vdd 0 pd pdb ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 ibr ibs ith vcm bgood bias

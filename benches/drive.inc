@@ -18,3 +18,10 @@ rtrim0 trim_source0 trim_lv0 10k
 rtrim1 trim_source1 trim_lv1 10k
 rtrim2 trim_source2 trim_lv2 10k
 rtrim3 trim_source3 trim_lv3 10k
+
+* input loads of the logic lines
+xload_pd pd_lv 0 cparasitic c=50f
+xload_trim0 trim_lv0 0 cparasitic c=50f
+xload_trim1 trim_lv1 0 cparasitic c=50f
+xload_trim2 trim_lv2 0 cparasitic c=50f
+xload_trim3 trim_lv3 0 cparasitic c=50f

@@ -31,7 +31,7 @@ def main():
     folder = Path(arguments.folder or ROOT / "build" / "sim" / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header.header(arguments.corner, arguments.temp, arguments.vdd, arguments.seed)
-                                         + ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7\n")
+                                         + ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 itl4=100 gmin=1e-13\n")
     (folder / ".spiceinit").write_text(header.spiceinit())
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(conditions["vdd"]),
                                 "SIGNOFF_VDDD": str(conditions["vddd"]), "SIGNOFF_TEMP": str(conditions["temp"]),

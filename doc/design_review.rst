@@ -19,8 +19,10 @@ shows it. Where a figure is quoted it names the run that made it.
        108 kHz, so the 125 kHz carrier sees 0.4 to 0.5 of the peak gain and pulses are lost or cut short.
      - serious
      - Every bench that drives the receiver searches the trim code at 27 C and 3.3 V in the same deck
-       (``benches/trim_search.inc``), drives trim_lv0..3 with it and then runs at the corner. It prints
-       ``trim_code`` and ``trim_f0_khz``, and failing figures when the search found no code.
+       (``benches/trim_search.inc``), drives trim_lv0..3 with it and then runs at the corner. The search runs in
+       the time domain from a power-down release and measures the band-pass response at 112.5 kHz and
+       137.5 kHz. It prints ``trim_code``, ``trim_f0_khz`` and ``trim_q``, and failing figures when it found no
+       code.
      - pattern, wake, threshold and supply print the code at every corner. The planted fault that skips the
        search is not built yet (signoff/pending).
    * - R2
@@ -45,7 +47,8 @@ shows it. Where a figure is quoted it names the run that made it.
      - moderate
      - The threshold is referred at 125 kHz and at the trimmed code, centred at 4.2 mV, and the trim half step is
        held near 2.2%.
-     - The threshold bench prints ``coil_mv`` (at 125 kHz), ``peak_referred_mv`` and the code.
+     - The threshold bench prints ``coil_mv`` at 125 kHz and the trim code. The peak-referred value is not
+       printed yet, because the gain to iop is now taken from a transient at 125 kHz alone.
    * - R5
      - A threshold near 3 mV breaks the pulse-width row, and the pattern bench has no mismatch.
      - moderate
@@ -56,7 +59,8 @@ shows it. Where a figure is quoted it names the run that made it.
      - moderate
      - gm1 is sized against 1/Q = gm1 R - sum(f0/f_p). The O tail of the conveyor runs at 9/7 of ib2 to cover a
        loop excess phase of about 0.048.
-     - The bandpass bench prints Q from the BP, LP and HP responses at every corner.
+     - The bandpass bench prints Q from the BP, LP and HP responses at every corner. Q beside 1/(gm1 R) from the
+       operating point is not printed yet.
    * - R7
      - A weak-inversion class-AB X stage expands 1/Rx by 3% at 10 mV and -40 C.
      - moderate
