@@ -70,3 +70,21 @@ No operating point in the active state
 Coil drive calibration
    The carrier amplitude is set from an ac run of the coil at 125 kHz. In the transient at fast the coil then
    showed 9.3 mV instead of 10 mV.
+
+Timestep collapse in the receiver transients
+   Transients of the whole receiver stopped with 'timestep too small', most often naming the node pd_lv, at
+   the first time point or at a switching event such as the first data edge. Any small change of tolerances
+   moved or removed the failure. The logic lines now carry a 50 fF input load (the node had only gate charge
+   behind 10 kOhm), and every simulation runs with abstol 1e-13, vntol 1e-7, gmin 1e-13 and itl4 100, which
+   suit the nA currents of the design. The wake bench at typical then ran through.
+
+f0 follows the supply
+   After trim at 27 C and 3.3 V, f0 at typical is 117.4 kHz at 2.7 V and 132.1 kHz at 3.6 V (bandpass bench
+   under signoff), about 12% over the supply range against a budget of 1%. At slow and 3.6 V it reaches
+   142.7 kHz and at fast and 2.7 V 106.4 kHz, outside 115 to 135 kHz. The bias outputs and the conveyor tails
+   have too little supply rejection. This is open.
+
+Idle toggles at fast
+   At fast (3.6 V, 125 C) the slicer toggles twice after a release with the input idle, in the wake bench and
+   in the threshold bench. The settling of the filter offset and of the rectifier servo outlasts blank there.
+   This is open.

@@ -10,4 +10,9 @@ xn2 out inb vss vss sg13_hv_nmos w=8u l=0.45u ng=4 ; strong, overcomes the pmos 
 xp1 outb out vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ; weak and long
 xp2 out outb vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ; weak and long
 
+* wire loads
+xwire_inb inb vss cparasitic c=5f
+xwire_out out vss cparasitic c=5f
+xwire_outb outb vss cparasitic c=5f
+
 .ends levelshift

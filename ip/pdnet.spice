@@ -39,4 +39,15 @@ xns3 ns done vdd vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xpb blank done vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xnb blank done vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
+* wire loads
+xwire_runb runb vss cparasitic c=5f
+xwire_run run vss cparasitic c=5f
+xwire_rt rt vss cparasitic c=5f
+xwire_det det vss cparasitic c=5f
+xwire_done done vss cparasitic c=5f
+xwire_ps ps vss cparasitic c=5f
+xwire_ns ns vss cparasitic c=5f
+xwire_blank blank vss cparasitic c=5f
+xwire_nr nr vss cparasitic c=5f
+
 .ends pdnet

@@ -48,4 +48,15 @@ xsw6 o1 pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsw7 a pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsw8 o2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
+* wire loads
+xwire_a a vss cparasitic c=5f
+xwire_o1 o1 vss cparasitic c=5f
+xwire_o2 o2 vss cparasitic c=5f
+xwire_trip trip vss cparasitic c=5f
+xwire_tripb tripb vss cparasitic c=5f
+xwire_n1 n1 vss cparasitic c=5f
+xwire_n2 n2 vss cparasitic c=5f
+xwire_hys hys vss cparasitic c=5f
+xwire_data data vss cparasitic c=5f
+
 .ends slicer
