@@ -61,7 +61,7 @@ set trim_vcm = "vcm"
 .control
 if trim_ok = 1
   save v(data) v(blank) v(ramp_data) v(inp) v(inn) i(viop)
-  tran 0.2u 530u 0 0.2u
+  tran 0.4u 530u 0 0.4u
   wrdata threshold.txt v(data) v(blank) v(ramp_data)
   linearize v(inp) v(inn) i(viop)
   let window = (time ge 450u) * (time lt 530u)
