@@ -21,24 +21,47 @@ Every figure below is from the schematic (no block is drawn yet), simulated in n
 the corner named, by the bench named. Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`.
 
-Hand runs (`make sim`) of this version, schematic, at the corner's own supply and temperature:
+All figures are from the schematic; no block is drawn yet. "sign-off" marks a run of `signoff sim` or
+`signoff run` on signoff/hoist_wake.toml, "hand" a run of `make sim`, each at the corner's own supply and
+temperature unless a supply is named.
 
-| figure | limit | tt | slow | fast | bench |
+| figure | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
-| largest pulse-width error | 40 % | 5.5 % | 7.1 % | 38.0 % | pattern |
-| trim code found at 27 C, 3.3 V | | 9 | 15 | 6 | pattern |
-| wake time after release, carrier present | 100 us | 71.5 | | 64.3 | wake |
-| slicer edges after an idle release | 0 | 0 | | 2 | wake |
-| active supply current | 80 uA | 20.3 | | 25.1 | supply |
-| power-down current, both supplies | 0.5 uA | 0.0002 | | 0.048 | supply |
-| VCM follower phase margin | 45 deg | 49.7 | | | stability |
-| bias settling after release or ramp | 20 us | 8.8 | | | startup |
+| pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | tt sign-off, slow and fast hand |
+| largest pulse-width error | 40 % | 5.6 % | 7.1 % | 8.5 % | tt sign-off, slow and fast hand |
+| trim code found at 27 C, 3.3 V | | 9 | 15 | 3 | pattern bench |
+| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 117.4 / 132.1 | 124.9 / 142.7 | 106.4 / 118.9 | bandpass, sign-off |
+| Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.34 / 5.47 | 5.17 / 5.32 | 5.63 / 5.75 | bandpass, sign-off |
+| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 19.2 / 17.7 | 18.1 / 16.2 | 20.9 / 19.6 | bandpass, sign-off |
+| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 91.4 / 155.8 | 73.8 / 126.0 | 115.6 / 196.5 | bandpass, sign-off |
+| wake time after release, carrier present | 100 us | 70.1 | | 63.6 | tt hand, fast sign-off |
+| slicer edges after an idle release | 0 | 0 | | 2 | tt hand, fast sign-off |
+| active supply current | 80 uA | 20.8 | | 25.8 | tt hand, fast sign-off |
+| power-down current, both supplies | 0.5 uA | 0.0002 | | 0.049 | tt hand, fast sign-off |
+| VCM follower phase margin | 45 deg | 49.7 | | | stability, sign-off |
+| VCM output impedance at 125 kHz | 250 Ohm (budget) | 138 | | | stability, sign-off |
+| bias settling after release or ramp | 20 us | 8.8 | | | startup, sign-off |
 
-The bandpass bench on the schematic of the filter core (signoff sim, tt, 3.3 V) gives f0 126.1 kHz at code 8,
-Q 5.43 from the band-pass response (5.23 from the low-pass and 5.41 from the high-pass), a peak gain of 0.90 and
-18.3 dB of rejection at 250 kHz; that run was made before the trim law and ib1_1 were changed. The whole
-`signoff run` and its verdict are recorded by CI; rows that it finds unmet are in `signoff/pending`.
+The whole `signoff run` is made by CI; its verdict is SIGNOFF OPEN while the rows in `signoff/pending` stand.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| inp, inn | in | vdd/2 common mode | coil terminals, 2.4 MOhm from each to vcm |
+| pd_lv | in | VDDD | power-down, high asserted |
+| trim_lv0..3 | in | VDDD | trim code, trim_lv3 the most significant bit; f0 scales with (20 + code)/28 |
+| data | out | VDDD | sliced carrier envelope, high while the carrier is present |
+| vdd | supply | 2.7 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters and the data driver |
+| vss | supply | 0 V | ground |
+
+The blocks keep the ports of the architecture with these changes. The conveyor has a vcm port, because its O
+stage and references need the filter ground. Its X stage is a weak-inversion PMOS pair whose output current is
+conveyed to X, Z and ZC; this holds as a conveyor only while X sits on vcm, which every instance does. The VCM
+follower is a cell of its own (vcmbuf), so that its loop can be opened in the stability bench. Every bias output
+sources its current from vdd into a diode of the consumer, except ith, which ends on the slicer's reference
+resistor. D1's O+ output carries 26 units of the O stage (about 43 uS) to the rectifier in every instance.
 
 ## Use
 
