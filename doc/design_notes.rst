@@ -84,7 +84,10 @@ f0 follows the supply
    142.7 kHz and at fast and 2.7 V 106.4 kHz, outside 115 to 135 kHz. The bias outputs and the conveyor tails
    have too little supply rejection. This is open.
 
-Idle toggles at fast
+Idle toggles after release
    At fast (3.6 V, 125 C) the slicer toggles twice after a release with the input idle, in the wake bench and
-   in the threshold bench. The settling of the filter offset and of the rectifier servo outlasts blank there.
-   This is open.
+   in the threshold bench, and under signoff run about half of the typical mismatch samples of the threshold
+   bench toggle once or twice. In the same samples the ramped rectifier and slicer trip at the start of their
+   ramp, right after blank ends, so their measured threshold is too low (down to 1.7 mV at the coil). The
+   settling of the filter offset and of the rectifier servo outlasts blank, as the design review foresaw in
+   R3. This is open.

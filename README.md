@@ -42,7 +42,11 @@ temperature unless a supply is named.
 | VCM output impedance at 125 kHz | 250 Ohm (budget) | 138 | | | stability, sign-off |
 | bias settling after release or ramp | 20 us | 8.8 | | | startup, sign-off |
 
-The whole `signoff run` is made by CI; its verdict is SIGNOFF OPEN while the rows in `signoff/pending` stand.
+A whole `signoff run` of this version (.ci/run in a fresh clone, 50 minutes of benches on 8 cores) ended SIGNOFF
+OPEN. It met pattern_typical, pattern and pulse_width at tt, slow and fast, and also trim_reaches_down,
+trim_reaches_up, q, rejection_250k, wake_time, active_current, powerdown_current, stability and startup. f0,
+wake_glitches, threshold and idle_toggles were missed, and the model, logic and flow rows have no bench yet; each
+stands in `signoff/pending` with its reason.
 
 ## Ports
 
