@@ -89,10 +89,10 @@ foreach code {codes}
   alterparam search = 0
   alterparam code = $code
   reset
-  save v(bp) v(inp) v(inn) v(xfilter.{lp_node}) i(vlp) i(vhp)
+  save v(bp) v(inp) v(inn) v(xfilter.lowpass) i(vlp) i(vhp)
   ac dec 200 10k 10meg
   let vin = v(inp) - v(inn)
-  wrdata corner_$code real(v(bp) / vin) imag(v(bp) / vin) real(v(xfilter.{lp_node}) / vin) imag(v(xfilter.{lp_node}) / vin) real(i(vhp) / vin) imag(i(vhp) / vin) real(i(vlp) / vin) imag(i(vlp) / vin)
+  wrdata corner_$code real(v(bp) / vin) imag(v(bp) / vin) real(v(xfilter.lowpass) / vin) imag(v(xfilter.lowpass) / vin) real(i(vhp) / vin) imag(i(vhp) / vin) real(i(vlp) / vin) imag(i(vlp) / vin)
 end
 .endc
 """
@@ -125,7 +125,6 @@ def deck(title, header, netlist, body, code):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    lp_node = "lowpass"
 
     ngspice(folder, "search", deck("bandpass trim search", header, netlist, SEARCH.format(codes=" ".join(map(str, CODES))), RESET_CODE))
     f0 = {}
@@ -139,7 +138,7 @@ def main():
     print(f"f0_highest_code_khz = {max(f0.values()) / 1e3:.3f}")
 
     codes = sorted({trimmed, RESET_CODE})
-    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes)), lp_node=lp_node), RESET_CODE))
+    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes))), RESET_CODE))
     for code in codes:
         data = read(folder / f"corner_{code}", 9)
         frequency = data[:, 0]

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a design failure met while the blocks were built, with its cause and the fix. Figures are from
-schematic simulations at the corner named.
+schematic simulations at the corner named. Those in the filter and bias entries come from block benches run while
+sizing, which are not kept; those in the receiver entries name their bench.
 
 Filter
 ------

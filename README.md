@@ -21,26 +21,26 @@ Every figure below is from the schematic (no block is drawn yet), simulated in n
 the corner named, by the bench named. Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`.
 
-All figures are from the schematic; no block is drawn yet. "sign-off" marks a run of `signoff sim` or
-`signoff run` on signoff/hoist_wake.toml, "hand" a run of `make sim`, each at the corner's own supply and
-temperature unless a supply is named.
+All figures are from the schematic; no block is drawn yet. They come from one whole `signoff run` of
+signoff/hoist_wake.toml (.ci/run in a fresh clone), each at the corner's own supply and temperature unless a
+supply is named. Threshold figures are per mismatch sample and are given in signoff/pending.
 
-| figure | limit | tt | slow | fast | source |
+| figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | tt sign-off, slow and fast hand |
-| largest pulse-width error | 40 % | 5.6 % | 7.1 % | 8.5 % | tt sign-off, slow and fast hand |
-| trim code found at 27 C, 3.3 V | | 9 | 15 | 3 | pattern bench |
-| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 117.4 / 132.1 | 124.9 / 142.7 | 106.4 / 118.9 | bandpass, sign-off |
-| Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.34 / 5.47 | 5.17 / 5.32 | 5.63 / 5.75 | bandpass, sign-off |
-| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 19.2 / 17.7 | 18.1 / 16.2 | 20.9 / 19.6 | bandpass, sign-off |
-| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 91.4 / 155.8 | 73.8 / 126.0 | 115.6 / 196.5 | bandpass, sign-off |
-| wake time after release, carrier present | 100 us | 70.1 | | 63.6 | tt hand, fast sign-off |
-| slicer edges after an idle release | 0 | 0 | | 2 | tt hand, fast sign-off |
-| active supply current | 80 uA | 20.8 | | 25.8 | tt hand, fast sign-off |
-| power-down current, both supplies | 0.5 uA | 0.0002 | | 0.049 | tt hand, fast sign-off |
-| VCM follower phase margin | 45 deg | 49.7 | | | stability, sign-off |
-| VCM output impedance at 125 kHz | 250 Ohm (budget) | 138 | | | stability, sign-off |
-| bias settling after release or ramp | 20 us | 8.8 | | | startup, sign-off |
+| pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
+| largest pulse-width error | 40 % | 5.6 % | 7.1 % | 8.5 % | pattern |
+| trim code found at 27 C, 3.3 V | | 9 | 15 | 3 | pattern |
+| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 117.4 / 132.1 | 124.9 / 142.7 | 106.4 / 118.9 | bandpass |
+| Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.34 / 5.47 | 5.17 / 5.32 | 5.63 / 5.75 | bandpass |
+| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 19.2 / 17.7 | 18.1 / 16.2 | 20.9 / 19.6 | bandpass |
+| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 91.4 / 155.8 | 73.8 / 126.0 | 115.6 / 196.5 | bandpass |
+| wake time after release, carrier present | 100 us | 70.3 | 72.8 | 63.6 | wake |
+| slicer edges after an idle release | 0 | 0 | 0 | 2 | wake |
+| active supply current | 80 uA | 20.8 | | 25.8 | supply |
+| power-down current, both supplies | 0.5 uA | 0.0002 | | 0.049 | supply |
+| VCM follower phase margin | 45 deg | 49.7 | 50.7 | 49.0 | stability |
+| VCM output impedance at 125 kHz | 250 Ohm (budget) | 138 | 208 | 104 | stability |
+| bias settling after release or ramp | 20 us | 8.8 | 8.9 | 8.7 | startup |
 
 A whole `signoff run` of this version (.ci/run in a fresh clone, 50 minutes of benches on 8 cores) ended SIGNOFF
 OPEN. It met pattern_typical, pattern and pulse_width at tt, slow and fast, and also trim_reaches_down,
