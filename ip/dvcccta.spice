@@ -13,16 +13,27 @@ xm5 xleft y1 xtail xtail sg13_hv_pmos w=80u l=1u ng=8 $ wide for weak inversion 
 xm6 xright y2 xtail xtail sg13_hv_pmos w=80u l=1u ng=8 $ wide for weak inversion at 0.3 ua, own well
 xm7 xleft xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ small area keeps the mirror pole high
 xm8 xright xright vss vss sg13_hv_nmos w=4u l=2u ng=1 $ small area keeps the mirror pole high
-xm9 xup xright vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 copy of right half
+xm9 xup_c xright vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 copy of right half
 xm10 xup xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ small area keeps the mirror pole high
 
 * conveyed currents
 xm11 x xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ 1:1 with xm10
-xm12 x xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
+xm12 x_c xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
 xm13 z xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ 1:1 with xm10
-xm14 z xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
+xm14 z_c xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
 xm15 zc xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ 1:1 with xm10
-xm16 zc xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
+xm16 zc_c xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
+
+* x stage cascodes
+* hv nmos at l = 2u changes its current by 6 to 9 %/V, so every nmos copy sits under a cascode biased at
+* two stacked v_gs, which holds its drain at the diode's own v_gs.
+xm50 xcas xtailgate vdd vdd sg13_hv_pmos w=3u l=4u ng=1 $ one tail unit feeds the cascode bias
+xm51 xcas xcas xstack vss sg13_hv_nmos w=0.45u l=2u ng=1 $ upper diode, same density as the x loads
+xm52 xstack xstack vss vss sg13_hv_nmos w=0.45u l=2u ng=1 $ lower diode, same density as the x loads
+xm53 xup xcas xup_c vss sg13_hv_nmos w=4u l=1u ng=1 $ cascode of xm9
+xm54 x xcas x_c vss sg13_hv_nmos w=4u l=1u ng=1 $ cascode of xm12
+xm55 z xcas z_c vss sg13_hv_nmos w=4u l=1u ng=1 $ cascode of xm14
+xm56 zc xcas zc_c vss sg13_hv_nmos w=4u l=1u ng=1 $ cascode of xm16
 
 * o stage bias
 xm17 ib2 ib2 vss vss sg13_hv_nmos w=4u l=4u ng=1 $ long l for tail ratio matching
@@ -35,22 +46,32 @@ xm21 oleft z otail otail sg13_hv_pmos w=80u l=1u ng=8 $ same as the x pair, so n
 xm22 oright vcm otail otail sg13_hv_pmos w=80u l=1u ng=8 $ same as the x pair, so n cancels in a0 and q
 xm23 oleft oleft vss vss sg13_hv_nmos w=2u l=3u ng=1 $ unit of the o+ mirror
 xm24 oright oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ unit of the o- mirror
-xm25 oup oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 copy of right half
+xm25 oup_c oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 copy of right half
 xm26 oup oup vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ unit of the o+ mirror
-xm27 odown oleft vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 copy of left half
+xm27 odown_c oleft vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 copy of left half
 xm28 odown odown vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ unit of the o- mirror
 
 * o+ scaled by 26
 * every instance carries this mirror and burns its 1.9 ua. a separate scaled pair for d1
 * alone would cost as much and add an offset of its own.
 xm29 op oup vdd vdd sg13_hv_pmos w=104u l=3u ng=26 $ 26 units of the raised gm1 give 43 us to iop
-xm30 op oleft vss vss sg13_hv_nmos w=52u l=3u ng=26 $ 26 units of the raised gm1 give 43 us to iop
+xm30 op_c oleft vss vss sg13_hv_nmos w=52u l=3u ng=26 $ 26 units of the raised gm1 give 43 us to iop
 
 * o- and its copy
 xm31 on odown vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ 1:1 with xm28
-xm32 on oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 with xm24
+xm32 on_c oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 with xm24
 xm33 onc odown vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ 1:1 with xm28
-xm34 onc oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 with xm24
+xm34 onc_c oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 with xm24
+
+* o stage cascodes
+xm57 ocas otailgate vdd vdd sg13_hv_pmos w=3u l=4u ng=1 $ one tail unit feeds the cascode bias
+xm58 ocas ocas ostack vss sg13_hv_nmos w=0.42u l=3u ng=1 $ upper diode, same density as the o loads
+xm59 ostack ostack vss vss sg13_hv_nmos w=0.42u l=3u ng=1 $ lower diode, same density as the o loads
+xm60 oup ocas oup_c vss sg13_hv_nmos w=2u l=1u ng=1 $ cascode of xm25
+xm61 odown ocas odown_c vss sg13_hv_nmos w=2u l=1u ng=1 $ cascode of xm27
+xm62 op ocas op_c vss sg13_hv_nmos w=52u l=1u ng=26 $ cascode of xm30
+xm63 on ocas on_c vss sg13_hv_nmos w=2u l=1u ng=1 $ cascode of xm32
+xm64 onc ocas onc_c vss sg13_hv_nmos w=2u l=1u ng=1 $ cascode of xm34
 
 * power-down
 xm35 pdb pd vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum inverter
@@ -68,5 +89,7 @@ xm46 otailgate pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
 xm47 xup pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
 xm48 oup pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
 xm49 odown pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm65 xcas pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm66 ocas pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
 
 .ends
