@@ -3,7 +3,7 @@ BENCH ?= pattern
 CORNER ?= tt
 TEMP ?=
 VDD ?=
-SIZES ?= ip/sizes.spice
+SIZED ?= ip
 
 sim_conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
@@ -17,7 +17,7 @@ build/design/nmos.npz: design/tables.py benches/header.py
 	$(PYTHON) design/tables.py build/design
 
 size: tables
-	$(PYTHON) design/size.py design/targets.toml build/design $(SIZES)
+	$(PYTHON) design/size.py design/targets.toml build/design ip $(SIZED)
 
 sim:
 	$(PYTHON) benches/run.py $(BENCH) $(sim_conditions)

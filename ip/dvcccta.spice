@@ -1,3 +1,4 @@
+* widths of the devices in design/targets.toml are written by design/size.py
 .subckt dvcccta y1 y2 x z zc op on onc ib1 ib2 vcm vdd vss pd
 
 * x stage bias
@@ -9,20 +10,20 @@ xm4 xtail xtailgate vdd vdd sg13_hv_pmos w=51u l=4u ng=17 $ 17:4 sets rx2 and rx
 * x stage pair and loads
 * x returns to vcm in every instance, so the x follower is reduced to a pmos pair with
 * 1/rx = i_tail/(2 n ut). the pair compresses where a class-ab stage would expand.
-xm5 xleft y1 xtail xtail sg13_hv_pmos w=80u l=1u ng=8 $ wide for weak inversion at 0.3 ua, own well
-xm6 xright y2 xtail xtail sg13_hv_pmos w=80u l=1u ng=8 $ wide for weak inversion at 0.3 ua, own well
-xm7 xleft xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ small area keeps the mirror pole high
-xm8 xright xright vss vss sg13_hv_nmos w=4u l=2u ng=1 $ small area keeps the mirror pole high
-xm9 xup_c xright vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 copy of right half
-xm10 xup xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ small area keeps the mirror pole high
+xm5 xleft y1 xtail xtail sg13_hv_pmos w=77.87u l=1u ng=8 $ wide for weak inversion at 0.3 ua, own well
+xm6 xright y2 xtail xtail sg13_hv_pmos w=77.87u l=1u ng=8 $ wide for weak inversion at 0.3 ua, own well
+xm7 xleft xleft vss vss sg13_hv_nmos w=3.96u l=2u ng=1 $ small area keeps the mirror pole high
+xm8 xright xright vss vss sg13_hv_nmos w=3.96u l=2u ng=1 $ small area keeps the mirror pole high
+xm9 xup_c xright vss vss sg13_hv_nmos w=3.96u l=2u ng=1 $ 1:1 copy of right half
+xm10 xup xup vdd vdd sg13_hv_pmos w=8.07u l=2u ng=1 $ small area keeps the mirror pole high
 
 * conveyed currents
-xm11 x xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ 1:1 with xm10
-xm12 x_c xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
-xm13 z xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ 1:1 with xm10
-xm14 z_c xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
-xm15 zc xup vdd vdd sg13_hv_pmos w=8u l=2u ng=1 $ 1:1 with xm10
-xm16 zc_c xleft vss vss sg13_hv_nmos w=4u l=2u ng=1 $ 1:1 with xm7
+xm11 x xup vdd vdd sg13_hv_pmos w=8.07u l=2u ng=1 $ 1:1 with xm10
+xm12 x_c xleft vss vss sg13_hv_nmos w=3.96u l=2u ng=1 $ 1:1 with xm7
+xm13 z xup vdd vdd sg13_hv_pmos w=8.07u l=2u ng=1 $ 1:1 with xm10
+xm14 z_c xleft vss vss sg13_hv_nmos w=3.96u l=2u ng=1 $ 1:1 with xm7
+xm15 zc xup vdd vdd sg13_hv_pmos w=8.07u l=2u ng=1 $ 1:1 with xm10
+xm16 zc_c xleft vss vss sg13_hv_nmos w=3.96u l=2u ng=1 $ 1:1 with xm7
 
 * x stage cascodes
 * hv nmos at l = 2u changes its current by 6 to 9 %/V, so every nmos copy sits under a cascode biased at
@@ -42,26 +43,26 @@ xm19 otailgate otailgate vdd vdd sg13_hv_pmos w=21u l=4u ng=7 $ unit 3u/4u, 7 un
 xm20 otail otailgate vdd vdd sg13_hv_pmos w=27u l=4u ng=9 $ 9:7 raises gm1 to cover the loop excess phase
 
 * o stage pair and loads
-xm21 oleft z otail otail sg13_hv_pmos w=80u l=1u ng=8 $ same as the x pair, so n cancels in a0 and q
-xm22 oright vcm otail otail sg13_hv_pmos w=80u l=1u ng=8 $ same as the x pair, so n cancels in a0 and q
-xm23 oleft oleft vss vss sg13_hv_nmos w=2u l=3u ng=1 $ unit of the o+ mirror
-xm24 oright oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ unit of the o- mirror
-xm25 oup_c oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 copy of right half
-xm26 oup oup vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ unit of the o+ mirror
-xm27 odown_c oleft vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 copy of left half
-xm28 odown odown vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ unit of the o- mirror
+xm21 oleft z otail otail sg13_hv_pmos w=77.87u l=1u ng=8 $ same as the x pair, so n cancels in a0 and q
+xm22 oright vcm otail otail sg13_hv_pmos w=77.87u l=1u ng=8 $ same as the x pair, so n cancels in a0 and q
+xm23 oleft oleft vss vss sg13_hv_nmos w=1.95u l=3u ng=1 $ unit of the o+ mirror
+xm24 oright oright vss vss sg13_hv_nmos w=1.95u l=3u ng=1 $ unit of the o- mirror
+xm25 oup_c oright vss vss sg13_hv_nmos w=1.95u l=3u ng=1 $ 1:1 copy of right half
+xm26 oup oup vdd vdd sg13_hv_pmos w=4.07u l=3u ng=1 $ unit of the o+ mirror
+xm27 odown_c oleft vss vss sg13_hv_nmos w=1.95u l=3u ng=1 $ 1:1 copy of left half
+xm28 odown odown vdd vdd sg13_hv_pmos w=4.07u l=3u ng=1 $ unit of the o- mirror
 
 * o+ scaled by 26
 * every instance carries this mirror and burns its 1.9 ua. a separate scaled pair for d1
 * alone would cost as much and add an offset of its own.
-xm29 op oup vdd vdd sg13_hv_pmos w=104u l=3u ng=26 $ 26 units of the raised gm1 give 43 us to iop
-xm30 op_c oleft vss vss sg13_hv_nmos w=52u l=3u ng=26 $ 26 units of the raised gm1 give 43 us to iop
+xm29 op oup vdd vdd sg13_hv_pmos w=105.82u l=3u ng=26 $ 26 units of the raised gm1 give 43 us to iop
+xm30 op_c oleft vss vss sg13_hv_nmos w=50.70u l=3u ng=26 $ 26 units of the raised gm1 give 43 us to iop
 
 * o- and its copy
-xm31 on odown vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ 1:1 with xm28
-xm32 on_c oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 with xm24
-xm33 onc odown vdd vdd sg13_hv_pmos w=4u l=3u ng=1 $ 1:1 with xm28
-xm34 onc_c oright vss vss sg13_hv_nmos w=2u l=3u ng=1 $ 1:1 with xm24
+xm31 on odown vdd vdd sg13_hv_pmos w=4.07u l=3u ng=1 $ 1:1 with xm28
+xm32 on_c oright vss vss sg13_hv_nmos w=1.95u l=3u ng=1 $ 1:1 with xm24
+xm33 onc odown vdd vdd sg13_hv_pmos w=4.07u l=3u ng=1 $ 1:1 with xm28
+xm34 onc_c oright vss vss sg13_hv_nmos w=1.95u l=3u ng=1 $ 1:1 with xm24
 
 * o stage cascodes
 xm57 ocas otailgate vdd vdd sg13_hv_pmos w=3u l=4u ng=1 $ one tail unit feeds the cascode bias

@@ -1,3 +1,4 @@
+* widths of the devices in design/targets.toml are written by design/size.py
 .subckt rectifier in out ibr vcm vdd vss pd
 
 * bias from ibr
@@ -17,8 +18,8 @@ xmq4 q3 ibr q4 vss sg13_hv_nmos w=1u l=4u ng=1
 xmq5 q4 ibr vss vss sg13_hv_nmos w=1u l=4u ng=1
 
 * input loop amplifier
-xma1 da vcm tail vss sg13_hv_nmos w=1u l=8u ng=1 ; moderate inversion, more slew for a given gm
-xma2 gn in tail vss sg13_hv_nmos w=1u l=8u ng=1
+xma1 da vcm tail vss sg13_hv_nmos w=1.00u l=8u ng=1 ; moderate inversion, more slew for a given gm
+xma2 gn in tail vss sg13_hv_nmos w=1.00u l=8u ng=1
 xma3 da da vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xma4 gn da vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xcc gn vss cap_cmim w=5u l=5u ; 38 fF keeps the loop crossover below the input pole

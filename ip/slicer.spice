@@ -1,3 +1,4 @@
+* widths of the devices in design/targets.toml are written by design/size.py
 .subckt slicer env ith ibs blank data vdd vddd vss pd
 
 * envelope
@@ -17,8 +18,8 @@ xmp1 tail bp vdd vdd sg13_hv_pmos w=4u l=4u ng=4 ; 100 nA tail
 xmp2 o2 bp vdd vdd sg13_hv_pmos w=8u l=4u ng=8 ; 200 nA second stage
 
 * comparator
-xm1 a env tail vdd sg13_hv_pmos w=8u l=4u ng=2 ; 64 um2 pair keeps the offset near 1 mV
-xm2 o1 ith tail vdd sg13_hv_pmos w=8u l=4u ng=2
+xm1 a env tail vdd sg13_hv_pmos w=8.00u l=4u ng=2 ; 64 um2 pair keeps the offset near 1 mV
+xm2 o1 ith tail vdd sg13_hv_pmos w=8.00u l=4u ng=2
 xm3 a a vss vss sg13_hv_nmos w=2u l=4u ng=1
 xm4 o1 a vss vss sg13_hv_nmos w=2u l=4u ng=1
 xm5 o2 o1 vss vss sg13_hv_nmos w=4u l=4u ng=2 ; twice the load density, no systematic offset
