@@ -1,6 +1,6 @@
 * supplies, power-down release and trim lines; the deck gives release_run
-.param search=1 code=8 emf=0 tone={search*2m}
-.param release={search*2u+(1-search)*release_run}
+.param search=1 code=8 emf=0 tone=0
+.param idle={(1-search)*vlogic}
 .param vsup={search*3.3+(1-search)*vdd}
 .param vlogic={search*1.2+(1-search)*vddd}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
@@ -8,7 +8,7 @@
 
 vsup vdd 0 {vsup}
 vlogic vddd 0 {vlogic}
-vpd pd_source 0 pwl(0 {vlogic} {release} {vlogic} {release+100n} 0)
+vpd pd_source 0 pwl(0 {idle} {release_run} {idle} {release_run+100n} 0)
 rpd pd_source pd_lv 10k
 vtrim0 trim_source0 0 {bit0*vlogic}
 vtrim1 trim_source1 0 {bit1*vlogic}

@@ -1,4 +1,4 @@
-* hoist-wake pattern: 10110010 at 8 kbit/s from 10 mV peak at the coil
+* hoist-wake pattern: 10110010, eight bits of carrier and eight of silence at 8 kbit/s from 10 mV peak at the coil
 .include ../ip/dvcccta.spice
 .include ../ip/filter_core.spice
 .include ../ip/bias.spice
@@ -12,8 +12,9 @@
 .param release_run=10u
 .include receiver_drive.inc
 
-* release at 10 us, then 10110010 from 150 us, 125 us a bit, 1 us edges
-vmod modulation 0 pwl(0 0 150u 0 151u 1 275u 1 276u 0 400u 0 401u 1 650u 1 651u 0 900u 0 901u 1 1025u 1 1026u 0)
+* release at 10 us, then 10110010 11111111 00000000 from 150 us, 125 us a bit, 1 us edges
+vmod modulation 0 pwl(0 0 150u 0 151u 1 275u 1 276u 0 400u 0 401u 1 650u 1 651u 0 900u 0 901u 1 1025u 1 1026u 0
++ 1150u 0 1151u 1 2150u 1 2151u 0)
 
 .include trim_search.inc
 
@@ -28,7 +29,7 @@ if trim_ok = 1
   alterparam emf = $&emf_peak
   reset
   save v(data) v(inp) v(inn)
-  tran 0.2u 1.3m 0 0.2u
+  tran 0.2u 3.2m 0 0.2u
   let coil = v(inp) - v(inn)
   meas tran coil_peak max coil from=550u to=650u
   let coil_peak_mv = coil_peak * 1k

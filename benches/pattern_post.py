@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Decodes the pattern bench's slicer output against 10110010."""
+"""Decodes the pattern bench's slicer output against the sent bits."""
 import os
 import sys
 from pathlib import Path
@@ -9,10 +9,10 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import pulses  # noqa: E402
 
-PATTERN = "10110010"
+PATTERN = "10110010" "11111111" "00000000"
 START = 150e-6
 BIT = 125e-6
-END = 1.29e-3
+END = 3.19e-3
 
 
 def main():

@@ -1,81 +1,130 @@
-* trim search at 27 C and 3.3 V, in the time domain from a power-down release, because Newton iteration
-* does not reliably find the receiver's active operating point for an ac analysis. The deck gives .param
-* search, code and tone, feeds vdd from {search*3.3+(1-search)*vdd}, releases pd_lv at 2 us while search
-* is 1, adds {tone} at 112.5 kHz and 137.5 kHz to the coil's induced voltage, drives trim_lv0..3 from
-* vtrim0..3, and sets trim_bp to the bp node and trim_vcm to the vcm node. f0 and Q come from the
-* band-pass response v(bp)/v(inp,inn) at the two tones, over 150 us to 230 us, which holds whole cycles
-* of both tones and of 125 kHz. The code is estimated at code 8, measured again at the estimate, and
-* estimated once more; trim_f0_khz is the f0 that the last measurement and the trim law give for it.
+* trim search at 27 C and 3.3 V by .ac of the band-pass response v(bp, vcm)/v(inp, inn)
+* f0 is the geometric mean of the -3 dB points. Codes 8 and 7 are measured first, the secant between them
+* gives the next code, and the search then steps from the best code toward 125 kHz until the neighbour on that
+* side has been measured, so the code closest to 125 kHz is found with four or five sweeps.
 .control
-alterparam search = 1
-reset
-option temp = 27
 setplot const
-let trim_code = 8
+let trim_f0 = vector(16) * 0
+let trim_quality = vector(16) * 0
+let trim_next = 8
 let trim_ok = 1
-let trim_f0 = 0
-let trim_q = 0
-let trim_pass = 0
-while trim_pass < 2
-  let trim_bit0 = 1.2 * (trim_code - 2 * floor(trim_code / 2))
-  let trim_bit1 = 1.2 * (floor(trim_code / 2) - 2 * floor(trim_code / 4))
-  let trim_bit2 = 1.2 * (floor(trim_code / 4) - 2 * floor(trim_code / 8))
-  let trim_bit3 = 1.2 * floor(trim_code / 8)
-  alter vtrim0 dc = $&trim_bit0
-  alter vtrim1 dc = $&trim_bit1
-  alter vtrim2 dc = $&trim_bit2
-  alter vtrim3 dc = $&trim_bit3
+let trim_sweeps = 0
+let trim_centre = 0
+let trim_width = 1
+while trim_next >= 0
+  alterparam search = 1
+  alterparam code = $&trim_next
+  reset
+  option temp = 27
   save v($trim_bp) v($trim_vcm) v(inp) v(inn)
-  tran 0.2u 230u 0 0.2u
-  linearize v($trim_bp) v($trim_vcm) v(inp) v(inn)
-  let trim_time = time
-  let trim_window = (trim_time ge 150u) * (trim_time lt 230u)
-  let trim_band = v($trim_bp) - v($trim_vcm)
-  let trim_input = v(inp) - v(inn)
-  let trim_u = vector(2)
-  let trim_f = vector(2)
-  let trim_f[0] = 112.5k
-  let trim_f[1] = 137.5k
+  ac dec 200 40k 400k
+  set trim_plot = $curplot
+  let trim_h = mag((v($trim_bp) - v($trim_vcm)) / (v(inp) - v(inn)))
+  let trim_fr = real(frequency)
+  let trim_n = length(trim_h)
+  let trim_top = 0
+  let trim_at = 0
   let trim_k = 0
-  while trim_k < 2
-    let trim_c = cos(2 * pi * trim_f[trim_k] * trim_time) * trim_window
-    let trim_s = sin(2 * pi * trim_f[trim_k] * trim_time) * trim_window
-    let trim_bi = mean(trim_band * trim_c)
-    let trim_bq = -mean(trim_band * trim_s)
-    let trim_ii = mean(trim_input * trim_c)
-    let trim_iq = -mean(trim_input * trim_s)
-    let trim_u[trim_k] = (trim_iq * trim_bi - trim_ii * trim_bq) / (trim_ii * trim_bi + trim_iq * trim_bq)
+  while trim_k < trim_n
+    if trim_h[trim_k] > trim_top
+      let trim_top = trim_h[trim_k]
+      let trim_at = trim_k
+    end
     let trim_k = trim_k + 1
   end
-  let trim_square = trim_f[0] * trim_f[1] * (trim_u[1] * trim_f[0] - trim_u[0] * trim_f[1]) / (trim_u[1] * trim_f[1] - trim_u[0] * trim_f[0])
-  let trim_measured = 0
-  if trim_square > 0
-    let trim_measured = sqrt(trim_square)
+  let trim_level = trim_top / sqrt(2)
+  let trim_low = 0
+  let trim_k = trim_at
+  while trim_k > 0
+    if trim_h[trim_k - 1] < trim_level
+      let trim_share = (trim_level - trim_h[trim_k - 1]) / (trim_h[trim_k] - trim_h[trim_k - 1])
+      let trim_low = exp(ln(trim_fr[trim_k - 1]) + trim_share * ln(trim_fr[trim_k] / trim_fr[trim_k - 1]))
+      break
+    end
+    let trim_k = trim_k - 1
   end
-  let const.trim_f0 = trim_measured
-  let const.trim_q = trim_u[0] * trim_f[0] * trim_measured / (trim_f[0] ^ 2 - trim_square)
+  let trim_high = 0
+  let trim_k = trim_at
+  while trim_k < trim_n - 1
+    if trim_h[trim_k + 1] < trim_level
+      let trim_share = (trim_h[trim_k] - trim_level) / (trim_h[trim_k] - trim_h[trim_k + 1])
+      let trim_high = exp(ln(trim_fr[trim_k]) + trim_share * ln(trim_fr[trim_k + 1] / trim_fr[trim_k]))
+      break
+    end
+    let trim_k = trim_k + 1
+  end
+  let const.trim_centre = 0
+  let const.trim_width = 1
+  if trim_low > 0 and trim_high > 0
+    let const.trim_centre = sqrt(trim_low * trim_high)
+    let const.trim_width = trim_high - trim_low
+  end
   setplot const
-  if trim_f0 < 50k or trim_f0 > 250k
+  destroy $trim_plot
+
+  let trim_sweeps = trim_sweeps + 1
+  if trim_centre = 0
     let trim_ok = 0
     break
   end
-  let trim_measured_code = trim_code
-  let trim_code = floor(125k / trim_f0 * (20 + trim_code) - 20 + 0.5)
-  if trim_code < 0
-    let trim_code = 0
+  let trim_f0[trim_next] = trim_centre
+  let trim_quality[trim_next] = trim_centre / trim_width
+
+  let trim_best = -1
+  let trim_k = 0
+  while trim_k < 16
+    if trim_f0[trim_k] > 0
+      if trim_best < 0
+        let trim_best = trim_k
+      end
+      if abs(trim_f0[trim_k] - 125k) < abs(trim_f0[trim_best] - 125k)
+        let trim_best = trim_k
+      end
+    end
+    let trim_k = trim_k + 1
   end
-  if trim_code > 15
-    let trim_code = 15
+  if trim_sweeps = 1
+    let trim_next = 7
+  else
+    if trim_sweeps = 2
+      let trim_next = floor(8 + (125k - trim_f0[8]) / (trim_f0[8] - trim_f0[7]) + 0.5)
+      if trim_next < 0
+        let trim_next = 0
+      end
+      if trim_next > 15
+        let trim_next = 15
+      end
+      if trim_f0[trim_next] > 0
+        let trim_next = trim_best
+      end
+    end
+    if trim_f0[trim_next] > 0
+      let trim_next = trim_best + 1
+      if trim_f0[trim_best] > 125k
+        let trim_next = trim_best - 1
+      end
+      if trim_next < 0 or trim_next > 15
+        let trim_next = -1
+      else
+        if trim_f0[trim_next] > 0
+          let trim_next = -1
+        end
+      end
+    end
   end
-  let trim_pass = trim_pass + 1
 end
-let trim_f0_khz = trim_f0 / 1k * (20 + trim_code) / (20 + trim_measured_code)
-if trim_f0_khz < 100 or trim_f0_khz > 150
-  let trim_ok = 0
+let trim_code = -1
+let trim_f0_khz = 0
+let trim_q = 0
+if trim_ok = 1
+  let trim_code = trim_best
+  let trim_f0_khz = trim_f0[trim_best] / 1k
+  let trim_q = trim_quality[trim_best]
 end
 echo trim_code = $&trim_code
 echo trim_f0_khz = $&trim_f0_khz
 echo trim_q = $&trim_q
+echo trim_sweeps = $&trim_sweeps
 alterparam search = 0
 alterparam code = $&trim_code
 reset
