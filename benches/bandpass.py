@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Bandpass bench: trim search at 27 C and 3.3 V, then f0 and Q at the corner from the LP, BP and HP responses."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure import biquad  # noqa: E402
 
-TARGET = 125e3
 RESET_CODE = 8
 CODES = range(16)
 
@@ -67,16 +67,21 @@ xloadt ith ith 0 0 sg13_hv_nmos w=2u l=4u
 
 SEARCH = """
 .control
+set trim_bp = "bp"
+set trim_vcm = "vcm"
+.endc
+.include "{root}/benches/trim_search.inc"
+.control
 set wr_singlescale
 set wr_vecnames
-let codes = vector(16)
-foreach code {codes}
+foreach code 0 15
+  alterparam search = 1
   alterparam code = $code
   reset
   option temp = 27
   save v(bp) v(inp) v(inn)
   ac dec 500 30k 480k
-  wrdata search_$code mag(v(bp) / (v(inp) - v(inn)))
+  wrdata reach_$code mag(v(bp) / (v(inp) - v(inn)))
 end
 .endc
 """
@@ -109,6 +114,13 @@ def ngspice(folder, name, text):
         raise SystemExit(f"ngspice failed on {name}: {bad[:3] or done.returncode}")
 
 
+def printed(log, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)", log)
+    if not found:
+        raise SystemExit(f"the search printed no {name}")
+    return float(found[-1])
+
+
 def read(path, columns):
     if not path.exists():
         raise SystemExit(f"{path.name} was not written")
@@ -126,16 +138,19 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    ngspice(folder, "search", deck("bandpass trim search", header, netlist, SEARCH.format(codes=" ".join(map(str, CODES))), RESET_CODE))
-    f0 = {}
-    for code in CODES:
-        data = read(folder / f"search_{code}", 2)
-        f0[code], _, _ = biquad.bandpass(data[:, 0], data[:, 1].astype(complex))
-    trimmed = min(CODES, key=lambda code: abs(f0[code] - TARGET))
+    ngspice(folder, "search", deck("bandpass trim search", header, netlist, SEARCH.format(root=ROOT), RESET_CODE))
+    log = (folder / "search.log").read_text()
+    trimmed = int(printed(log, "trim_code"))
+    if trimmed not in CODES:
+        raise SystemExit(f"the trim search found no code ({trimmed})")
     print(f"trim_code = {trimmed}")
-    print(f"trim_f0_khz = {f0[trimmed] / 1e3:.3f}")
-    print(f"f0_lowest_code_khz = {min(f0.values()) / 1e3:.3f}")
-    print(f"f0_highest_code_khz = {max(f0.values()) / 1e3:.3f}")
+    print(f"trim_f0_khz = {printed(log, 'trim_f0_khz'):.3f}")
+    reach = {}
+    for code in (0, 15):
+        data = read(folder / f"reach_{code}", 2)
+        reach[code], _, _ = biquad.bandpass(data[:, 0], data[:, 1].astype(complex))
+    print(f"f0_lowest_code_khz = {reach[0] / 1e3:.3f}")
+    print(f"f0_highest_code_khz = {reach[15] / 1e3:.3f}")
 
     codes = sorted({trimmed, RESET_CODE})
     ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes))), RESET_CODE))
