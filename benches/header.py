@@ -16,7 +16,7 @@ CORNERS = {
 OPTRAN = "optran 1 1 1 0.2u 250u 20u"
 
 
-def header(corner, temp=None, vdd=None, seed=None):
+def header(corner, temp=None, vdd=None, seed=None, **override):
     if corner not in CORNERS:
         raise SystemExit(f"unknown corner {corner}: {', '.join(CORNERS)}")
     setting = dict(CORNERS[corner])
@@ -24,6 +24,7 @@ def header(corner, temp=None, vdd=None, seed=None):
         setting["temp"] = temp
     if vdd is not None:
         setting["vdd"] = vdd
+    setting.update({key: value for key, value in override.items() if value is not None})
     folder = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if seed else ""
     process = setting["process"]

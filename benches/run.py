@@ -22,6 +22,9 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seed", type=int)
+    parser.add_argument("--process", choices=["tt", "ss", "ff", "sf", "fs"])
+    parser.add_argument("--res", choices=["typ", "wcs", "bcs"])
+    parser.add_argument("--cap", choices=["typ", "wcs", "bcs"])
     parser.add_argument("--folder", default=None)
     arguments = parser.parse_args()
 
@@ -30,7 +33,8 @@ def main():
     name = f"{arguments.bench}_{arguments.corner}_{conditions['temp']:g}C_{conditions['vdd']:g}V"
     folder = Path(arguments.folder or ROOT / "build" / "sim" / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header.header(arguments.corner, arguments.temp, arguments.vdd, arguments.seed)
+    (folder / "header.spice").write_text(header.header(arguments.corner, arguments.temp, arguments.vdd, arguments.seed,
+                                                                process=arguments.process, res=arguments.res, cap=arguments.cap)
                                          + ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 itl4=100 gmin=1e-13\n")
     (folder / ".spiceinit").write_text(header.spiceinit())
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(conditions["vdd"]),
