@@ -26,7 +26,7 @@ if trim_ok = 1
   alterparam emf = $&emf_peak
   reset
   save v(data) v(xrx.run) v(xrx.blank)
-  tran 0.2u 400u 0 0.2u
+  tran 0.2u 480u 0 0.2u
   wrdata wake_carrier.txt v(data) v(xrx.run) v(xrx.blank)
 
   alterparam emf = 0

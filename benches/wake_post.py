@@ -7,18 +7,24 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import pulses, ramp  # noqa: E402
+from measure import pulses  # noqa: E402
+from measure.biquad import MeasureError  # noqa: E402
+from measure.wake import wake  # noqa: E402
 
 RELEASE = 250e-6
+BIT = 125e-6
 IDLE_END = 449e-6
-CARRIER_END = 399e-6
+CARRIER_END = 479e-6
 
 
 def waveform(folder, name, columns, end):
     path = folder / name
     if not path.exists():
         sys.exit(f"{name} was not written, so the transient did not run")
-    data = numpy.loadtxt(path)
+    try:
+        data = numpy.loadtxt(path)
+    except ValueError as error:
+        sys.exit(f"{name} cannot be read: {error}")
     if data.ndim != 2 or data.shape[1] < 2 * columns:
         sys.exit(f"{name} holds no waveform")
     if data[-1, 0] < end:
@@ -33,11 +39,18 @@ def main():
     idle = waveform(folder, "wake_idle.txt", 1, IDLE_END)
 
     time = carrier[:, 0]
-    rising, _, _ = pulses.edges(time, carrier[:, 1], logic / 2)
-    after = [moment for moment in rising if moment > RELEASE]
-    print(f"wake_us = {(after[0] - RELEASE) * 1e6:.2f}" if after else "wake_us = 1000")
-    run, _, _ = pulses.edges(time, carrier[:, 3], supply / 2)
-    _, blank, _ = pulses.edges(time, carrier[:, 5], supply / 2)
+    try:
+        found = wake((time, carrier[:, 1]), (idle[:, 0], idle[:, 1]), logic / 2, RELEASE, BIT, CARRIER_END)
+        run, _, _ = pulses.edges(time, carrier[:, 3], supply / 2)
+        _, blank, _ = pulses.edges(time, carrier[:, 5], supply / 2)
+    except MeasureError as error:
+        sys.exit(f"wake waveforms: {error}")
+    print(f"wake_us = {(found.time - RELEASE) * 1e6:.2f}" if found.valid else "wake_us = 1000")
+    if found.valid:
+        print(f"wake_hold_us = {found.hold * 1e6:.2f}")
+        if found.hold < BIT:
+            print("data was held high only to the end of the carrier run, less than one bit")
+    print(f"carrier_glitches = {found.carrier_glitches}")
     run = [moment for moment in run if moment > RELEASE]
     blank = [moment for moment in blank if moment > RELEASE]
     if run:
@@ -45,7 +58,7 @@ def main():
     if run and blank:
         print(f"blank_after_run_us = {(blank[0] - run[0]) * 1e6:.2f}")
 
-    print(f"idle_glitches = {ramp.toggles(idle[:, 0], idle[:, 1], logic / 2, RELEASE, IDLE_END)}")
+    print(f"idle_glitches = {found.idle_edges}")
 
 
 if __name__ == "__main__":
