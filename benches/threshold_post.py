@@ -9,16 +9,19 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import pulses, ramp  # noqa: E402
+from measure.biquad import MeasureError  # noqa: E402
 
-RAMP_START, RAMP_STOP, RAMP_LOW, RAMP_HIGH = 100e-6, 530e-6, 80e-9, 260e-9
-IDLE_END = 250e-6
+CARRIER = 125e3
+CARRIER_ON = 190e-6
+IDLE_LEAST = 100e-6
+# delay of a ramped envelope after the filter's own 2Q/w0: envelope node (10 us) and comparator (1 us)
+SLICER_DELAY = 11e-6
 
 
 def printed(log, name):
+    """Last value the deck printed under name, or None."""
     found = re.findall(rf"(?m)^{name} = (\S+)", log)
-    if not found:
-        sys.exit(f"the deck printed no {name}")
-    return float(found[-1])
+    return float(found[-1]) if found else None
 
 
 def main():
@@ -27,24 +30,43 @@ def main():
     path = folder / "threshold.txt"
     if not path.exists():
         sys.exit("threshold.txt was not written, so the transient did not run")
-    data = numpy.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 6:
+    try:
+        data = numpy.loadtxt(path)
+    except ValueError as error:
+        sys.exit(f"threshold.txt cannot be read: {error}")
+    if data.ndim != 2 or data.shape[1] < 8:
         sys.exit("threshold.txt holds no waveform")
-    if data[-1, 0] < RAMP_STOP - 1e-6:
-        sys.exit(f"threshold.txt ends at {data[-1, 0] * 1e6:.1f} us, before the ramp ends")
-    log = (folder / "run.log").read_text(errors="replace")
-    carrier = printed(log, "gain_carrier_us") * 1e-6
+    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
+    centre, quality = printed(log, "trim_f0_khz"), printed(log, "trim_q")
+    if centre is None or quality is None or not centre > 0 or not quality > 0:
+        sys.exit("the trim search printed no f0 and Q, so the filter delay and detuning are unknown")
+    centre *= 1e3
+    detuning = 1 / numpy.hypot(1, quality * (CARRIER / centre - centre / CARRIER))
+    delay = quality / (numpy.pi * centre) + SLICER_DELAY
 
-    time = data[:, 0]
-    trip = ramp.trip_amplitude(time, data[:, 5], logic / 2, RAMP_START, RAMP_STOP, RAMP_LOW, RAMP_HIGH)
-    print(f"trip_na = {trip * 1e9:.2f}" if numpy.isfinite(trip) else "trip_na = 1e6")
-    print(f"coil_mv = {trip / carrier * 1e3:.3f}" if numpy.isfinite(trip) else "coil_mv = 1000")
+    time, output, blank, coil = data[:, 0], data[:, 1], data[:, 3], data[:, 5] - data[:, 7]
+    if time[-1] < CARRIER_ON:
+        sys.exit(f"threshold.txt ends at {time[-1] * 1e6:.1f} us, before the carrier starts")
+    try:
+        _, blank_falls, _ = pulses.edges(time, blank, supply / 2)
+        if not blank_falls or CARRIER_ON - blank_falls[0] < IDLE_LEAST:
+            sys.exit("blank ends less than 100 us before the carrier starts, so the idle segment is short")
+        print(f"blank_end_us = {blank_falls[0] * 1e6:.2f}")
+        print(f"idle_toggles = {ramp.toggles(time, output, logic / 2, blank_falls[0], CARRIER_ON)}")
 
-    _, blank_falls, _ = pulses.edges(time, data[:, 3], supply / 2)
-    if not blank_falls:
-        print("idle_toggles = 99")
-        return
-    print(f"idle_toggles = {ramp.toggles(time, data[:, 1], logic / 2, blank_falls[0], IDLE_END)}")
+        trip = ramp.first_rise(time, output, logic / 2, CARRIER_ON)
+        if not numpy.isfinite(trip):
+            print("coil_mv = 1000")
+            return
+        at_edge = ramp.carrier_amplitude(time, coil, trip, CARRIER)
+        amplitude = ramp.carrier_amplitude(time, coil, trip - delay, CARRIER)
+    except MeasureError as error:
+        sys.exit(f"threshold.txt: {error}")
+    print(f"trip_us = {trip * 1e6:.2f}")
+    print(f"coil_edge_mv = {at_edge * 1e3:.3f}")
+    print(f"coil_mv = {amplitude * 1e3:.3f}")
+    print(f"detuning = {detuning:.4f}")
+    print(f"coil_peak_mv = {amplitude * detuning * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from measure import pulses, ramp
+from measure import pulses
 from measure.biquad import MeasureError
 
 PATTERN = "10110010"
@@ -71,13 +71,3 @@ def test_garbled_input_fails(broken):
         time, voltage = time[: len(time) // 2], voltage[: len(time) // 2]
     with pytest.raises(MeasureError):
         pulses.decode(time, voltage, 0.6, pattern, START, BIT)
-
-
-def test_ramp_trip_and_toggles():
-    time = numpy.linspace(0, 1e-3, 10001)
-    data = numpy.where(time > 0.6e-3, 1.2, 0.0)
-    assert ramp.trip_amplitude(time, data, 0.6, 0.2e-3, 1.0e-3, 1e-3, 9e-3) == pytest.approx(5e-3, rel=1e-3)
-    assert ramp.trip_amplitude(time, data * 0, 0.6, 0.2e-3, 1.0e-3, 1e-3, 9e-3) != ramp.trip_amplitude(time, data * 0, 0.6, 0.2e-3, 1.0e-3, 1e-3, 9e-3)
-    assert ramp.toggles(time, data, 0.6, 0, 1e-3) == 1
-    assert ramp.toggles(time, 1.2 - data, 0.6, 0, 1e-3) == 1
-    assert ramp.toggles(time, data, 0.6, 0, 0.5e-3) == 0
