@@ -1,0 +1,48 @@
+#!/usr/bin/env python3
+"""Decodes the bursts bench's slicer output and the fall of data after each burst."""
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import pulses  # noqa: E402
+from measure.biquad import MeasureError  # noqa: E402
+
+PATTERN = "111111110100000000111111100110000000111111000111000000111110000111100000"
+START = 150e-6
+BIT = 125e-6
+END = 9.15e-3
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / "bursts.txt"
+    if not path.exists():
+        sys.exit("bursts.txt was not written, so the transient did not run")
+    try:
+        data = numpy.loadtxt(path)
+    except ValueError as error:
+        sys.exit(f"bursts.txt cannot be read: {error}")
+    if data.ndim != 2 or data.shape[1] < 2 or data[-1, 0] < END:
+        sys.exit("bursts.txt holds no whole run")
+    level = float(os.environ["SIGNOFF_VDDD"]) / 2
+    try:
+        errors, width, latency = pulses.decode(data[:, 0], data[:, 1], level, PATTERN, START, BIT, END)
+        _, falling, _ = pulses.edges(data[:, 0], data[:, 1], level)
+    except MeasureError as error:
+        sys.exit(f"bursts.txt: {error}")
+    print(f"bit_errors = {errors}")
+    print(f"width_error_pct = {width:.2f}")
+    if numpy.isfinite(latency):
+        print(f"latency_us = {latency * 1e6:.2f}")
+    delays = []
+    for begin, stop in pulses.expected_pulses(PATTERN, START, BIT):
+        later = [moment for moment in falling if moment > stop - BIT / 2]
+        delays.append(later[0] - stop if later else float("inf"))
+    print(f"fall_delay_us = {max(delays) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    main()
