@@ -2,8 +2,8 @@
 .subckt slicer env ith ibs blank data vdd vddd vss pd
 
 * envelope
-xrenv env vss vss rppd w=0.5u l=4762u b=0 ; 2.48 MOhm, pi/2 of the reference over the rectifier gain
-xcenv env vss cap_cmim w=52u l=52u ; 4.06 pF gives 10 us with the envelope resistor
+xrenv env vss vss rppd w=0.5u l=4966u b=0 ; 2.59 MOhm, centres the coil-referred threshold at 4.2 mV
+xcenv env vss cap_cmim w=51u l=51u ; 3.9 pF gives 10 us with the envelope resistor
 
 * threshold reference
 xrref ith hys vss rppd w=0.5u l=2769u b=0 ; 1.44 MOhm, ith drops 0.24 V over both parts
@@ -11,18 +11,18 @@ xrhys hys vss vss rppd w=0.5u l=307.7u b=0 ; tenth of the reference, shorted whe
 xmhys hys trip vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * bias from ibs
-xmb0 ibs ibs vss vss sg13_hv_nmos w=4u l=4u ng=4 ; four 25 nA units
-xmb1 bp ibs vss vss sg13_hv_nmos w=4u l=4u ng=4
-xmp0 bp bp vdd vdd sg13_hv_pmos w=4u l=4u ng=4
-xmp1 tail bp vdd vdd sg13_hv_pmos w=4u l=4u ng=4 ; 100 nA tail
-xmp2 o2 bp vdd vdd sg13_hv_pmos w=8u l=4u ng=8 ; 200 nA second stage
+xmb0 ibs ibs vss vss sg13_hv_nmos w=0.6u l=10u ng=1 ; 100 nA unit, v_ov 0.21 V
+xmb1 bp ibs vss vss sg13_hv_nmos w=0.6u l=10u ng=1
+xmp0 bp bp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ; 100 nA unit, v_ov 0.22 V
+xmp1 tail bp vdd vdd sg13_hv_pmos w=2u l=10u ng=2 ; 200 nA tail
+xmp2 o2 bp vdd vdd sg13_hv_pmos w=2u l=10u ng=2 ; 200 nA second stage
 
 * comparator
 xm1 a env tail vdd sg13_hv_pmos w=8.00u l=4u ng=2 ; 64 um2 pair keeps the offset near 1 mV
 xm2 o1 ith tail vdd sg13_hv_pmos w=8.00u l=4u ng=2
-xm3 a a vss vss sg13_hv_nmos w=2u l=4u ng=1
-xm4 o1 a vss vss sg13_hv_nmos w=2u l=4u ng=1
-xm5 o2 o1 vss vss sg13_hv_nmos w=4u l=4u ng=2 ; twice the load density, no systematic offset
+xm3 a a vss vss sg13_hv_nmos w=1.2u l=20u ng=1 ; strong inversion, adds 0.4 of its offset at the input
+xm4 o1 a vss vss sg13_hv_nmos w=1.2u l=20u ng=1
+xm5 o2 o1 vss vss sg13_hv_nmos w=1.2u l=10u ng=1 ; twice the load's w/l at twice its current, a quarter of its gate area on o1
 
 * hold and output logic
 xpi pdb pd vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
