@@ -11,8 +11,8 @@ import header
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["dvcccta", "vcmbuf", "rectifier", "slicer", "levelshift"]
 DECKS = {"pattern": "pattern_post.py", "threshold": "threshold_post.py", "wake": "wake_post.py",
-         "supply": None, "threshold_path": None, "bursts": "bursts_post.py", "stability": None, "startup": None}
-COMMANDS = {"bandpass": "bandpass.py"}
+         "supply": None, "threshold_path": None, "bursts": "bursts_post.py", "startup": None}
+COMMANDS = {"bandpass": "bandpass.py", "stability": "stability.py"}
 
 
 def main():
