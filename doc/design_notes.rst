@@ -92,3 +92,52 @@ Idle toggles after release
    ramp, right after blank ends, so their measured threshold is too low (down to 1.7 mV at the coil). The
    settling of the filter offset and of the rectifier servo outlasts blank, as the design review foresaw in
    R3. This is open.
+
+Rectifier
+---------
+
+Servo range below the filter offset
+   In 6 of 20 typical and slow samples of the first receiver, data rose 68 to 120 us after an idle release and
+   stayed high. The DC at iop (sigma near 250 nA, -359 to +525 nA over 16 typical samples, from the single-unit
+   mirrors of the O stage and the band-pass offset times 43 uS) exceeded the servo range of 100 nA, and of 400 nA
+   in the next cut. In seed 6 at tt (threshold bench with the servo node probed, ``make sim``) that cut left s
+   railed 1.6 V below vcm and env at 0.25 V against a 0.23 V reference. The servo tails are now 800 nA a side,
+   with 470 kOhm between their sources, so the servo corrects up to 1.6 uA at tt and 1.55 uA at slow with s
+   within 0.66 V of vcm (dc sweep of the rectifier alone). The same sample now settles with s 173 mV below vcm
+   before blank ends, and env idles at 37 mV.
+
+Input loop near oscillation when idle
+   The loop-gain runs of the stability bench gave the class-AB input loop 3 degrees of phase margin at tt with
+   the input idle, crossing at 0.9 MHz, and 12 degrees while the pmos follower carried 400 nA. With about 5 nA in
+   each follower the input node has only 0.3 uS against 0.25 pF of source and wire, a pole near 190 kHz, and the
+   battery adds a pole on the pmos side. At slow the pmos follower also ran out of gate voltage at 400 nA (gp at
+   0 V, loop gain -120 dB), because the followers and the battery stack about 2.1 V at -40 C against a 2.7 V
+   supply. A 1 MOhm resistor from in to vcm now sets the input pole whatever the followers carry, Cc grew from
+   38 fF to 200 fF, the battery runs at 50 nA, and the pmos follower has four fingers with a 28-finger battery
+   device.
+   The stability bench (signoff sim, schematic, nominal sample) now gives at least 63.8 degrees idle, 53.0
+   degrees while sourcing 400 nA and 69.2 degrees while sinking it, over tt, slow and fast, and 59.1 to 66.0
+   degrees for the servo loop at 23 to 42 kHz. At slow the loop gain while sourcing 400 nA is still only 9.7 dB
+   at low frequency, so the pmos half has little gate voltage in reserve at -40 C and 2.7 V.
+
+Slicer
+------
+
+Release transient after blank
+   Data rose for 40 to 50 us after blank in most typical samples of the first receiver, in the receiver and in
+   its ramp copy. The envelope, the slicer reference, the servo node and the band-pass offset were probed
+   through release in the threshold bench (``make sim``, seed 6 at tt and the nominal part at slow with the
+   present servo, the nominal part at fast with the 400 nA servo). The reference settles within 1 us of run.
+   The band-pass offset settles within 0.5 mV by 72 us at tt, and the servo node within 2 mV by 80 us, 3 us
+   after blank. The envelope node settles last, 15 to 33 us after blank, rising with its own 10 us toward the
+   quiescent rectifier current (37 mV at tt in seed 6, 28 mV at slow, 33 mV at fast), which is far below the
+   reference. In the first receiver the servo node was the one still moving, because it slewed at its range
+   limit. The ramp copy also ramped its carrier from time zero, so it carried 60 to 80 nA peak when blank ended
+   and low-threshold samples tripped at once. The ramp copy now stays idle until 160 us, and the threshold is
+   measured through the whole receiver with the input idle until 190 us.
+
+Threshold bench run time
+   The threshold bench of the first receiver ran the receiver and a ramp copy in 60 transients of 530 us, about
+   an hour of the sign-off run. The bench now runs one transient per sample that stops at the first data edge
+   under carrier, with the coil ramped at 20 mV/ms from 1.5 mV. Twenty typical samples took 13.3 minutes on two
+   cores (signoff sim, about 1.3 minutes a sample), the nominal part at fast 1.4 minutes and at slow 2.6 minutes.
