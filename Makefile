@@ -7,7 +7,7 @@ SIZED ?= ip
 
 sim_conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
-.PHONY: all tables size sim signoff test crossings layout model logic datasheet clean
+.PHONY: all tables size sim signoff test crossings layout model logic datasheet clean review
 
 all: size
 
@@ -30,6 +30,9 @@ test:
 
 crossings:
 	$(PYTHON) benches/crossings.py
+
+review:
+	$(PYTHON) benches/review.py
 
 layout model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
