@@ -22,6 +22,25 @@ Peak gain above its window
    A0 equals Q Rx2/Rx1, so with ib1_1 at 20 nA it was 0.88 at typical and 0.92 at fast. ib1_1 was lowered to
    17.5 nA in the bias block, which centres A0 at 0.80.
 
+Mirror copies follow their drain voltage
+   The hv NMOS at L = 2 um changes its current by 6 to 9% per volt, and the X and O copies of the conveyor sat at
+   drain voltages far from their diodes', so xm9 carried 14% more than its diode. With no mismatch at typical BP
+   sat 2.58 mV below VCM and iop carried -40 nA of DC (bandpass bench under signoff sim, tt). Every NMOS copy of the
+   X and O stages now sits under a cascode biased by two stacked diodes from one tail unit, which holds the
+   copy's drain at the diode's own V_GS. BP then sits 0.27 mV below VCM and iop carries -3.7 nA.
+
+Trim centre moved by the cascodes
+   With the cascodes the X stages convey more of their current and f0 at code 8 fell by about 10%, so on the bias
+   then in place the typical part chose code 11 (code 0 82.5 kHz, code 15 142.0 kHz, bandpass bench under signoff
+   sim, tt). The trim law was re-centred with the new bias.
+
+Random offset at the rectifier input
+   Over 16 mismatch seeds at typical, with the cascodes in, BP sat within a sigma of about 4 mV of VCM (largest
+   10 mV) and iop carried a DC sigma of about 250 nA (-359 to +525 nA), from the O stage's single-unit mirrors
+   ahead of the 26-unit O+ copy and from the BP offset times 43 uS. These figures come from an operating-point
+   sweep of the bandpass circuit over seeds that is not kept. The rectifier servo is sized for a range above five
+   sigma of this, about 1.3 uA.
+
 Bias
 ----
 
@@ -67,6 +86,11 @@ No operating point in the active state
    supply ramp (``optran``), and the trim search of the receiver benches runs in the time domain from a
    power-down release, measuring the band-pass response at 112.5 kHz and 137.5 kHz. The bandpass bench, whose
    circuit has no rectifier, slicer or coil, still uses ac analyses.
+
+Trim search at the corner's temperature
+   The .ac trim search sets 27 C with ``option temp`` and then re-reads the circuit with ``reset``. In that order
+   reset restored the deck's .temp, so at slow and fast the search ran at -40 C and 125 C and chose codes one or
+   two steps off. The search now resets first and sets the temperature after it.
 
 Coil drive calibration
    The carrier amplitude is set from an ac run of the coil at 125 kHz. In the transient at fast the coil then
