@@ -89,8 +89,8 @@ No operating point in the active state
 
 Trim search at the corner's temperature
    The .ac trim search sets 27 C with ``option temp`` and then re-reads the circuit with ``reset``. In that order
-   reset restored the deck's .temp, so at slow and fast the search ran at -40 C and 125 C and chose codes one or
-   two steps off. The search now resets first and sets the temperature after it.
+   reset restored the deck's .temp, so at slow and fast the search ran at -40 C and 125 C instead of 27 C. The
+   search now resets first and sets the temperature after it.
 
 Coil drive calibration
    The carrier amplitude is set from an ac run of the coil at 125 kHz. In the transient at fast the coil then
