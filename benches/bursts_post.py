@@ -13,7 +13,8 @@ from measure.biquad import MeasureError  # noqa: E402
 PATTERN = "111111110100000000111111100110000000111111000111000000111110000111100000"
 START = 150e-6
 BIT = 125e-6
-END = 9.15e-3
+# the transient ends at 9.2 ms, which leaves the last bit's centre room for a latency up to 112 us
+END = 9.19e-3
 
 
 def main():
@@ -29,7 +30,7 @@ def main():
         sys.exit("bursts.txt holds no whole run")
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     try:
-        errors, width, latency = pulses.decode(data[:, 0], data[:, 1], level, PATTERN, START, BIT, END)
+        errors, width, latency = pulses.decode(data[:, 0], data[:, 1], level, PATTERN, START, BIT)
         _, falling, _ = pulses.edges(data[:, 0], data[:, 1], level)
     except MeasureError as error:
         sys.exit(f"bursts.txt: {error}")

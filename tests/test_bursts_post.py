@@ -62,3 +62,11 @@ def test_bad_input_fails(tmp_path, broken):
     done, figures = post(tmp_path)
     assert done.returncode != 0
     assert "bit_errors" not in figures
+
+
+def test_latency_near_a_bit_still_reads_the_last_bit(tmp_path):
+    write_run(tmp_path, rise=100e-6, fall=90e-6)
+    done, figures = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["bit_errors"] == "0"
+    assert float(figures["latency_us"]) == pytest.approx(100.0, abs=0.5)
