@@ -1,90 +1,164 @@
 .subckt bias trim0 trim1 trim2 trim3 vdd vss pd pdb ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 ibr ibs ith vcm bgood
 
 * beta multiplier
-xcore_diode vgp vgp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 10 nA a finger, the unit of every pmos copy
-xcore_mirror vgn vgp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 1:1 with the diode
-xcore_single vgn vgn vss vss sg13_hv_nmos w=20u l=2u ng=2 $ weak inversion at 0.1 uA
-xcore_multiple vgp vgn source vss sg13_hv_nmos w=160u l=2u ng=16 $ k = 8, n ut ln 8 near 72 mV
-xcore_resistor source vss vss rppd w=0.5u l=1200u b=0 $ 0.62 Mohm gives 0.1 uA at 27 C
-xwire_vgp vgp vss cparasitic c=50f
+* the pair is the conveyors' own hv pmos at l = 1u and at their x-pair density, each device in its own well,
+* so n cancels in gm r. both halves are stacked diode cascodes, which hold every drain against vdd.
+xcore_unit vg vg vdd vdd sg13_hv_pmos w=80u l=1u ng=8 $ 4.4 na/um, the x-pair density at code 8
+xcore_unit_cascode vgc vgc vg vg sg13_hv_pmos w=80u l=1u ng=8 $ same density, own well
+xcore_multiple core_drain vg core_source core_source sg13_hv_pmos w=640u l=1u ng=64 $ k = 8
+xcore_cascode vcn vgc core_drain core_drain sg13_hv_pmos w=80u l=1u ng=8 $ holds core_drain one v_sg below vdd
+xcore_resistor vdd core_source vss rppd w=0.5u l=460u b=0 $ 0.24 mohm, n ut ln 8 gives 0.36 ua at 27 c
+xcore_stack vcn vcn vn vss sg13_hv_nmos w=12u l=2u ng=4 $ cascode diode
+xcore_sink1 vn vn sink1 vss sg13_hv_nmos w=9.3u l=10u ng=31 $ 31 trim units in series of three, 11.5 na each
+xcore_sink2 sink1 vn sink2 vss sg13_hv_nmos w=9.3u l=10u ng=31
+xcore_sink3 sink2 vn vss vss sg13_hv_nmos w=9.3u l=10u ng=31
+xcore_mirror_cascode vgc vcn mirror vss sg13_hv_nmos w=12u l=2u ng=4
+xcore_mirror1 mirror vn mirror1 vss sg13_hv_nmos w=9.3u l=10u ng=31 $ 1:1 with the sink
+xcore_mirror2 mirror1 vn mirror2 vss sg13_hv_nmos w=9.3u l=10u ng=31
+xcore_mirror3 mirror2 vn vss vss sg13_hv_nmos w=9.3u l=10u ng=31
+xwire_vg vg vss cparasitic c=50f
+xwire_vn vn vss cparasitic c=50f
 
 * start-up
-xkick_hold vdd kick cap_cmim w=8u l=8u $ 96 fF pulls kick up with a supply ramp
-xkick_preset kick pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xkick_release kick vgn vss vss sg13_hv_nmos w=80u l=2u ng=8 $ four core copies, clears kick early to keep the overshoot small
-xstart vgp kick enable vss sg13_hv_nmos w=0.5u l=10u ng=1 $ about 1 uA pulls vgp down
-xstart_enable enable pdb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* a copy of the core current holds sense low against a leaker biased from the vcm divider. whenever the core
+* is off, sense rises and the injector pulls the pmos gates down, at dc as well as after a supply dip.
+xstart_sense sense vn vss vss sg13_hv_nmos w=2u l=10u ng=1 $ about 0.2 ua, twice the largest leak
+xstart_enable leak0 pd vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xstart_leak1 leak1 high leak0 vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ six in series, 20 to 90 na over corners
+xstart_leak2 leak2 high leak1 vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xstart_leak3 leak3 high leak2 vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xstart_leak4 leak4 high leak3 vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xstart_leak5 leak5 high leak4 vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xstart_leak6 sense high leak5 vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xstart_inject vgc sense vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ a few ua while the core is off
+xwire_sense sense vss cparasitic c=10f
 
-* trim inverters
-xtrim_p0 trimb0 trim0 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xtrim_n0 trimb0 trim0 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xtrim_p1 trimb1 trim1 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xtrim_n1 trimb1 trim1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xtrim_p2 trimb2 trim2 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xtrim_n2 trimb2 trim2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xtrim_p3 trimb3 trim3 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xtrim_n3 trimb3 trim3 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+* pmos cascode bias
+xpc_copy vpc vn vss vss sg13_hv_nmos w=0.6u l=10u ng=1 $ about 60 na
+xpc_enable pc0 pd vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpc_diode1 pc1 vpc pc0 vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ three in series, v_sg 0.5 v above the cascodes
+xpc_diode2 pc2 vpc pc1 vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xpc_diode3 vpc vpc pc2 vdd sg13_hv_pmos w=0.3u l=10u ng=1
 
-* ptat trim mirror
-xptat_copy ptn vgp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 0.1 uA into 28 units
-xptat_input ptn ptn vss vss sg13_hv_nmos w=14u l=10u ng=28 $ 28 units, long l for matching
-xptat_fixed vtp ptn vss vss sg13_hv_nmos w=10u l=10u ng=20 $ 20 fixed units, (20 + code)/28 reaches 1.25 at code 15
-xptat_bit0 vtp ptg0 vss vss sg13_hv_nmos w=0.5u l=10u ng=1
-xptat_bit1 vtp ptg1 vss vss sg13_hv_nmos w=1u l=10u ng=2
-xptat_bit2 vtp ptg2 vss vss sg13_hv_nmos w=2u l=10u ng=4
-xptat_bit3 vtp ptg3 vss vss sg13_hv_nmos w=4u l=10u ng=8
-xptat_pass0 ptn trim0 ptg0 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xptat_pass1 ptn trim1 ptg1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xptat_pass2 ptn trim2 ptg2 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xptat_pass3 ptn trim3 ptg3 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xptat_off0 ptg0 trimb0 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xptat_off1 ptg1 trimb1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xptat_off2 ptg2 trimb2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xptat_off3 ptg3 trimb3 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xptat_diode vtp vtp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 0.1 uA at code 8
+* untrimmed ptat rail
+xrail_copy_cascode vcp vcn rail vss sg13_hv_nmos w=4u l=2u ng=1
+xrail_copy1 rail vn rail1 vss sg13_hv_nmos w=3u l=10u ng=10 $ ten trim units, 115 na
+xrail_copy2 rail1 vn rail2 vss sg13_hv_nmos w=3u l=10u ng=10
+xrail_copy3 rail2 vn vss vss sg13_hv_nmos w=3u l=10u ng=10
+xrail_diode1 rail_top vcp vdd vdd sg13_hv_pmos w=2.4u l=10u ng=1 $ 100 na per 2.4u / 20u
+xrail_diode2 rail_source vcp rail_top vdd sg13_hv_pmos w=2.4u l=10u ng=1
+xrail_cascode vcp vpc rail_source vdd sg13_hv_pmos w=1.2u l=2u ng=1
+
+* ptat trim mirror, (23 + code)/31 of the core current
+xtrim_fixed1 trim_sum vn fixed1 vss sg13_hv_nmos w=6.9u l=10u ng=23
+xtrim_fixed2 fixed1 vn fixed2 vss sg13_hv_nmos w=6.9u l=10u ng=23
+xtrim_fixed3 fixed2 vn vss vss sg13_hv_nmos w=6.9u l=10u ng=23
+xtrim_bit0a bit0 vn bit0a vss sg13_hv_nmos w=0.3u l=10u ng=1
+xtrim_bit0b bit0a vn bit0b vss sg13_hv_nmos w=0.3u l=10u ng=1
+xtrim_bit0c bit0b vn vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+xtrim_bit1a bit1 vn bit1a vss sg13_hv_nmos w=0.6u l=10u ng=2
+xtrim_bit1b bit1a vn bit1b vss sg13_hv_nmos w=0.6u l=10u ng=2
+xtrim_bit1c bit1b vn vss vss sg13_hv_nmos w=0.6u l=10u ng=2
+xtrim_bit2a bit2 vn bit2a vss sg13_hv_nmos w=1.2u l=10u ng=4
+xtrim_bit2b bit2a vn bit2b vss sg13_hv_nmos w=1.2u l=10u ng=4
+xtrim_bit2c bit2b vn vss vss sg13_hv_nmos w=1.2u l=10u ng=4
+xtrim_bit3a bit3 vn bit3a vss sg13_hv_nmos w=2.4u l=10u ng=8
+xtrim_bit3b bit3a vn bit3b vss sg13_hv_nmos w=2.4u l=10u ng=8
+xtrim_bit3c bit3b vn vss vss sg13_hv_nmos w=2.4u l=10u ng=8
+xtrim_switch0 bit0 trim0 trim_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xtrim_switch1 bit1 trim1 trim_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xtrim_switch2 bit2 trim2 trim_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xtrim_switch3 bit3 trim3 trim_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xtrim_cascode vtp vcn trim_sum vss sg13_hv_nmos w=12u l=2u ng=4
+
+* ptat outputs, 0.36 ua in the diode at code 8
+xptat_diode1 ptat_top vtp vdd vdd sg13_hv_pmos w=7.2u l=10u ng=3
+xptat_diode2 ptat_source vtp ptat_top vdd sg13_hv_pmos w=7.2u l=10u ng=3
+xptat_cascode vtp vpc ptat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
 xwire_vtp vtp vss cparasitic c=100f
+xout_ib1_1a o11a vtp vdd vdd sg13_hv_pmos w=0.9u l=10u ng=1 $ 24 na, a0 of 0.8 with ib2_1
+xout_ib1_1b o11b vtp o11a vdd sg13_hv_pmos w=0.9u l=10u ng=1 $ four in series, because 0.4 um wide units read 20 % high
+xout_ib1_1d o11d vtp o11b vdd sg13_hv_pmos w=0.9u l=10u ng=1
+xout_ib1_1e o11e vtp o11d vdd sg13_hv_pmos w=0.9u l=10u ng=1
+xout_ib1_1c ib1_1 vpc o11e vdd sg13_hv_pmos w=0.45u l=2u ng=1
+xout_ib1_2a o12a vtp vdd vdd sg13_hv_pmos w=3.12u l=10u ng=1 $ 150 na
+xout_ib1_2b o12b vtp o12a vdd sg13_hv_pmos w=3.12u l=10u ng=1
+xout_ib1_2c ib1_2 vpc o12b vdd sg13_hv_pmos w=1.56u l=2u ng=1
+xout_ib1_3a o13a vtp vdd vdd sg13_hv_pmos w=3.12u l=10u ng=1 $ 150 na
+xout_ib1_3b o13b vtp o13a vdd sg13_hv_pmos w=3.12u l=10u ng=1
+xout_ib1_3c ib1_3 vpc o13b vdd sg13_hv_pmos w=1.56u l=2u ng=1
+xout_ib2_1a o21a vtp vdd vdd sg13_hv_pmos w=2.4u l=10u ng=1 $ 120 na
+xout_ib2_1b o21b vtp o21a vdd sg13_hv_pmos w=2.4u l=10u ng=1
+xout_ib2_1c ib2_1 vpc o21b vdd sg13_hv_pmos w=1.2u l=2u ng=1
+xout_ib2_2a o22a vtp vdd vdd sg13_hv_pmos w=2.4u l=10u ng=1 $ 120 na
+xout_ib2_2b o22b vtp o22a vdd sg13_hv_pmos w=2.4u l=10u ng=1
+xout_ib2_2c ib2_2 vpc o22b vdd sg13_hv_pmos w=1.2u l=2u ng=1
+xout_ib2_3a o23a vtp vdd vdd sg13_hv_pmos w=2.4u l=10u ng=1 $ 120 na
+xout_ib2_3b o23b vtp o23a vdd sg13_hv_pmos w=2.4u l=10u ng=1
+xout_ib2_3c ib2_3 vpc o23b vdd sg13_hv_pmos w=1.2u l=2u ng=1
+xout_ibr_a ora vtp vdd vdd sg13_hv_pmos w=2.02u l=10u ng=1 $ 100 na
+xout_ibr_b orb vtp ora vdd sg13_hv_pmos w=2.02u l=10u ng=1
+xout_ibr_c ibr vpc orb vdd sg13_hv_pmos w=1u l=2u ng=1
+xout_ibs_a osa vtp vdd vdd sg13_hv_pmos w=2.02u l=10u ng=1 $ 100 na
+xout_ibs_b osb vtp osa vdd sg13_hv_pmos w=2.02u l=10u ng=1
+xout_ibs_c ibs vpc osb vdd sg13_hv_pmos w=1u l=2u ng=1
 
-* ptat outputs
-xout_ib1_1 ib1_1 vtp vdd vdd sg13_hv_pmos w=2.58u l=10u ng=2 $ 17.5 nA, a0 of 0.8
-xout_ib1_2 ib1_2 vtp vdd vdd sg13_hv_pmos w=19.5u l=10u ng=13 $ 130 nA
-xout_ib1_3 ib1_3 vtp vdd vdd sg13_hv_pmos w=19.5u l=10u ng=13 $ 130 nA
-xout_ib2_1 ib2_1 vtp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 100 nA
-xout_ib2_2 ib2_2 vtp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 100 nA
-xout_ib2_3 ib2_3 vtp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 100 nA
-xout_ibr ibr vtp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 100 nA
-xout_ibs ibs vtp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 100 nA
-
-* flat reference
-xflat_ptat fn vgp vdd vdd sg13_hv_pmos w=10.5u l=10u ng=7 $ ptat share, balances the vgs slope
-xstack_bias top vgp vdd vdd sg13_hv_pmos w=7.5u l=10u ng=5 $ 50 nA through the diode stack
+* ctat current, v_gs over rppd
+xstack_bias top vcp vdd vdd sg13_hv_pmos w=0.6u l=10u ng=1 $ 50 na through the diode stack
 xstack_upper top top middle vss sg13_hv_nmos w=10u l=2u ng=1 $ same density as the follower
-xstack_lower middle middle vss vss sg13_hv_nmos w=10u l=2u ng=1 $ its vgs is copied onto the resistor
-xfollower ctat top follow vss sg13_hv_nmos w=70u l=2u ng=7 $ 7 times the stack for 0.35 uA
-xctat_resistor follow vss vss rppd w=0.5u l=3100u b=0 $ 1.6 Mohm, vgs/r near 0.32 uA
-xctat_diode ctat ctat vdd vdd sg13_hv_pmos w=30u l=10u ng=20 $ 17 nA a finger
-xctat_copy fn ctat vdd vdd sg13_hv_pmos w=7.5u l=10u ng=5 $ a quarter of the vgs/r current
+xstack_lower middle middle vss vss sg13_hv_nmos w=10u l=2u ng=1 $ its v_gs is copied onto the resistor
+xfollower ctat_drain top follow vss sg13_hv_nmos w=70u l=2u ng=7 $ about six times the stack current
+xctat_resistor follow vss vss rppd w=0.5u l=3100u b=0 $ 1.6 mohm
+xctat_cascode ctat_drain vpc ctat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
+xctat_diode1 ctat_top ctat_drain vdd vdd sg13_hv_pmos w=7.6u l=10u ng=1
+xctat_diode2 ctat_source ctat_drain ctat_top vdd sg13_hv_pmos w=7.6u l=10u ng=1
+xctat_copy1 cc1 ctat_drain vdd vdd sg13_hv_pmos w=3.8u l=10u ng=1 $ half the v_gs/r current
+xctat_copy2 cc2 ctat_drain cc1 vdd sg13_hv_pmos w=3.8u l=10u ng=1
+xctat_copy_cascode fcn vpc cc2 vdd sg13_hv_pmos w=1.8u l=2u ng=1
 
-* flat trim mirror
-xflat_input fn fn vss vss sg13_hv_nmos w=14u l=10u ng=28 $ 28 units, long l for matching
-xflat_fixed vfp fn vss vss sg13_hv_nmos w=10u l=10u ng=20 $ 20 fixed units, as the ptat mirror
-xflat_bit0 vfp ftg0 vss vss sg13_hv_nmos w=0.5u l=10u ng=1
-xflat_bit1 vfp ftg1 vss vss sg13_hv_nmos w=1u l=10u ng=2
-xflat_bit2 vfp ftg2 vss vss sg13_hv_nmos w=2u l=10u ng=4
-xflat_bit3 vfp ftg3 vss vss sg13_hv_nmos w=4u l=10u ng=8
-xflat_pass0 fn trim0 ftg0 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xflat_pass1 fn trim1 ftg1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xflat_pass2 fn trim2 ftg2 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xflat_pass3 fn trim3 ftg3 vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xflat_off0 ftg0 trimb0 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xflat_off1 ftg1 trimb1 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xflat_off2 ftg2 trimb2 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xflat_off3 ftg3 trimb3 vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xflat_diode vfp vfp vdd vdd sg13_hv_pmos w=22.5u l=10u ng=15 $ 0.15 uA at code 8
-xout_ith ith vfp vdd vdd sg13_hv_pmos w=22.5u l=10u ng=15 $ 150 nA
+* ptat share of the flat current
+xflat_ptat1 fp1 vcp vdd vdd sg13_hv_pmos w=3.4u l=10u ng=1 $ balances the ctat slope
+xflat_ptat2 fp2 vcp fp1 vdd sg13_hv_pmos w=3.4u l=10u ng=1
+xflat_ptat_cascode fcn vpc fp2 vdd sg13_hv_pmos w=1.7u l=2u ng=1
+
+* flat trim mirror, identical to the ptat one
+xflat_stack fcn fcn fn vss sg13_hv_nmos w=12u l=2u ng=4
+xflat_sink1 fn fn fsink1 vss sg13_hv_nmos w=9.3u l=10u ng=31
+xflat_sink2 fsink1 fn fsink2 vss sg13_hv_nmos w=9.3u l=10u ng=31
+xflat_sink3 fsink2 fn vss vss sg13_hv_nmos w=9.3u l=10u ng=31
+xflat_fixed1 flat_sum fn ffixed1 vss sg13_hv_nmos w=6.9u l=10u ng=23
+xflat_fixed2 ffixed1 fn ffixed2 vss sg13_hv_nmos w=6.9u l=10u ng=23
+xflat_fixed3 ffixed2 fn vss vss sg13_hv_nmos w=6.9u l=10u ng=23
+xflat_bit0a fbit0 fn fbit0a vss sg13_hv_nmos w=0.3u l=10u ng=1
+xflat_bit0b fbit0a fn fbit0b vss sg13_hv_nmos w=0.3u l=10u ng=1
+xflat_bit0c fbit0b fn vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+xflat_bit1a fbit1 fn fbit1a vss sg13_hv_nmos w=0.6u l=10u ng=2
+xflat_bit1b fbit1a fn fbit1b vss sg13_hv_nmos w=0.6u l=10u ng=2
+xflat_bit1c fbit1b fn vss vss sg13_hv_nmos w=0.6u l=10u ng=2
+xflat_bit2a fbit2 fn fbit2a vss sg13_hv_nmos w=1.2u l=10u ng=4
+xflat_bit2b fbit2a fn fbit2b vss sg13_hv_nmos w=1.2u l=10u ng=4
+xflat_bit2c fbit2b fn vss vss sg13_hv_nmos w=1.2u l=10u ng=4
+xflat_bit3a fbit3 fn fbit3a vss sg13_hv_nmos w=2.4u l=10u ng=8
+xflat_bit3b fbit3a fn fbit3b vss sg13_hv_nmos w=2.4u l=10u ng=8
+xflat_bit3c fbit3b fn vss vss sg13_hv_nmos w=2.4u l=10u ng=8
+xflat_switch0 fbit0 trim0 flat_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xflat_switch1 fbit1 trim1 flat_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xflat_switch2 fbit2 trim2 flat_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xflat_switch3 fbit3 trim3 flat_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xflat_cascode vfp fcn flat_sum vss sg13_hv_nmos w=12u l=2u ng=4
+
+* flat output
+xflat_diode1 flat_top vfp vdd vdd sg13_hv_pmos w=7.2u l=10u ng=3
+xflat_diode2 flat_source vfp flat_top vdd sg13_hv_pmos w=7.2u l=10u ng=3
+xflat_diode_cascode vfp vpc flat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
+xwire_vfp vfp vss cparasitic c=100f
+xout_ith_a ota vfp vdd vdd sg13_hv_pmos w=4u l=10u ng=1 $ 175 na, 1.5 times ib2_1 holds the threshold at the coil
+xout_ith_b otb vfp ota vdd sg13_hv_pmos w=4u l=10u ng=1
+xout_ith_c ith vpc otb vdd sg13_hv_pmos w=2u l=2u ng=1
 
 * vcm divider, twenty equal units
 xdivider_switch top_tap pd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
-xdivider_top top_tap high vss rppd w=0.5u l=5715u b=0 $ nine units of 0.33 Mohm, 0.5 uA at 3.3 V
+xdivider_top top_tap high vss rppd w=0.5u l=5715u b=0 $ nine units of 0.33 mohm, 0.5 ua at 3.3 v
 xdivider_high high middle_tap vss rppd w=0.5u l=635u b=0
 xdivider_low middle_tap low vss rppd w=0.5u l=635u b=0
 xdivider_bottom low bottom_tap vss rppd w=0.5u l=5715u b=0
@@ -92,56 +166,65 @@ xdivider_return bottom_tap pdb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ matches t
 xdivider_park middle_tap pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * vcm buffer
-xbuffer_bias buffer_bias vgp vdd vdd sg13_hv_pmos w=15u l=10u ng=10 $ 0.1 uA reference
+xbuffer_bias buffer_bias vcp vdd vdd sg13_hv_pmos w=1.2u l=10u ng=1 $ 0.1 ua reference
 xbuffer middle_tap vcm vcm buffer_bias vdd vss pd pdb vcmbuf
 
-* bgood window
-xlow_tail low_tail vgp vdd vdd sg13_hv_pmos w=3u l=10u ng=2 $ 20 nA
+* vcm window
+xlow_tail low_tail vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ 25 na
 xlow_ref low_fold low low_tail vdd sg13_hv_pmos w=4u l=2u ng=1
 xlow_in low_out vcm low_tail vdd sg13_hv_pmos w=4u l=2u ng=1
 xlow_diode low_fold low_fold vss vss sg13_hv_nmos w=2u l=2u ng=1
 xlow_load low_out low_fold vss vss sg13_hv_nmos w=2u l=2u ng=1
 xlow_gain above_low low_out vss vss sg13_hv_nmos w=1u l=2u ng=1
-xlow_pullup above_low vtp vdd vdd sg13_hv_pmos w=1.5u l=10u ng=1 $ 10 nA, no pull-up before the bias is up
-xhigh_tail high_tail vgp vdd vdd sg13_hv_pmos w=3u l=10u ng=2 $ 20 nA
+xlow_pullup above_low vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ no pull-up before the bias is up
+xhigh_tail high_tail vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ 25 na
 xhigh_ref high_fold vcm high_tail vdd sg13_hv_pmos w=4u l=2u ng=1
 xhigh_in high_out high high_tail vdd sg13_hv_pmos w=4u l=2u ng=1
 xhigh_diode high_fold high_fold vss vss sg13_hv_nmos w=2u l=2u ng=1
 xhigh_load high_out high_fold vss vss sg13_hv_nmos w=2u l=2u ng=1
 xhigh_gain below_high high_out vss vss sg13_hv_nmos w=1u l=2u ng=1
-xhigh_pullup below_high vtp vdd vdd sg13_hv_pmos w=1.5u l=10u ng=1 $ 10 nA, no pull-up before the bias is up
+xhigh_pullup below_high vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ no pull-up before the bias is up
 
-* bgood logic
-xrun_p running kick vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xrun_n running kick vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+* core running
+xrun_p running sense vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xrun_n running sense vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* bgood, a static and of the three, delayed by an rc on its rising edge
 xnand_p1 window above_low vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xnand_p2 window below_high vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xnand_p3 window running vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xnand_n1 window above_low series1 vss sg13_hv_nmos w=1u l=0.5u ng=1
 xnand_n2 series1 below_high series2 vss sg13_hv_nmos w=1u l=0.5u ng=1
 xnand_n3 series2 running vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-
-* release delay and latch
-xdelay_charge delayed vfp vdd vdd sg13_hv_pmos w=1.5u l=10u ng=1 $ 10 nA flat into 0.15 pf
-xdelay_clear delayed window clear vss sg13_hv_nmos w=1u l=0.5u ng=1
-xclear_enable clear shaped vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xdelay_cap delayed vss cap_cmim w=10u l=10u $ 0.15 pf, outlasts the start-up overshoot
-xdelay_hold delayed shaped vdd vdd sg13_hv_pmos w=0.5u l=4u ng=1 $ weak, loses to the reset switches
-xdelay_reset delayed kick vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xgood_p good window vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xgood_n good window vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xdelay_resistor good delayed vss rppd w=0.5u l=4800u b=0 $ 2.5 mohm
+xdelay_cap delayed vss cap_cmim w=44.7u l=44.7u $ 3 pf, about 5 us to the inverter threshold
+xdelay_clear delayed window vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ falls at once when a condition is lost
 xshape_p shaped delayed vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xshape_n shaped delayed vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xgood_p bgood shaped vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
-xgood_n bgood shaped vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xbgood_p bgood shaped vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
+xbgood_n bgood shaped vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * power-down
-xpark_vgp vgp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xpark_vgn vgn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xpark_ptn ptn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_vg vg pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xpark_vgc vgc pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xpark_core_drain core_drain pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xpark_vcn vcn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_vn vn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_mirror mirror pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_sense sense pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_vpc vpc pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ cascodes on, so the nodes under them follow their parked ends
+xpark_vcp vcp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xpark_rail rail pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_trim_sum trim_sum pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_vtp vtp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpark_top top pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_middle middle pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xpark_ctat ctat pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xpark_ctat ctat_drain pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xpark_fcn fcn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_fn fn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_flat_sum flat_sum pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_vfp vfp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpark_low_out low_out pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_low_fold low_fold pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1

@@ -2,10 +2,28 @@
 .subckt dvcccta y1 y2 x z zc op on onc ib1 ib2 vcm vdd vss pd
 
 * x stage bias
-xm1 ib1 ib1 vss vss sg13_hv_nmos w=4u l=4u ng=1 $ long l for tail ratio matching
-xm2 xtailgate ib1 vss vss sg13_hv_nmos w=4u l=4u ng=1 $ 1:1 copy of ib1
-xm3 xtailgate xtailgate vdd vdd sg13_hv_pmos w=12u l=4u ng=4 $ unit 3u/4u, 4 units
-xm4 xtail xtailgate vdd vdd sg13_hv_pmos w=51u l=4u ng=17 $ 17:4 sets rx2 and rx3 near 127k
+* stacked nmos cascodes hold the copy's drain at the diode's v_gs, and a wide-swing pmos cascode holds the
+* tail mirror's drains one overdrive below vdd while the tail itself rides at vdd/2 plus the pair's v_sg.
+xm1c ib1 ib1 xsink vss sg13_hv_nmos w=2u l=2u ng=1 $ cascode diode
+xm1 xsink xsink xsink_a vss sg13_hv_nmos w=2.2u l=10u ng=1 $ three in series, overdrive 0.2 v at 130 na
+xm1_2 xsink_a xsink xsink_b vss sg13_hv_nmos w=2.2u l=10u ng=1
+xm1_3 xsink_b xsink vss vss sg13_hv_nmos w=2.2u l=10u ng=1
+xm2 xcopy xsink xcopy_a vss sg13_hv_nmos w=2.2u l=10u ng=1 $ 1:1 copy of ib1
+xm2_2 xcopy_a xsink xcopy_b vss sg13_hv_nmos w=2.2u l=10u ng=1
+xm2_3 xcopy_b xsink vss vss sg13_hv_nmos w=2.2u l=10u ng=1
+xm2c xtailgate ib1 xcopy vss sg13_hv_nmos w=2u l=2u ng=1
+xm2b xcascode xsink vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ about 0.4 ib1 for the cascode bias
+xm3b xcascode_a xcascode vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ three in series, 0.4 v above the cascodes
+xm3b_2 xcascode_b xcascode xcascode_a vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xm3b_3 xcascode xcascode xcascode_b vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xm3 xsource xtailgate vdd vdd sg13_hv_pmos w=6.8u l=10u ng=4 $ unit 1.7u/10u, 4 units
+xm3c xtailgate xcascode xsource vdd sg13_hv_pmos w=6.8u l=2u ng=4
+xm4 xfeed xtailgate vdd vdd sg13_hv_pmos w=28.9u l=10u ng=17 $ 17:4 sets rx2 and rx3 near 127k
+xm4c xtail xcascode xfeed vdd sg13_hv_pmos w=28.9u l=2u ng=17
+xm2p xcopy pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm3p xcascode pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm3q xsource pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm4p xfeed pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
 
 * x stage pair and loads
 * x returns to vcm in every instance, so the x follower is reduced to a pmos pair with
@@ -37,10 +55,28 @@ xm55 z xcas z_c vss sg13_hv_nmos w=4u l=1u ng=1 $ cascode of xm14
 xm56 zc xcas zc_c vss sg13_hv_nmos w=4u l=1u ng=1 $ cascode of xm16
 
 * o stage bias
-xm17 ib2 ib2 vss vss sg13_hv_nmos w=4u l=4u ng=1 $ long l for tail ratio matching
-xm18 otailgate ib2 vss vss sg13_hv_nmos w=4u l=4u ng=1 $ 1:1 copy of ib2
-xm19 otailgate otailgate vdd vdd sg13_hv_pmos w=21u l=4u ng=7 $ unit 3u/4u, 7 units
-xm20 otail otailgate vdd vdd sg13_hv_pmos w=27u l=4u ng=9 $ 9:7 raises gm1 to cover the loop excess phase
+xm17c ib2 ib2 osink vss sg13_hv_nmos w=2u l=2u ng=1 $ cascode diode
+xm17 osink osink osink_a vss sg13_hv_nmos w=1.8u l=10u ng=1 $ three in series, overdrive 0.2 v at 100 na
+xm17_2 osink_a osink osink_b vss sg13_hv_nmos w=1.8u l=10u ng=1
+xm17_3 osink_b osink vss vss sg13_hv_nmos w=1.8u l=10u ng=1
+xm18 ocopy osink ocopy_a vss sg13_hv_nmos w=1.8u l=10u ng=1 $ 1:1 copy of ib2
+xm18_2 ocopy_a osink ocopy_b vss sg13_hv_nmos w=1.8u l=10u ng=1
+xm18_3 ocopy_b osink vss vss sg13_hv_nmos w=1.8u l=10u ng=1
+xm18c otailgate ib2 ocopy vss sg13_hv_nmos w=2u l=2u ng=1
+xm18b ocascode osink vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ about 0.5 ib2 for the cascode bias
+xm19b ocascode_a ocascode vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ three in series, 0.4 v above the cascodes
+xm19b_2 ocascode_b ocascode ocascode_a vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xm19b_3 ocascode ocascode ocascode_b vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xm19 osource_a otailgate vdd vdd sg13_hv_pmos w=2.45u l=10u ng=7 $ two in series, unit 0.35u/20u, 7 units
+xm19_2 osource otailgate osource_a vdd sg13_hv_pmos w=2.45u l=10u ng=7
+xm19c otailgate ocascode osource vdd sg13_hv_pmos w=2.45u l=2u ng=7
+xm20 ofeed_a otailgate vdd vdd sg13_hv_pmos w=3.15u l=10u ng=9 $ 9:7 raises gm1 to cover the loop excess phase
+xm20_2 ofeed otailgate ofeed_a vdd sg13_hv_pmos w=3.15u l=10u ng=9
+xm20c otail ocascode ofeed vdd sg13_hv_pmos w=3.15u l=2u ng=9
+xm18p ocopy pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
+xm19p ocascode pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm19q osource pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm20p ofeed pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
 
 * o stage pair and loads
 xm21 oleft z otail otail sg13_hv_pmos w=77.87u l=1u ng=8 $ same as the x pair, so n cancels in a0 and q
