@@ -11,7 +11,8 @@ import header
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["dvcccta", "vcmbuf", "rectifier", "slicer", "levelshift"]
 DECKS = {"pattern": "pattern_post.py", "threshold": "threshold_post.py", "wake": "wake_post.py",
-         "supply": None, "stability": None, "startup": None}
+         "supply": None, "stability": None, "startup": None, "gmr": None,
+         "receiver_op": None}
 COMMANDS = {"bandpass": "bandpass.py"}
 
 
@@ -35,7 +36,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header.header(arguments.corner, arguments.temp, arguments.vdd, arguments.seed,
                                                                 process=arguments.process, res=arguments.res, cap=arguments.cap)
-                                         + ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 itl4=100 gmin=1e-13\n")
+                                         + ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 itl4=100 gmin=1e-13 rshunt=1e12\n")
     (folder / ".spiceinit").write_text(header.spiceinit())
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(conditions["vdd"]),
                                 "SIGNOFF_VDDD": str(conditions["vddd"]), "SIGNOFF_TEMP": str(conditions["temp"]),
