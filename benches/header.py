@@ -11,11 +11,6 @@ CORNERS = {
 }
 
 
-# Newton iteration often misses the active state of the latched bias and release sequence. Where it
-# fails, the operating point is taken from a 250 us power-on transient with a 20 us supply ramp.
-OPTRAN = "optran 1 1 1 0.2u 250u 20u"
-
-
 def header(corner, temp=None, vdd=None, seed=None, **override):
     if corner not in CORNERS:
         raise SystemExit(f"unknown corner {corner}: {', '.join(CORNERS)}")
@@ -37,9 +32,9 @@ def header(corner, temp=None, vdd=None, seed=None, **override):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit(power_on=True):
+def spiceinit():
     folder = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + [OPTRAN] * power_on
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += [f"osdi {folder}/{name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     return "\n".join(lines) + "\n"
 

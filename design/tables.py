@@ -56,7 +56,7 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
         (folder / "hdr.spice").write_text(header.header("tt"))
-        (folder / ".spiceinit").write_text(header.spiceinit(power_on=False))
+        (folder / ".spiceinit").write_text(header.spiceinit())
         for kind, lengths in LENGTHS.items():
             tables = {f"l{length:g}": sweep(kind, length, folder) for length in lengths}
             numpy.savez(output / f"{kind}.npz", width=WIDTH, vds=VDS, columns=COLUMNS, lengths=lengths, **tables)
