@@ -1,9 +1,9 @@
-* bias start-up after power-down release and after a slow supply ramp
+* bias start-up after power-down release, after a slow supply ramp and after a supply dip
 .include ../ip/bias.spice
 .include ../ip/vcmbuf.spice
 .options method=gear reltol=1e-4
 
-.param release=20u ramp=1m
+.param release=20u ramp=1m dip=100u
 
 * release from power-down with the supply present
 vsupply1 vdd1 0 {vdd}
@@ -43,8 +43,26 @@ xload2_ith b2_ith b2_ith 0 0 sg13_hv_nmos w=2u l=4u ng=1
 cfilter2 vcm2 0 20p
 ifilter2 vcm2 0 sin(0 0.3u 125k)
 
+* 1 us dip to 1.5 V with power-down low
+vsupply3 vdd3 0 pwl(0 {vdd} {dip} {vdd} {dip+0.1u} 1.5 {dip+1.1u} 1.5 {dip+1.2u} {vdd})
+rpd3 0 pd3 10k
+rpdb3 vdd3 pdb3 10k
+xbias3 0 0 0 vdd3 vdd3 0 pd3 pdb3 b3_ib1_1 b3_ib1_2 b3_ib1_3 b3_ib2_1 b3_ib2_2 b3_ib2_3 b3_ibr b3_ibs b3_ith vcm3 bgood3 bias
+vsense3 b3_ibr b3_ibr_load 0
+xload3_ib1_1 b3_ib1_1 b3_ib1_1 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload3_ib1_2 b3_ib1_2 b3_ib1_2 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload3_ib1_3 b3_ib1_3 b3_ib1_3 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload3_ib2_1 b3_ib2_1 b3_ib2_1 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload3_ib2_2 b3_ib2_2 b3_ib2_2 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload3_ib2_3 b3_ib2_3 b3_ib2_3 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload3_ibr b3_ibr_load b3_ibr_load 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload3_ibs b3_ibs b3_ibs 0 0 sg13_hv_nmos w=2u l=4u ng=1
+xload3_ith b3_ith b3_ith 0 0 sg13_hv_nmos w=2u l=4u ng=1
+cfilter3 vcm3 0 20p
+ifilter3 vcm3 0 sin(0 0.3u 125k)
+
 .control
-save i(vsense1) i(vsense2) i(vsupply1) v(bgood1) v(vdd1) v(bgood2) v(vdd2) v(vcm1)
+save i(vsense1) i(vsense2) i(vsense3) i(vsupply1) v(bgood1) v(vdd1) v(bgood2) v(vdd2) v(bgood3) v(vcm1)
 tran 50n 1.25m 0 0.5u
 
 * case 1, release
@@ -62,6 +80,12 @@ meas tran parked1 avg i(vsupply1) from=5u to=18u
 meas tran final2 avg i(vsense2) from=1.15m to=1.25m
 let level2 = 0.9*final2
 meas tran rise2 when i(vsense2)=level2 cross=last
+
+* case 3, supply dip, counted from the end of the dip
+meas tran before3 avg i(vsense3) from=80u to=99u
+meas tran final3 avg i(vsense3) from=200u to=250u
+meas tran low3 min i(vsense3) from=100u to=102u
+meas tran bgood_dip find v(bgood3) at=250u
 
 * bgood as a fraction of its own supply, so a glitch during the ramp counts too
 * below 0.8 V the logic has no defined level and is not judged
@@ -113,6 +137,27 @@ if rise2 > 0
     let settle2 = 0
   end
 end
+* last sample outside 10% of the final current, searched from the start of the dip
+let dip_end = 101.2e-6
+let outside3 = 0
+let k = 0
+while k < length(time)
+  if time[k] > 100e-6
+    if abs(i(vsense3)[k] - final3) > abs(0.1*final3)
+      let outside3 = time[k]
+    end
+  end
+  let k = k + 1
+end
+let settle3 = 1e3
+if final3 > 0.5*before3
+  let settle3 = (outside3 - dip_end)*1e6
+  if settle3 < 0
+    let settle3 = 0
+  end
+end
+let dip_low_fraction = low3/before3
+let dip_return_fraction = final3/before3
 let bgood_time = 1e3
 if bgood_rise > 0
   let bgood_time = (bgood_rise - release)*1e6
@@ -122,6 +167,10 @@ let parked_ua = -parked1*1e6
 let ibr_na = final1*1e9
 echo "settle_us = $&settle1"
 echo "settle_us = $&settle2"
+echo "settle_us = $&settle3"
+echo "dip_low_fraction = $&dip_low_fraction"
+echo "dip_return_fraction = $&dip_return_fraction"
+echo "bgood_after_dip_v = $&bgood_dip"
 echo "bgood_us = $&bgood_time"
 echo "bgood_glitches = $&falls1"
 echo "bgood_glitches = $&falls2"

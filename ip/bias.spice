@@ -7,7 +7,7 @@ xcore_unit vg vg vdd vdd sg13_hv_pmos w=80u l=1u ng=8 $ 4.4 na/um, the x-pair de
 xcore_unit_cascode vgc vgc vg vg sg13_hv_pmos w=80u l=1u ng=8 $ same density, own well
 xcore_multiple core_drain vg core_source core_source sg13_hv_pmos w=640u l=1u ng=64 $ k = 8
 xcore_cascode vcn vgc core_drain core_drain sg13_hv_pmos w=80u l=1u ng=8 $ holds core_drain one v_sg below vdd
-xcore_resistor vdd core_source vss rppd w=0.5u l=460u b=0 $ 0.24 mohm, n ut ln 8 gives 0.36 ua at 27 c
+xcore_resistor vdd core_source vss rppd w=0.5u l=452u b=0 $ 0.24 mohm, n ut ln 8 gives 0.36 ua at 27 c
 xcore_stack vcn vcn vn vss sg13_hv_nmos w=12u l=2u ng=4 $ cascode diode
 xcore_sink1 vn vn sink1 vss sg13_hv_nmos w=9.3u l=10u ng=31 $ 31 trim units in series of three, 11.5 na each
 xcore_sink2 sink1 vn sink2 vss sg13_hv_nmos w=9.3u l=10u ng=31
@@ -76,10 +76,10 @@ xptat_diode1 ptat_top vtp vdd vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xptat_diode2 ptat_source vtp ptat_top vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xptat_cascode vtp vpc ptat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
 xwire_vtp vtp vss cparasitic c=100f
-xout_ib1_1a o11a vtp vdd vdd sg13_hv_pmos w=0.9u l=10u ng=1 $ 24 na, a0 of 0.8 with ib2_1
-xout_ib1_1b o11b vtp o11a vdd sg13_hv_pmos w=0.9u l=10u ng=1 $ four in series, because 0.4 um wide units read 20 % high
-xout_ib1_1d o11d vtp o11b vdd sg13_hv_pmos w=0.9u l=10u ng=1
-xout_ib1_1e o11e vtp o11d vdd sg13_hv_pmos w=0.9u l=10u ng=1
+xout_ib1_1a o11a vtp vdd vdd sg13_hv_pmos w=0.84u l=10u ng=1 $ 23 na, a0 of 0.8 with ib2_1
+xout_ib1_1b o11b vtp o11a vdd sg13_hv_pmos w=0.84u l=10u ng=1 $ four in series, because 0.4 um wide units read 20 % high
+xout_ib1_1d o11d vtp o11b vdd sg13_hv_pmos w=0.84u l=10u ng=1
+xout_ib1_1e o11e vtp o11d vdd sg13_hv_pmos w=0.84u l=10u ng=1
 xout_ib1_1c ib1_1 vpc o11e vdd sg13_hv_pmos w=0.45u l=2u ng=1
 xout_ib1_2a o12a vtp vdd vdd sg13_hv_pmos w=3.12u l=10u ng=1 $ 150 na
 xout_ib1_2b o12b vtp o12a vdd sg13_hv_pmos w=3.12u l=10u ng=1
@@ -96,11 +96,11 @@ xout_ib2_2c ib2_2 vpc o22b vdd sg13_hv_pmos w=1.2u l=2u ng=1
 xout_ib2_3a o23a vtp vdd vdd sg13_hv_pmos w=2.4u l=10u ng=1 $ 120 na
 xout_ib2_3b o23b vtp o23a vdd sg13_hv_pmos w=2.4u l=10u ng=1
 xout_ib2_3c ib2_3 vpc o23b vdd sg13_hv_pmos w=1.2u l=2u ng=1
-xout_ibr_a ora vtp vdd vdd sg13_hv_pmos w=2.02u l=10u ng=1 $ 100 na
-xout_ibr_b orb vtp ora vdd sg13_hv_pmos w=2.02u l=10u ng=1
+xout_ibr_a ora vtp vdd vdd sg13_hv_pmos w=1.98u l=10u ng=1 $ 100 na
+xout_ibr_b orb vtp ora vdd sg13_hv_pmos w=1.98u l=10u ng=1
 xout_ibr_c ibr vpc orb vdd sg13_hv_pmos w=1u l=2u ng=1
-xout_ibs_a osa vtp vdd vdd sg13_hv_pmos w=2.02u l=10u ng=1 $ 100 na
-xout_ibs_b osb vtp osa vdd sg13_hv_pmos w=2.02u l=10u ng=1
+xout_ibs_a osa vtp vdd vdd sg13_hv_pmos w=1.98u l=10u ng=1 $ 100 na
+xout_ibs_b osb vtp osa vdd sg13_hv_pmos w=1.98u l=10u ng=1
 xout_ibs_c ibs vpc osb vdd sg13_hv_pmos w=1u l=2u ng=1
 
 * ctat current, v_gs over rppd
@@ -152,8 +152,8 @@ xflat_diode1 flat_top vfp vdd vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xflat_diode2 flat_source vfp flat_top vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xflat_diode_cascode vfp vpc flat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
 xwire_vfp vfp vss cparasitic c=100f
-xout_ith_a ota vfp vdd vdd sg13_hv_pmos w=4u l=10u ng=1 $ 175 na, 1.5 times ib2_1 holds the threshold at the coil
-xout_ith_b otb vfp ota vdd sg13_hv_pmos w=4u l=10u ng=1
+xout_ith_a ota vfp vdd vdd sg13_hv_pmos w=3.93u l=10u ng=1 $ 175 na, 1.5 times ib2_1 holds the threshold at the coil
+xout_ith_b otb vfp ota vdd sg13_hv_pmos w=3.93u l=10u ng=1
 xout_ith_c ith vpc otb vdd sg13_hv_pmos w=2u l=2u ng=1
 
 * vcm divider, twenty equal units
