@@ -67,9 +67,6 @@ tran 50n 1.25m 0 0.5u
 
 * case 1, release
 meas tran final1 avg i(vsense1) from=150u to=200u
-let level1 = 0.9*final1
-meas tran rise1 when i(vsense1)=level1 cross=last
-meas tran over1 when i(vsense1)='1.1*final1' cross=last
 meas tran supply_level find v(vdd1) at=100u
 let half_supply = 0.5*supply_level
 meas tran bgood_rise when v(bgood1)=half_supply rise=1
@@ -120,16 +117,6 @@ while k < length(good1)
   let k = k + 1
 end
 
-let release = 20.05e-6
-let settle1 = 1e3
-if rise1 > 0
-  let settle1 = (rise1 - release)*1e6
-end
-if over1 > 0
-  if (over1 - release)*1e6 > settle1
-    let settle1 = (over1 - release)*1e6
-  end
-end
 let settle2 = 1e3
 if rise2 > 0
   let settle2 = (rise2 - 0.9e-3)*1e6
@@ -137,11 +124,21 @@ if rise2 > 0
     let settle2 = 0
   end
 end
-* last sample outside 10% of the final current, searched from the start of the dip
+
+* last sample outside 10% of the final current, after the release and after the start of the dip
+let release = 20.05e-6
 let dip_end = 101.2e-6
+let outside1 = 0
 let outside3 = 0
 let k = 0
 while k < length(time)
+  if time[k] > 20e-6
+    if time[k] < 200e-6
+      if abs(i(vsense1)[k] - final1) > abs(0.1*final1)
+        let outside1 = time[k]
+      end
+    end
+  end
   if time[k] > 100e-6
     if abs(i(vsense3)[k] - final3) > abs(0.1*final3)
       let outside3 = time[k]
@@ -149,6 +146,16 @@ while k < length(time)
   end
   let k = k + 1
 end
+
+* a bias that never starts leaves final1 near zero and keeps the failing value
+let settle1 = 1e3
+if final1 > 50e-9
+  let settle1 = (outside1 - release)*1e6
+  if settle1 < 0
+    let settle1 = 0
+  end
+end
+
 let settle3 = 1e3
 if final3 > 0.5*before3
   let settle3 = (outside3 - dip_end)*1e6

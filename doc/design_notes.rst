@@ -55,6 +55,46 @@ Trim range short at slow
    125 kHz. The trim mirrors were changed to 20 fixed units out of 28, so the factor is (20 + code)/28, from 0.714
    to 1.25.
 
+f0 drift over temperature and supply
+   On the NMOS weak-inversion core, D2's X-pair gm at tt and code 8 was 7.1% higher at -40 C and 8.7% lower at
+   125 C than at 27 C, and its X tail rose 8.9% from 2.7 V to 3.6 V. The core pair was NMOS while the conveyor
+   pairs are hv PMOS, so the slope factors did not cancel in gm R, and no mirror held its drain against VDD. The
+   core is now an hv PMOS beta multiplier at l = 1 um and the X pair's current density, with both halves under
+   cascodes. Every mirror between the core and a conveyor tail is a series stack of long devices in strong
+   inversion under a cascode, inside the bias and in the conveyor (xm1 to xm4, xm17 to xm20). The gmr bench at
+   tt then gives gm R of 1.867, 1.883 and 1.899 at -40, 27 and 125 C (1.67%), and 1.881 and 1.884 at 2.7 V and
+   3.6 V (0.19%).
+
+Start-up only on the pd edge
+   The capacitor kick of the first core left the zero-current state as a DC solution. The start-up now compares a
+   copy of the core current with a leaker biased from the VCM divider and pulls the cascode gates down whenever
+   the copy is missing. A plain operating point of the whole receiver (receiver_op, tt, code 8) finds bgood and
+   run high, VCM at 0.4996 VDD and 25.9 uA, and the startup bench at tt recovers from a 1 us dip to 1.5 V in
+   2.0 us with pd held low.
+
+No operating point without the power-on transient
+   Without optran, the bias with three conveyors at tt and -40 C failed Newton, gmin stepping and source
+   stepping, although each part alone converged. With rshunt at 1e12 Ohm in the simulator options (3.6 pA a
+   node at 3.6 V) dynamic gmin stepping completes at tt, slow and fast. The cause is not proven. The inner nodes
+   of the series stacks are the suspects, because they have no DC path but the channels of their own stack.
+
+ib1_1 above its ratio
+   The 0.42 um wide units of the ib1_1 output gave 25.4 nA where their width ratio gives 20.8 nA, and A0 rose
+   to 0.90. The output is now four 0.84 um units in series under a cascode, which gives A0 of 0.79 at tt.
+
+Trim centre after the cascoded conveyor copies
+   The cascoded NMOS copies of the conveyor lowered f0 at code 8 by about 10%, and the typical part chose
+   code 11. With the new core at 356 nA the typical part chose code 7 at 123.2 kHz. The core resistor was
+   shortened from 460 um to 452 um, so that code 7 gives 125.4 kHz. The law (23 + code)/31 then reaches 0.767 and
+   1.267 times the typical f0, and its largest half step is 2.2% at code 0. Slow chooses code 13 and fast code 1.
+
+No operating point at slow, 3.6 V and code 8
+   At slow (ss, -40 C) and 3.6 V the bandpass bench read Q 13.1 at code 8, while code 13 gave 5.1. Newton, gmin
+   stepping and source stepping failed at code 8, and ngspice's own 10 us transient operating point left VCM at
+   1.2 V with the filter parked. The solution turns NaN during gmin stepping. The same circuit converges at
+   3.3 V, at code 13, with run held high, or without the level shifters, and a steering switch on every trim
+   bit did not help. It is not fixed.
+
 Receiver
 --------
 

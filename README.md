@@ -54,7 +54,7 @@ stands in `signoff/pending` with its reason.
 |---|---|---|---|
 | inp, inn | in | vdd/2 common mode | coil terminals, 2.4 MOhm from each to vcm |
 | pd_lv | in | VDDD | power-down, high asserted |
-| trim_lv0..3 | in | VDDD | trim code, trim_lv3 the most significant bit; f0 scales with (20 + code)/28 |
+| trim_lv0..3 | in | VDDD | trim code, trim_lv3 the most significant bit; f0 scales with (23 + code)/31 |
 | data | out | VDDD | sliced carrier envelope, high while the carrier is present |
 | vdd | supply | 2.7 to 3.6 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters and the data driver |
