@@ -163,16 +163,22 @@ def main():
         centre, quality, peak = biquad.bandpass(frequency, bp)
         if code == trimmed:
             rejection = 20 * numpy.log10(peak / biquad.gain_at(frequency, bp, 250e3))
-            lp_f0, lp_q = biquad.lowpass(frequency, lp)
-            hp_f0, hp_q = biquad.highpass(frequency, hp)
             print(f"f0_khz = {centre / 1e3:.3f}")
             print(f"q_trimmed = {quality:.3f}")
             print(f"peak_gain = {peak:.4f}")
             print(f"rejection_250k_db = {rejection:.2f}")
-            print(f"lp_f0_khz = {lp_f0 / 1e3:.3f}")
-            print(f"lp_q = {lp_q:.3f}")
-            print(f"hp_f0_khz = {hp_f0 / 1e3:.3f}")
-            print(f"hp_q = {hp_q:.3f}")
+            for name, fit, response in (("lp", biquad.lowpass, lp), ("hp", biquad.highpass, hp)):
+                # in a mismatch sample the copies leave a floor of 10 to 100 nA/V under the hp current at 10 kHz,
+                # so a failed shape check is printed as fit 0 and leaves the band-pass figures standing
+                try:
+                    other_f0, other_q = fit(frequency, response)
+                except biquad.MeasureError as error:
+                    print(f"{name} response: {error}", file=sys.stderr)
+                    print(f"{name}_fit = 0")
+                    continue
+                print(f"{name}_fit = 1")
+                print(f"{name}_f0_khz = {other_f0 / 1e3:.3f}")
+                print(f"{name}_q = {other_q:.3f}")
         if code == RESET_CODE:
             print(f"q_untrimmed = {quality:.3f}")
 

@@ -93,7 +93,23 @@ No operating point at slow, 3.6 V and code 8
    stepping and source stepping failed at code 8, and ngspice's own 10 us transient operating point left VCM at
    1.2 V with the filter parked. The solution turns NaN during gmin stepping. The same circuit converges at
    3.3 V, at code 13, with run held high, or without the level shifters, and a steering switch on every trim
-   bit did not help. It is not fixed.
+   bit did not help. It also converges when the blank timer's rppd resistor in the power-down network is
+   replaced by an ideal 2.12 MOhm, and that resistor is the one device that reports voltages above its model's
+   vmax while both its ends sit at VDD. A plain operating point of the whole receiver fails in the same way at
+   slow and 3.6 V (receiver_op), while slow at 2.7 V and fast at 3.6 V converge. It is not fixed.
+
+Search and corner disagree in a few mismatch samples
+   In 3 of 20 typical mismatch samples of the bandpass bench, the corner run at the trimmed code read a
+   different f0 from the search at the same conditions (sample 14 125.0 against 123.0 kHz, 16 126.4 against
+   130.4 kHz, 17 126.2 against 126.5 kHz), so the two analyses found different operating points. The other
+   17 agree within 0.02 kHz. The cause is not found.
+
+Receiver transients after the bias rebuild
+   The supply bench at tt stopped with 'timestep too small' at node pd_lv 4.5 us after release, where the
+   inner nodes of the bias's PMOS output stacks rise from near 0 V to VDD. The time of the failure moves
+   with any change of options (rshunt on or off, maximum step 0.5 us or 0.2 us), and holding those inner
+   nodes at VDD in power-down only moved it to 12 us after release. A run without rshunt went through and
+   drew 26.2 uA, but its search fell back to ngspice's transient operating point and chose code 8.
 
 Receiver
 --------
