@@ -1,0 +1,433 @@
+#!/usr/bin/env python3
+"""Draws the filter core (three conveyors, C1, C2, the coil's common-mode resistors and the park switches) with gdstk.
+
+Device sizes come from ip/dvcccta.spice and ip/filter_core.spice. The transistors, capacitors and resistors are
+the kit's PCells, made one at a time through the klayout module into a device library; everything else is drawn
+here on a fixed track plan: devices in rows, their terminals on Metal1 stubs to Metal2 tracks in the channels
+beside each row, Metal3 columns between channels, and Metal4 buses between the cells.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID = 0.005
+
+ACTIV, GATPOLY, CONT, PSD, NWELL, THICKOX = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+METAL1, VIA1, METAL2, VIA2, METAL3, VIA3, METAL4, VIA4, METAL5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
+LABEL = 25
+
+# track plan
+PITCH = 0.6
+WIRE = 0.26
+VIA = 0.19
+FINGER_GAP = 0.42
+GROUP_GAP = 1.2
+BUS_PITCH = 0.8
+BUS_WIDTH = 0.3
+
+CONVEYOR_ROWS = [
+    ("nmos", "vss", [("centroid", "xm1 xm2"), ("centroid", "xm17 xm18"), ("plain", "xm36 xm37 xm38 xm39 xm40 xm41 xm42 xm43 xm44")]),
+    ("nmos", "vss", [("centroid", "xm7 xm8 xm9 xm12 xm14 xm16")]),
+    ("nmos", "vss", [("centroid", "xm23 xm24 xm25 xm27 xm30 xm32 xm34")]),
+    ("pmos", "xtail", [("abba", "xm5 xm6")]),
+    ("pmos", "otail", [("abba", "xm21 xm22")]),
+    ("pmos", "vdd", [("centroid", "xm10 xm11 xm13 xm15"), ("plain", "xm35 xm45 xm46 xm47 xm48 xm49")]),
+    ("pmos", "vdd", [("centroid", "xm26 xm28 xm29 xm31 xm33")]),
+    ("pmos", "vdd", [("centroid", "xm3 xm4")]),
+    ("pmos", "vdd", [("centroid", "xm19 xm20")]),
+]
+PARK_ROWS = [
+    ("nmos", "vss", [("plain", "xm1 xm3 xm5")]),
+    ("pmos", "vdd", [("plain", "xm2 xm4 xm6")]),
+]
+CONVEYORS = ["xd1", "xd2", "xd3"]
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def microns(text):
+    """A size in um from a netlist value such as 80u, 450n or 4e-6."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[munpf]?)", text.strip().lower())
+    if not found:
+        raise SystemExit(f"layout: cannot read the size {text!r}; the drawing needs plain numbers")
+    scale = {"": 1e6, "m": 1e3, "u": 1, "n": 1e-3, "p": 1e-6, "f": 1e-9, "meg": 1e12}[found[2]]
+    return float(found[1]) * scale
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    values: dict
+
+
+@dataclass
+class Subcircuit:
+    ports: list
+    devices: dict = field(default_factory=dict)
+
+
+def read_netlist(path):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = found[words[1]] = Subcircuit(words[2:])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            current.devices[words[0].lower()] = Device(words[0].lower(), nodes[:-1], nodes[-1].lower(), values)
+    return found
+
+
+class Drawing:
+    """A gdstk cell with helpers for boxes, vias and labels."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.add(gdstk.rectangle((snap(min(x1, x2)), snap(min(y1, y2))), (snap(max(x1, x2)), snap(max(y1, y2))),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, cell, x, y):
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL))
+
+
+class DeviceLibrary:
+    """The kit's PCells, each variant made once through the klayout module, written to a GDS and read by gdstk."""
+
+    def __init__(self, folder):
+        sys.path += [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
+        import klayout.db
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        self.db = klayout.db
+        self.layout = klayout.db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.folder = folder
+        self.wanted = {}
+        self.cells = {}
+
+    def want(self, pcell, **parameters):
+        key = (pcell, *sorted(parameters.items()))
+        if key not in self.wanted:
+            name = pcell + "_" + "_".join(f"{k}{v}".replace(".", "p") for k, v in sorted(parameters.items()))
+            proxy = self.layout.create_cell(pcell, "SG13_dev", {k: f"{v}u" if isinstance(v, float) else v for k, v in parameters.items()})
+            if proxy is None:
+                raise SystemExit(f"layout: the kit has no PCell {pcell}")
+            static = self.layout.cell(self.layout.convert_cell_to_static(proxy.cell_index()))
+            static.name = name
+            self.wanted[key] = name
+        return key
+
+    def load(self):
+        path = self.folder / "devices.gds"
+        keep = {self.layout.cell(name).cell_index() for name in self.wanted.values()}
+        for cell in list(self.layout.each_cell()):
+            if cell.cell_index() not in keep and cell.is_top():
+                self.layout.delete_cell(cell.cell_index())
+        self.layout.write(str(path))
+        library = gdstk.read_gds(str(path))
+        by_name = {cell.name: cell for cell in library.cells}
+        self.cells = {key: by_name[name] for key, name in self.wanted.items()}
+
+    def cell(self, key):
+        return self.cells[key]
+
+    def boxes(self, key, layer):
+        found = [polygon.bounding_box() for polygon in self.cells[key].polygons if (polygon.layer, polygon.datatype) == layer]
+        return sorted(((a[0], a[1], b[0], b[1]) for a, b in found))
+
+
+KLAYOUT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+
+
+@dataclass
+class Finger:
+    device: str  # "" for a dummy
+    kind: str
+    width: float
+    length: float
+    drain: str
+    gate: str
+    source: str
+    outer: int = 0  # a dummy's free side: -1 left, +1 right
+
+
+def centroid_order(counts):
+    """Units of each device in a symmetric sequence, so that every device with an even count is centred."""
+    half = {name: count // 2 for name, count in counts.items()}
+    total = sum(half.values())
+    placed, left = Counter(), []
+    for step in range(total):
+        name = max(half, key=lambda one: (half[one] * (step + 1) / total - placed[one], half[one]) if placed[one] < half[one] else (-1e9, 0))
+        placed[name] += 1
+        left.append(name)
+    middle = sorted((name for name, count in counts.items() if count % 2), key=lambda name: -counts[name])
+    centre = []
+    for name in middle:
+        centre = [name, *centre] if len(centre) % 2 else [*centre, name]
+    return left + centre + left[::-1]
+
+
+def abba_order(counts):
+    first, second = counts
+    if counts[first] != counts[second] or counts[first] % 2:
+        return centroid_order(counts)
+    return [first, second, second, first] * (counts[first] // 2)
+
+
+class Block:
+    """Rows of transistors with their channels, and Metal3 columns at the right for nets that leave a channel."""
+
+    def __init__(self, name, subcircuit, rows, ports, library):
+        self.name, self.subcircuit, self.rows, self.ports, self.library = name, subcircuit, rows, ports, library
+        self.fingers = self._fingers()
+
+    def _mos(self, name):
+        device = self.subcircuit.devices[name]
+        if not re.fullmatch(r"sg13_hv_[np]mos", device.model):
+            raise SystemExit(f"layout: {name} is a {device.model}, not an hv MOS")
+        count = int(float(device.values.get("ng", "1")))
+        width, length = microns(device.values["w"]), microns(device.values["l"])
+        finger = snap(width / count)
+        if abs(finger * count / width - 1) > 0.005:
+            raise SystemExit(f"layout: {name} has w={width}u in {count} fingers, which is off the {GRID} um grid")
+        return device, count, finger, length
+
+    def _fingers(self):
+        used, rows = set(), []
+        for kind, tap, groups in self.rows:
+            row = []
+            for style, names in groups:
+                names = names.split()
+                counts, sizes = {}, {}
+                for name in names:
+                    device, count, width, length = self._mos(name)
+                    if device.model != f"sg13_hv_{kind}" or device.nodes[3] != tap:
+                        raise SystemExit(f"layout: {name} ({device.model}, body {device.nodes[3]}) does not belong in a {kind} row on {tap}")
+                    counts[name], sizes[name] = count, (width, length)
+                    used.add(name)
+                order = {"centroid": centroid_order, "abba": abba_order, "plain": lambda c: [n for n in c for _ in range(c[n])]}[style](counts)
+                group = []
+                for name in order:
+                    drain, gate, source, _ = self.subcircuit.devices[name].nodes
+                    group.append(Finger(name, kind, *sizes[name], drain, gate, source))
+                if style != "plain":
+                    width, length = sizes[max(counts, key=counts.get)]
+                    group = [Finger("", kind, width, length, tap, tap, tap, -1), *group, Finger("", kind, width, length, tap, tap, tap, 1)]
+                row.append(group)
+            rows.append((kind, tap, row))
+        missing = sorted(name for name, device in self.subcircuit.devices.items() if device.model.startswith("sg13_hv_") and name not in used)
+        if missing:
+            raise SystemExit(f"layout: {self.name} places no row for {', '.join(missing)}")
+        return rows
+
+    def request(self):
+        for _, _, row in self.fingers:
+            for group in row:
+                for finger in group:
+                    finger.key = self.library.want(finger.kind + "HV", w=finger.width, l=finger.length, ng="1")
+
+    def draw(self, labelled=False):
+        """Draws the block with its lower left corner near (0, 0); returns {port: column x} and the column's lower end."""
+        drawing = Drawing(self.name)
+        rows, tracks, wells = [], defaultdict(list), []
+        top = None
+        plans = [self._row_plan(kind, tap, row) for kind, tap, row in self.fingers]
+        edge = max(plan["right"] for plan in plans)
+        for plan in plans:
+            # right-aligned rows keep the tracks to the columns short
+            shift = edge - plan["right"]
+            plan["placed"] = [(finger, x + shift, *rest) for finger, x, *rest in plan["placed"]]
+            plan["left"] += shift
+            plan["right"] += shift
+            plan["well"] = (plan["well"][0] + shift, plan["well"][1], plan["well"][2] + shift, plan["well"][3])
+        for plan in plans:
+            kind, tap = plan["kind"], plan["tap"]
+            if top is None:
+                offset = -plan["bottom"]
+            else:
+                offset = top["tracks"] + 1.0 - plan["bottom"]
+                if kind == "pmos" and (top["kind"] == "nmos" or top["tap"] != tap):
+                    offset = max(offset, top["feature"] + 2.0 - plan["well"][1])
+                if kind == "nmos" and top["kind"] == "pmos":
+                    offset = max(offset, top["well"][3] + 2.0 - plan["activ"])
+            offset = snap(offset)
+            self._draw_row(drawing, plan, offset, tracks, wells)
+            top = {"kind": kind, "tap": tap, "tracks": offset + plan["top"],
+                   "feature": offset + (plan["well"][3] if kind == "pmos" else plan["height"]),
+                   "well": [value + offset * (n % 2) for n, value in enumerate(plan["well"])] if kind == "pmos" else None}
+            rows.append(plan)
+
+        right = max(plan["right"] for plan in rows) + 2.0
+        channels = defaultdict(set)
+        for net, pieces in tracks.items():
+            for y, _, _ in pieces:
+                channels[net].add(y)
+        columns = [port for port in self.ports] + sorted(net for net in tracks if len(channels[net]) > 1 and net not in self.ports)
+        column_x = {net: snap(right + n * PITCH + WIRE / 2) for n, net in enumerate(columns)}
+        bottom = snap(min(y for pieces in tracks.values() for y, _, _ in pieces) - 1.5)
+        for net, pieces in tracks.items():
+            for y, x1, x2 in pieces:
+                end = column_x.get(net, x2)
+                drawing.box(METAL2, x1 - 0.2, y - WIRE / 2, max(x2, end) + 0.2, y + WIRE / 2)
+                if net in column_x:
+                    drawing.square(VIA2, end, y, VIA)
+        for net, x in column_x.items():
+            ys = [y for y, _, _ in tracks.get(net, [])]
+            if net not in tracks:
+                raise SystemExit(f"layout: the port {net} of {self.name} reaches no device")
+            low = bottom if net in self.ports else min(ys) - 0.2
+            drawing.box(METAL3, x - WIRE / 2, low, x + WIRE / 2, max(ys) + 0.2)
+            if labelled and net in self.ports:
+                drawing.label(METAL3, net, x, low + 0.1)
+        self.width = column_x[columns[-1]] + 1.0
+        self.bottom = bottom
+        self.columns = column_x
+        self.cell = drawing.cell
+        return drawing.cell
+
+    def _row_plan(self, kind, tap, row):
+        x, placed = 0.0, []
+        for group in row:
+            for finger in group:
+                key = finger.key
+                activ = self.library.boxes(key, ACTIV)[-1] if False else max(self.library.boxes(key, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+                strips = [b for b in self.library.boxes(key, METAL1)]
+                poly = max(self.library.boxes(key, GATPOLY), key=lambda b: b[3] - b[1])
+                placed.append((finger, x - activ[0], activ, strips[0], strips[-1], poly))
+                x += activ[2] - activ[0] + FINGER_GAP
+            x += GROUP_GAP - FINGER_GAP
+        height = max(finger.width for finger, *_ in placed)
+        sd_nets, gate_nets = [], []
+        for finger, *_ in placed:
+            for net in (finger.source, finger.drain):
+                if net != tap and net not in sd_nets:
+                    sd_nets.append(net)
+            if finger.device and finger.gate not in gate_nets:
+                gate_nets.append(finger.gate)
+        sd_nets.append(tap)
+        sd_y = {net: -1.4 - n * PITCH for n, net in enumerate(sd_nets)}
+        gate_y = {net: height + 1.2 + n * PITCH for n, net in enumerate(gate_nets)}
+        tap_y = sd_y[tap]
+        left, right = placed[0][1], x - GROUP_GAP
+        well = (left - 1.2, tap_y - 1.0, right + 1.2, height + 1.0)
+        return {"kind": kind, "tap": tap, "placed": placed, "sd": sd_y, "gate": gate_y, "height": height, "left": left,
+                "right": right, "well": well, "activ": 0.0, "bottom": (well[1] if kind == "pmos" else tap_y - 0.5),
+                "top": max([height + 0.56, *gate_y.values()]) + WIRE / 2}
+
+    def _draw_row(self, drawing, plan, offset, tracks, wells):
+        kind, tap, placed = plan["kind"], plan["tap"], plan["placed"]
+        height, left, right = plan["height"], plan["left"], plan["right"]
+        spans = defaultdict(list)
+        for finger, x, activ, first, last, poly in placed:
+            drawing.place(self.library.cell(finger.key), x, offset)
+            gate_x = x + (poly[0] + poly[2]) / 2
+            top = offset + finger.width
+
+            # gate head
+            drawing.box(GATPOLY, x + poly[0], top, x + poly[2], top + 0.56)
+            drawing.square(CONT, gate_x, top + 0.4, 0.16)
+            drawing.box(METAL1, gate_x - WIRE / 2, top + 0.27, gate_x + WIRE / 2, top + 0.53)
+
+            for net, strip in ((finger.source, first), (finger.drain, last)):
+                strip_x = x + (strip[0] + strip[2]) / 2
+                y = offset + plan["sd"][net]
+                drawing.box(METAL1, strip_x - WIRE / 2, y - VIA / 2 - 0.05, strip_x + WIRE / 2, offset + 0.3)
+                drawing.square(VIA1, strip_x, y, VIA)
+                spans[net, y].append(strip_x)
+            if finger.device:
+                y = offset + plan["gate"][finger.gate]
+                drawing.box(METAL1, gate_x - WIRE / 2, top + 0.27, gate_x + WIRE / 2, y + VIA / 2 + 0.05)
+                drawing.square(VIA1, gate_x, y, VIA)
+                spans[finger.gate, y].append(gate_x)
+            else:
+                strip = first if finger.outer < 0 else last
+                strip_x = x + (strip[0] + strip[2]) / 2
+                drawing.box(METAL1, min(strip_x, gate_x) - WIRE / 2, top + 0.27, max(strip_x, gate_x) + WIRE / 2, top + 0.53)
+                drawing.box(METAL1, strip_x - WIRE / 2, top - 0.3, strip_x + WIRE / 2, top + 0.53)
+
+        # well or substrate tie under the channel
+        tap_y = offset + plan["sd"][tap]
+        drawing.box(ACTIV, left - 0.6, tap_y - 0.18, right + 0.6, tap_y + 0.18)
+        count = int((right - left + 1.0) / 0.4)
+        start = (left + right) / 2 - (count - 1) * 0.2
+        for n in range(count):
+            drawing.square(CONT, start + n * 0.4, tap_y, 0.16)
+        drawing.box(METAL1, left - 0.6, tap_y - WIRE / 2, right + 0.6, tap_y + WIRE / 2)
+        taken = spans[tap, tap_y]
+        for n in range(int((right - left) / 2.0) + 1):
+            spot = left + n * 2.0
+            if all(abs(spot - other) > 0.5 for other in taken):
+                drawing.square(VIA1, spot, tap_y, VIA)
+        taken.append(left)
+        if kind == "nmos":
+            drawing.box(PSD, left - 0.8, tap_y - 0.38, right + 0.8, tap_y + 0.38)
+        else:
+            drawing.box(PSD, left - 0.18, offset - 0.4, right + 0.18, offset + height + 0.8)
+            well = plan["well"]
+            drawing.box(NWELL, well[0], offset + well[1], well[2], offset + well[3])
+        margin = 0.62 if kind == "pmos" else 0.52
+        drawing.box(THICKOX, left - margin, offset - margin, right + margin, offset + height + 0.56 + 0.4)
+
+        for (net, y), xs in spans.items():
+            tracks[net].append((y, min(xs), max(xs)))
+
+
+def build_conveyor(netlists, library):
+    conveyor = netlists["dvcccta"]
+    return Block("dvcccta", conveyor, CONVEYOR_ROWS, conveyor.ports, library)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--cell", choices=["filter_core", "dvcccta", "park"], default="filter_core")
+    arguments = parser.parse_args()
+    arguments.output.parent.mkdir(parents=True, exist_ok=True)
+
+    netlists = read_netlist(ROOT / "ip" / "dvcccta.spice") | read_netlist(ROOT / "ip" / "filter_core.spice")
+    library = DeviceLibrary(arguments.output.parent)
+    conveyor = build_conveyor(netlists, library)
+    conveyor.request()
+    library.load()
+
+    cell = conveyor.draw(labelled=arguments.cell == "dvcccta")
+    gds = gdstk.Library("hoist_wake", unit=1e-6, precision=1e-9)
+    gds.add(cell, *cell.dependencies(True))
+    gds.write_gds(str(arguments.output))
+
+
+if __name__ == "__main__":
+    main()
