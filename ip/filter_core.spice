@@ -13,11 +13,6 @@ xd3 vcm lowpass vcm bp hp vcm vcm vcm ib1_3 ib2_3 vcm vdd vss pd dvcccta
 xc1 bp vcm cap_cmim w=81.6u l=81.6u $ 10 pf sets f0 with rx2 and rx3
 xc2 lowpass vcm cap_cmim w=81.6u l=81.6u $ 10 pf sets f0 with rx2 and rx3
 
-* wire loads
-xcbp bp vss cparasitic c=20f
-xclowpass lowpass vss cparasitic c=20f
-xciop iop vss cparasitic c=30f
-
 * coil common mode
 xrp1 inp inp_1 vss rppd w=0.5u l=480u b=0 $ 244k segment, 2.4m in all
 xrp2 inp_1 inp_2 vss rppd w=0.5u l=480u b=0 $ 244k segment, 2.4m in all

@@ -49,6 +49,7 @@ PARK_ROWS = [
     ("nmos", "vss", [("plain", "xm1 xm3 xm5")]),
     ("pmos", "vdd", [("plain", "xm2 xm4 xm6")]),
 ]
+CLEARANCE = {METAL3: 0.5, METAL5: 2.5, TOPMETAL1: 4.0}
 CONVEYORS = ["xd1", "xd2", "xd3"]
 
 
@@ -323,7 +324,7 @@ class Block:
         for group in row:
             for finger in group:
                 key = finger.key
-                activ = self.library.boxes(key, ACTIV)[-1] if False else max(self.library.boxes(key, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+                activ = max(self.library.boxes(key, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
                 strips = [b for b in self.library.boxes(key, METAL1)]
                 poly = max(self.library.boxes(key, GATPOLY), key=lambda b: b[3] - b[1])
                 placed.append((finger, x - activ[0], activ, strips[0], strips[-1], poly))
@@ -405,9 +406,260 @@ class Block:
             tracks[net].append((y, min(xs), max(xs)))
 
 
-def build_conveyor(netlists, library):
+class Capacitors:
+    """C1 and C2 as unit capacitors on one row, ABBAABBA; top plates to bars above (first) and below (second)."""
+
+    GAP = 3.0
+    BAR = 2.0
+
+    def __init__(self, subcircuit, library):
+        self.caps = [device for device in subcircuit.devices.values() if device.model == "cap_cmim"]
+        if len(self.caps) != 2 or self.caps[0].nodes[1] != self.caps[1].nodes[1]:
+            raise SystemExit("layout: the core needs two cap_cmim on one common bottom plate")
+        sizes = {(microns(cap.values["w"]), microns(cap.values["l"])) for cap in self.caps}
+        if len(sizes) != 1:
+            raise SystemExit("layout: C1 and C2 differ in size, so they share no unit")
+        width, length = sizes.pop()
+        self.unit = (snap(width / 2), snap(length / 2))
+        self.key = library.want("cmim", w=self.unit[0], l=self.unit[1])
+        self.library = library
+
+    def draw(self):
+        drawing = Drawing("capacitors")
+        first, second = (cap.nodes[0] for cap in self.caps)
+        bottom = self.caps[0].nodes[1]
+        width, length = self.unit
+        pitch = width + 1.2 + self.GAP
+        order = [first, second, second, first] * 2
+        tabs = {first: [], second: []}
+        for n, net in enumerate(order):
+            x = n * pitch
+            drawing.place(self.library.cell(self.key), x, 0)
+            tabs[net].append(x + width / 2)
+            if net == first:
+                drawing.box(TOPMETAL1, x + width / 2 - 2, length - 1, x + width / 2 + 2, length + self.GAP + self.BAR)
+            else:
+                drawing.box(TOPMETAL1, x + width / 2 - 2, 1, x + width / 2 + 2, -self.GAP - self.BAR)
+        right = (len(order) - 1) * pitch + width
+        drawing.box(METAL5, -0.6, -0.6, right + 0.6, length + 0.6)
+
+        # bars, and the riser of the lower bar round the left end
+        upper = (length + self.GAP, length + self.GAP + self.BAR)
+        lower = (-self.GAP - self.BAR, -self.GAP)
+        drawing.box(TOPMETAL1, min(tabs[first]) - 2, upper[0], max(tabs[first]) + 2, upper[1])
+        riser = -0.6 - 4.0
+        drawing.box(TOPMETAL1, riser - self.BAR, lower[0], max(tabs[second]) + 2, lower[1])
+        drawing.box(TOPMETAL1, riser - self.BAR, lower[0], riser, upper[1])
+        self.cell = drawing.cell
+        self.top = upper[1]
+        # where each net leaves upward: (net, layer, x)
+        self.exits = [(second, TOPMETAL1, riser - self.BAR / 2, upper[1]), (first, TOPMETAL1, (tabs[first][0] + tabs[first][1]) / 2, upper[1]),
+                      (bottom, METAL5, (tabs[first][-1] + tabs[second][-1]) / 2, length + 1.6)]
+        self.left, self.right = riser - self.BAR, right + 0.6
+        self.low = lower[0]
+        return drawing.cell
+
+
+class Resistors:
+    """The two common-mode resistors as interleaved serpentines of equal rppd strips, with a dummy at each end."""
+
+    LONGEST = 120.0
+    PITCH = 1.4
+
+    def __init__(self, subcircuit, library, ends=("inp", "inn"), common="vcm"):
+        resistors = [device for device in subcircuit.devices.values() if device.model == "rppd"]
+        self.ends, self.common = ends, common
+        lengths, widths = [], set()
+        for end in ends:
+            total, net, left = 0.0, end, list(resistors)
+            while net != common:
+                step = [device for device in left if net in device.nodes[:2]]
+                if len(step) != 1:
+                    raise SystemExit(f"layout: the resistor string from {end} to {common} branches or breaks at {net}")
+                device = step[0]
+                left.remove(device)
+                if microns(device.values.get("b", "0")):
+                    raise SystemExit(f"layout: {device.name} is bent; the drawing needs straight rppd")
+                total += microns(device.values["l"])
+                widths.add(microns(device.values["w"]))
+                net = device.nodes[1] if device.nodes[0] == net else device.nodes[0]
+            lengths.append(total)
+        if len(widths) != 1 or abs(lengths[0] - lengths[1]) > 1e-6:
+            raise SystemExit("layout: the two resistor strings differ, so they cannot be interleaved")
+        self.count = math.ceil(lengths[0] / self.LONGEST - 1e-9)
+        self.width, self.length = widths.pop(), snap(lengths[0] / self.count)
+        self.key = library.want("rppd", w=self.width, l=self.length, b="0")
+        self.library = library
+
+    def draw(self):
+        drawing = Drawing("resistors")
+        length, count = self.length, self.count
+        centre = self.width / 2
+
+        def x(position):
+            return position * self.PITCH + centre
+
+        for position in range(-1, 2 * count + 1):
+            drawing.place(self.library.cell(self.key), position * self.PITCH, 0)
+        low, high = -0.28, length + 0.28
+
+        # strings: the first on Metal1 jumpers, the second on Metal2
+        for side in (0, 1):
+            for n in range(count - 1):
+                a, b = x(2 * n + side), x(2 * n + 2 + side)
+                head = high if n % 2 == 0 else low
+                out = 1 if n % 2 == 0 else -1
+                if side == 0:
+                    level = head + out * 0.95
+                    for spot in (a, b):
+                        drawing.box(METAL1, spot - WIRE / 2, head, spot + WIRE / 2, level + out * WIRE / 2)
+                    drawing.box(METAL1, a - WIRE / 2, level - WIRE / 2, b + WIRE / 2, level + WIRE / 2)
+                else:
+                    level = head + out * 1.75
+                    for spot in (a, b):
+                        drawing.square(VIA1, spot, head, VIA)
+                        drawing.box(METAL2, spot - WIRE / 2, head - out * 0.15, spot + WIRE / 2, level + out * WIRE / 2)
+                    drawing.box(METAL2, a - WIRE / 2, level - WIRE / 2, b + WIRE / 2, level + WIRE / 2)
+
+        # terminals: the two ends leave to the left, the common end and the dummies to the right
+        rows = {self.ends[0]: -3.0, self.ends[1]: -3.6, self.common: -4.4}
+        column = {self.ends[0]: x(-1) - 1.5, self.ends[1]: x(-1) - 2.1, self.common: x(2 * count) + 1.8}
+        drawing.box(METAL1, x(0) - WIRE / 2, rows[self.ends[0]] - 0.15, x(0) + WIRE / 2, low)
+        drawing.square(VIA1, x(0), rows[self.ends[0]], VIA)
+        drawing.square(VIA1, x(1), low, VIA)
+        drawing.box(METAL2, x(1) - WIRE / 2, rows[self.ends[1]] - WIRE / 2, x(1) + WIRE / 2, low + 0.15)
+        for net in self.ends:
+            drawing.box(METAL2, column[net] - 0.2, rows[net] - WIRE / 2, x(rows[net] == -3.6) + 0.2, rows[net] + WIRE / 2)
+        last = [x(2 * count - 2), x(2 * count - 1)]
+        for spot in [x(-1), *last, x(2 * count)]:
+            drawing.box(METAL1, spot - WIRE / 2, rows[self.common] - 0.15, spot + WIRE / 2, low)
+            drawing.square(VIA1, spot, rows[self.common], VIA)
+        drawing.box(METAL2, x(-1) - 0.2, rows[self.common] - WIRE / 2, column[self.common] + 0.2, rows[self.common] + WIRE / 2)
+        for position, side in ((-1, -1), (2 * count, 1)):
+            edge = x(position) + side * 0.75
+            drawing.box(METAL1, edge - WIRE / 2, low - 0.15, edge + WIRE / 2, high + 0.15)
+            for head in (low, high):
+                drawing.box(METAL1, min(edge, x(position)) - WIRE / 2, head - 0.15, max(edge, x(position)) + WIRE / 2, head + 0.15)
+        top = high + 3.0
+        for net, spot in column.items():
+            drawing.square(VIA2, spot, rows[net], VIA)
+            drawing.box(METAL3, spot - WIRE / 2, rows[net] - 0.2, spot + WIRE / 2, top)
+        self.cell = drawing.cell
+        self.top = top
+        self.exits = [(net, METAL3, spot, top) for net, spot in column.items()]
+        self.left, self.right = min(column.values()) - 1, max(column.values()) + 1
+        self.low = -5.0
+        return drawing.cell
+
+
+def conveyor_block(netlists, library):
     conveyor = netlists["dvcccta"]
     return Block("dvcccta", conveyor, CONVEYOR_ROWS, conveyor.ports, library)
+
+
+def park_block(netlists, library):
+    core = netlists["filter_core"]
+    nets = []
+    for _, _, groups in PARK_ROWS:
+        for _, names in groups:
+            for name in names.split():
+                nets += [net for net in core.devices[name].nodes if net not in nets]
+    return Block("park", core, PARK_ROWS, nets, library)
+
+
+class Core:
+    """The conveyors and the park switches in a row above the buses, the capacitors and resistors below them."""
+
+    def __init__(self, netlists, library):
+        self.netlists, self.core = netlists, netlists["filter_core"]
+        self.conveyors = []
+        for name in CONVEYORS:
+            device = self.core.devices[name]
+            if device.model != "dvcccta":
+                raise SystemExit(f"layout: {name} is no dvcccta")
+            self.conveyors.append((name, dict(zip(netlists["dvcccta"].ports, device.nodes))))
+        self.conveyor = conveyor_block(netlists, library)
+        self.park = park_block(netlists, library)
+        self.capacitors = Capacitors(self.core, library)
+        self.resistors = Resistors(self.core, library)
+
+    def request(self):
+        self.conveyor.request()
+        self.park.request()
+
+    def draw(self):
+        drawing = Drawing("filter_core")
+        conveyor, park = self.conveyor.draw(), self.park.draw()
+        capacitors, resistors = self.capacitors.draw(), self.resistors.draw()
+
+        # cells above the buses
+        drops, x = [], 0.0
+        for name, ports in self.conveyors:
+            drawing.place(conveyor, x, -self.conveyor.bottom)
+            drops += [(ports[port], METAL3, x + spot) for port, spot in self.conveyor.columns.items() if port in ports]
+            x += self.conveyor.width + 4.0
+        drawing.place(park, x + 1.5, -self.park.bottom)
+        drops += [(port, METAL3, x + 1.5 + spot) for port, spot in self.park.columns.items() if port in self.park.ports]
+        right = x + 1.5 + self.park.width
+
+        # buses
+        nets = list(self.core.ports)
+        for net, _, _ in drops:
+            if net not in nets:
+                nets.append(net)
+        for _, _, device in [(0, 0, cap) for cap in self.capacitors.caps]:
+            nets += [net for net in device.nodes if net not in nets]
+        bus = {net: -2.0 - n * BUS_PITCH for n, net in enumerate(nets)}
+        floor = min(bus.values()) - 4.0
+
+        # passives below the buses
+        capacitor_x = -self.capacitors.left
+        capacitor_y = floor - self.capacitors.top
+        drawing.place(capacitors, capacitor_x, capacitor_y)
+        resistor_x = capacitor_x + self.capacitors.right + 6.0 - self.resistors.left
+        resistor_y = floor - self.resistors.top
+        drawing.place(resistors, resistor_x, resistor_y)
+        rises = [(net, layer, capacitor_x + spot, capacitor_y + start) for net, layer, spot, start in self.capacitors.exits]
+        rises += [(net, layer, resistor_x + spot, resistor_y + start) for net, layer, spot, start in self.resistors.exits]
+        left = min(0.0, capacitor_x + self.capacitors.left) - 2.0
+        right = max(right, resistor_x + self.resistors.right) + 2.0
+
+        reach = defaultdict(list)
+        for net, _, x, *_ in drops + rises:
+            reach[net].append(x)
+        for net, y in bus.items():
+            if not reach[net]:
+                raise SystemExit(f"layout: the port {net} reaches no cell")
+            start, end = min(reach[net]) - 1.0, max(reach[net]) + 1.0
+            drawing.box(METAL4, start, y - BUS_WIDTH / 2, end, y + BUS_WIDTH / 2)
+            if net in self.core.ports:
+                drawing.label(METAL4, net, start + 0.5, y)
+        taken = []
+        for net, layer, x in drops:
+            y = bus[net]
+            drawing.box(METAL3, x - WIRE / 2, y - 0.2, x + WIRE / 2, 0.0)
+            drawing.square(VIA3, x, y, VIA)
+            taken.append((layer, x, y - 0.2, 0.0, net))
+        for net, layer, x, start in rises:
+            y = bus[net]
+            if layer == METAL3:
+                drawing.box(METAL3, x - WIRE / 2, start, x + WIRE / 2, y + 0.2)
+                drawing.square(VIA3, x, y, VIA)
+            elif layer == METAL5:
+                drawing.box(METAL5, x - 1.0, start - 1.0, x + 1.0, y + 0.5)
+                drawing.square(VIA4, x, y, VIA)
+            else:
+                drawing.box(TOPMETAL1, x - Capacitors.BAR / 2, start - 1.0, x + Capacitors.BAR / 2, y + 1.0)
+                drawing.box(METAL5, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+                drawing.square(TOPVIA1, x, y, 0.42)
+                drawing.square(VIA4, x, y, VIA)
+            taken.append((layer, x, start, y + 0.2, net))
+        for n, (layer, x, low, high, net) in enumerate(taken):
+            for other in taken[n + 1:]:
+                if other[0] == layer and other[4] != net and abs(other[1] - x) < CLEARANCE[layer] and other[2] < high and low < other[3]:
+                    raise SystemExit(f"layout: the drops of {net} and {other[4]} collide at x={x:.2f}")
+        self.cell = drawing.cell
+        return drawing.cell
 
 
 def main():
@@ -419,11 +671,14 @@ def main():
 
     netlists = read_netlist(ROOT / "ip" / "dvcccta.spice") | read_netlist(ROOT / "ip" / "filter_core.spice")
     library = DeviceLibrary(arguments.output.parent)
-    conveyor = build_conveyor(netlists, library)
-    conveyor.request()
+    core = Core(netlists, library)
+    core.request()
     library.load()
 
-    cell = conveyor.draw(labelled=arguments.cell == "dvcccta")
+    if arguments.cell == "filter_core":
+        cell = core.draw()
+    else:
+        cell = {"dvcccta": core.conveyor, "park": core.park}[arguments.cell].draw(labelled=True)
     gds = gdstk.Library("hoist_wake", unit=1e-6, precision=1e-9)
     gds.add(cell, *cell.dependencies(True))
     gds.write_gds(str(arguments.output))
