@@ -15,10 +15,9 @@ from measure import biquad  # noqa: E402
 RESET_CODE = 8
 CODES = range(16)
 
+INCLUDES = ["filter_core", "bias", "pdnet"]
+
 CIRCUIT = """
-.include "{root}/ip/filter_core.spice"
-.include "{root}/ip/bias.spice"
-.include "{root}/ip/pdnet.spice"
 .param search=1 code={code}
 .param vsup={{search*3.3+(1-search)*vdd}}
 .param vlogic={{search*1.2+(1-search)*vddd}}
@@ -130,8 +129,19 @@ def read(path, columns):
     return data
 
 
-def deck(title, header, netlist, body, code):
-    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{CIRCUIT.format(root=ROOT, code=code)}{body}\n.end\n"
+def deck(title, header, netlist, body, code, includes=INCLUDES):
+    cells = "".join(f".include \"{ROOT}/ip/{name}.spice\"\n" for name in includes)
+    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{cells}{CIRCUIT.format(code=code)}{body}\n.end\n"
+
+
+def responses(folder, header, netlist, codes, includes=INCLUDES):
+    """{code: (frequency, bp, lp, hp)} from ac sweeps at the corner, each over v(inp) - v(inn)."""
+    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes))), RESET_CODE, includes))
+    found = {}
+    for code in codes:
+        data = read(folder / f"corner_{code}", 9)
+        found[code] = data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4], data[:, 5] + 1j * data[:, 6]
+    return found
 
 
 def main():
@@ -152,14 +162,7 @@ def main():
     print(f"f0_lowest_code_khz = {reach[0] / 1e3:.3f}")
     print(f"f0_highest_code_khz = {reach[15] / 1e3:.3f}")
 
-    codes = sorted({trimmed, RESET_CODE})
-    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes))), RESET_CODE))
-    for code in codes:
-        data = read(folder / f"corner_{code}", 9)
-        frequency = data[:, 0]
-        bp = data[:, 1] + 1j * data[:, 2]
-        lp = data[:, 3] + 1j * data[:, 4]
-        hp = data[:, 5] + 1j * data[:, 6]
+    for code, (frequency, bp, lp, hp) in responses(folder, header, netlist, sorted({trimmed, RESET_CODE})).items():
         centre, quality, peak = biquad.bandpass(frequency, bp)
         if code == trimmed:
             rejection = 20 * numpy.log10(peak / biquad.gain_at(frequency, bp, 250e3))

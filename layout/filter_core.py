@@ -26,7 +26,8 @@ TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2 = (125, 0), (126, 0), (133, 0), (134, 0)
 LABEL = 25
 
 # track plan
-PITCH = 0.6
+PITCH = 1.0
+COLUMN_PITCH = 1.0
 WIRE = 0.26
 VIA = 0.19
 FINGER_GAP = 0.42
@@ -34,13 +35,14 @@ GROUP_GAP = 1.2
 BUS_PITCH = 0.8
 BUS_WIDTH = 0.3
 
+# each stage's loads sit next to its pair, so that the mirror nodes get short columns
 CONVEYOR_ROWS = [
-    ("nmos", "vss", [("centroid", "xm1 xm2"), ("centroid", "xm17 xm18"), ("plain", "xm36 xm37 xm38 xm39 xm40 xm41 xm42 xm43 xm44")]),
-    ("nmos", "vss", [("centroid", "xm7 xm8 xm9 xm12 xm14 xm16")]),
-    ("nmos", "vss", [("centroid", "xm23 xm24 xm25 xm27 xm30 xm32 xm34")]),
+    ("nmos", "vss", [("centroid", "xm1 xm2"), ("centroid", "xm17 xm18"), ("plain", "xm36 xm37 xm38 xm43 xm44")]),
+    ("nmos", "vss", [("centroid", "xm7 xm8 xm9 xm12 xm14 xm16"), ("plain", "xm39 xm40")]),
     ("pmos", "xtail", [("abba", "xm5 xm6")]),
-    ("pmos", "otail", [("abba", "xm21 xm22")]),
     ("pmos", "vdd", [("centroid", "xm10 xm11 xm13 xm15"), ("plain", "xm35 xm45 xm46 xm47 xm48 xm49")]),
+    ("nmos", "vss", [("centroid", "xm23 xm24 xm25 xm27 xm30 xm32 xm34"), ("plain", "xm41 xm42")]),
+    ("pmos", "otail", [("abba", "xm21 xm22")]),
     ("pmos", "vdd", [("centroid", "xm26 xm28 xm29 xm31 xm33")]),
     ("pmos", "vdd", [("centroid", "xm3 xm4")]),
     ("pmos", "vdd", [("centroid", "xm19 xm20")]),
@@ -183,6 +185,29 @@ class Finger:
     gate: str
     source: str
     outer: int = 0  # a dummy's free side: -1 left, +1 right
+    flipped: bool = False
+
+    @property
+    def sides(self):
+        return (self.drain, self.source) if self.flipped else (self.source, self.drain)
+
+
+def orient(group):
+    """Flips fingers so that as many neighbouring strips as possible carry the same net, which keeps signal strips apart."""
+    cost, choice = {False: 0, True: 0}, []
+    for previous, finger in zip(group, group[1:]):
+        step, best = {}, {}
+        for flipped in (False, True):
+            left = finger.source if not flipped else finger.drain
+            options = [(cost[before] + ((previous.drain if not before else previous.source) != left), before) for before in (False, True)]
+            step[flipped], best[flipped] = min(options)
+        cost = step
+        choice.append(best)
+    state = min(cost, key=cost.get)
+    for finger, best in zip(group[::-1], [*choice[::-1], None]):
+        finger.flipped = state
+        if best is not None:
+            state = best[state]
 
 
 def centroid_order(counts):
@@ -247,6 +272,7 @@ class Block:
                 if style != "plain":
                     width, length = sizes[max(counts, key=counts.get)]
                     group = [Finger("", kind, width, length, tap, tap, tap, -1), *group, Finger("", kind, width, length, tap, tap, tap, 1)]
+                orient(group)
                 row.append(group)
             rows.append((kind, tap, row))
         missing = sorted(name for name, device in self.subcircuit.devices.items() if device.model.startswith("sg13_hv_") and name not in used)
@@ -283,7 +309,7 @@ class Block:
                 if kind == "pmos" and (top["kind"] == "nmos" or top["tap"] != tap):
                     offset = max(offset, top["feature"] + 2.0 - plan["well"][1])
                 if kind == "nmos" and top["kind"] == "pmos":
-                    offset = max(offset, top["well"][3] + 2.0 - plan["activ"])
+                    offset = max(offset, top["well"][3] + 1.5 - plan["bottom"])
             offset = snap(offset)
             self._draw_row(drawing, plan, offset, tracks, wells)
             top = {"kind": kind, "tap": tap, "tracks": offset + plan["top"],
@@ -296,8 +322,8 @@ class Block:
         for net, pieces in tracks.items():
             for y, _, _ in pieces:
                 channels[net].add(y)
-        columns = [port for port in self.ports] + sorted(net for net in tracks if len(channels[net]) > 1 and net not in self.ports)
-        column_x = {net: snap(right + n * PITCH + WIRE / 2) for n, net in enumerate(columns)}
+        columns = sorted(net for net in tracks if len(channels[net]) > 1 and net not in self.ports) + list(self.ports)
+        column_x = {net: snap(right + n * COLUMN_PITCH + WIRE / 2) for n, net in enumerate(columns)}
         bottom = snap(min(y for pieces in tracks.values() for y, _, _ in pieces) - 1.5)
         for net, pieces in tracks.items():
             for y, x1, x2 in pieces:
@@ -362,7 +388,7 @@ class Block:
             drawing.square(CONT, gate_x, top + 0.4, 0.16)
             drawing.box(METAL1, gate_x - WIRE / 2, top + 0.27, gate_x + WIRE / 2, top + 0.53)
 
-            for net, strip in ((finger.source, first), (finger.drain, last)):
+            for net, strip in zip(finger.sides, (first, last)):
                 strip_x = x + (strip[0] + strip[2]) / 2
                 y = offset + plan["sd"][net]
                 drawing.box(METAL1, strip_x - WIRE / 2, y - VIA / 2 - 0.05, strip_x + WIRE / 2, offset + 0.3)
@@ -602,27 +628,30 @@ class Core:
         drops += [(port, METAL3, x + 1.5 + spot) for port, spot in self.park.columns.items() if port in self.park.ports]
         right = x + 1.5 + self.park.width
 
-        # buses
-        nets = list(self.core.ports)
-        for net, _, _ in drops:
-            if net not in nets:
-                nets.append(net)
-        for _, _, device in [(0, 0, cap) for cap in self.capacitors.caps]:
-            nets += [net for net in device.nodes if net not in nets]
+        # buses: nets that the passives need lie lowest, so that few drops from above meet rises from below
+        exits = {net for net, *_ in self.capacitors.exits + self.resistors.exits}
+        nets = [net for net in dict.fromkeys([*self.core.ports, *(net for net, _, _ in drops)]) if net not in exits]
+        nets += [net for net in dict.fromkeys([*self.core.ports, *(net for net, *_ in self.capacitors.exits + self.resistors.exits)]) if net in exits]
         bus = {net: -2.0 - n * BUS_PITCH for n, net in enumerate(nets)}
         floor = min(bus.values()) - 4.0
 
-        # passives below the buses
-        capacitor_x = -self.capacitors.left
+        # passives below the buses, moved sideways until no rise meets a drop of another net
         capacitor_y = floor - self.capacitors.top
-        drawing.place(capacitors, capacitor_x, capacitor_y)
-        resistor_x = capacitor_x + self.capacitors.right + 6.0 - self.resistors.left
         resistor_y = floor - self.resistors.top
+        for step in range(40):
+            capacitor_x = -self.capacitors.left + step * 0.7
+            resistor_x = capacitor_x + self.capacitors.right + 6.0 - self.resistors.left
+            rises = [(net, layer, capacitor_x + spot, capacitor_y + start) for net, layer, spot, start in self.capacitors.exits]
+            rises += [(net, layer, resistor_x + spot, resistor_y + start) for net, layer, spot, start in self.resistors.exits]
+            spans = [(METAL3, x, bus[net] - 0.2, 0.0, net) for net, _, x in drops]
+            spans += [(layer, x, start, bus[net] + 0.2, net) for net, layer, x, start in rises]
+            if not any(other[0] == layer and other[4] != net and abs(other[1] - x) < CLEARANCE[layer] and other[2] < high and low < other[3]
+                       for n, (layer, x, low, high, net) in enumerate(spans) for other in spans[n + 1:]):
+                break
+        else:
+            raise SystemExit("layout: no place of the passives keeps their rises clear of the drops")
+        drawing.place(capacitors, capacitor_x, capacitor_y)
         drawing.place(resistors, resistor_x, resistor_y)
-        rises = [(net, layer, capacitor_x + spot, capacitor_y + start) for net, layer, spot, start in self.capacitors.exits]
-        rises += [(net, layer, resistor_x + spot, resistor_y + start) for net, layer, spot, start in self.resistors.exits]
-        left = min(0.0, capacitor_x + self.capacitors.left) - 2.0
-        right = max(right, resistor_x + self.resistors.right) + 2.0
 
         reach = defaultdict(list)
         for net, _, x, *_ in drops + rises:
@@ -634,12 +663,10 @@ class Core:
             drawing.box(METAL4, start, y - BUS_WIDTH / 2, end, y + BUS_WIDTH / 2)
             if net in self.core.ports:
                 drawing.label(METAL4, net, start + 0.5, y)
-        taken = []
         for net, layer, x in drops:
             y = bus[net]
             drawing.box(METAL3, x - WIRE / 2, y - 0.2, x + WIRE / 2, 0.0)
             drawing.square(VIA3, x, y, VIA)
-            taken.append((layer, x, y - 0.2, 0.0, net))
         for net, layer, x, start in rises:
             y = bus[net]
             if layer == METAL3:
@@ -653,11 +680,6 @@ class Core:
                 drawing.box(METAL5, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
                 drawing.square(TOPVIA1, x, y, 0.42)
                 drawing.square(VIA4, x, y, VIA)
-            taken.append((layer, x, start, y + 0.2, net))
-        for n, (layer, x, low, high, net) in enumerate(taken):
-            for other in taken[n + 1:]:
-                if other[0] == layer and other[4] != net and abs(other[1] - x) < CLEARANCE[layer] and other[2] < high and low < other[3]:
-                    raise SystemExit(f"layout: the drops of {net} and {other[4]} collide at x={x:.2f}")
         self.cell = drawing.cell
         return drawing.cell
 
