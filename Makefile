@@ -4,10 +4,11 @@ CORNER ?= tt
 TEMP ?=
 VDD ?=
 SIZED ?= ip
+CORE_GDS = build/layout/filter_core.gds
 
 sim_conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
-.PHONY: all tables size sim signoff test crossings layout model logic datasheet clean
+.PHONY: all tables size sim signoff test crossings gds layout layout-image model logic datasheet clean
 
 all: size
 
@@ -31,7 +32,19 @@ test:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-layout model logic datasheet:
+$(CORE_GDS): layout/filter_core.py ip/dvcccta.spice ip/filter_core.spice
+	$(PYTHON) layout/filter_core.py $@
+
+gds: $(CORE_GDS)
+	$(PYTHON) layout/rules.py $(CORE_GDS)
+
+layout: gds
+	signoff run signoff/filter_core.toml
+
+layout-image: $(CORE_GDS)
+	$(PYTHON) layout/image.py $(CORE_GDS) doc/filter_core_layout.png
+
+model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -489,7 +489,7 @@ class Capacitors:
 class Resistors:
     """The two common-mode resistors as interleaved serpentines of equal rppd strips, with a dummy at each end."""
 
-    LONGEST = 120.0
+    LONGEST = 90.0
     PITCH = 1.4
 
     def __init__(self, subcircuit, library, ends=("inp", "inn"), common="vcm"):
