@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the filter core (three conveyors, C1, C2, the coil's common-mode resistors and the park switches) with gdstk.
-
-Device sizes come from ip/dvcccta.spice and ip/filter_core.spice. The transistors, capacitors and resistors are
-the kit's PCells, made one at a time through the klayout module into a device library; everything else is drawn
-here on a fixed track plan: devices in rows, their terminals on Metal1 stubs to Metal2 tracks in the channels
-beside each row, Metal3 columns between channels, and Metal4 buses between the cells.
-"""
 import argparse
 import math
 import os
@@ -35,18 +28,22 @@ GROUP_GAP = 1.2
 BUS_PITCH = 0.8
 BUS_WIDTH = 0.3
 
-# each stage's loads sit next to its pair, so that the mirror nodes get short columns
-CONVEYOR_ROWS = [
-    ("nmos", "vss", [("centroid", "xm1 xm2"), ("centroid", "xm17 xm18"), ("plain", "xm36 xm37 xm38 xm43 xm44")]),
-    ("nmos", "vss", [("centroid", "xm7 xm8 xm9 xm12 xm14 xm16"), ("plain", "xm39 xm40")]),
-    ("pmos", "xtail", [("abba", "xm5 xm6")]),
-    ("pmos", "vdd", [("centroid", "xm10 xm11 xm13 xm15"), ("plain", "xm35 xm45 xm46 xm47 xm48 xm49")]),
-    ("nmos", "vss", [("centroid", "xm23 xm24 xm25 xm27 xm30 xm32 xm34"), ("plain", "xm41 xm42")]),
-    ("pmos", "otail", [("abba", "xm21 xm22")]),
-    ("pmos", "vdd", [("centroid", "xm26 xm28 xm29 xm31 xm33")]),
-    ("pmos", "vdd", [("centroid", "xm3 xm4")]),
-    ("pmos", "vdd", [("centroid", "xm19 xm20")]),
-]
+# rows by device group, from the bottom up
+# each stage's loads and cascodes sit next to its pair, so that the mirror nodes get short columns
+CONVEYOR_GROUPS = {
+    "bias sinks": [("nmos", "vss", [("centroid", "xm1 xm2"), ("centroid", "xm17 xm18"), ("plain", "xm36 xm37 xm38 xm43 xm44")])],
+    "x loads": [("nmos", "vss", [("centroid", "xm7 xm8 xm9 xm12 xm14 xm16"), ("plain", "xm39 xm40")])],
+    "x cascodes": [("nmos", "vss", [("centroid", "xm53 xm54 xm55 xm56"), ("plain", "xm51 xm52 xm65")])],
+    "x pair": [("pmos", "xtail", [("abba", "xm5 xm6")])],
+    "x mirrors": [("pmos", "vdd", [("centroid", "xm10 xm11 xm13 xm15"), ("plain", "xm35 xm45 xm46 xm47 xm48 xm49")])],
+    "o loads": [("nmos", "vss", [("centroid", "xm23 xm24 xm25 xm27 xm30 xm32 xm34"), ("plain", "xm41 xm42")])],
+    "o cascodes": [("nmos", "vss", [("centroid", "xm60 xm61 xm62 xm63 xm64"), ("plain", "xm58 xm59 xm66")])],
+    "o pair": [("pmos", "otail", [("abba", "xm21 xm22")])],
+    "o mirrors": [("pmos", "vdd", [("centroid", "xm26 xm28 xm29 xm31 xm33")])],
+    "x tail": [("pmos", "vdd", [("centroid", "xm3 xm4 xm50")])],
+    "o tail": [("pmos", "vdd", [("centroid", "xm19 xm20 xm57")])],
+}
+CONVEYOR_ROWS = [row for rows in CONVEYOR_GROUPS.values() for row in rows]
 PARK_ROWS = [
     ("nmos", "vss", [("plain", "xm1 xm3 xm5")]),
     ("pmos", "vdd", [("plain", "xm2 xm4 xm6")]),
