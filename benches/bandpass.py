@@ -15,7 +15,8 @@ from measure import biquad  # noqa: E402
 RESET_CODE = 8
 CODES = range(16)
 
-INCLUDES = ["filter_core", "bias", "pdnet"]
+# the filter core, the vcm follower and the level shifters arrive in $SIGNOFF_NETLIST
+INCLUDES = ["bias", "pdnet"]
 
 CIRCUIT = """
 .param search=1 code={code}

@@ -9,7 +9,7 @@ from pathlib import Path
 import header
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["dvcccta", "vcmbuf", "rectifier", "slicer", "levelshift"]
+CELLS = ["filter_core", "dvcccta", "vcmbuf", "rectifier", "slicer", "levelshift"]
 DECKS = {"pattern": "pattern_post.py", "threshold": "threshold_post.py", "wake": "wake_post.py",
          "supply": None, "stability": None, "startup": None}
 COMMANDS = {"bandpass": "bandpass.py"}
