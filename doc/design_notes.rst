@@ -92,3 +92,12 @@ Idle toggles after release
    ramp, right after blank ends, so their measured threshold is too low (down to 1.7 mV at the coil). The
    settling of the filter offset and of the rectifier servo outlasts blank, as the design review foresaw in
    R3. This is open.
+
+Layout
+------
+
+Cascodes without a row
+   After the X and O stages gained their cascoded NMOS copies, layout/filter_core.py stopped with "dvcccta
+   places no row for xm50 ... xm66", because its rows named the devices one by one. The rows are now a table
+   by device group, and the cascodes, their bias diodes and park switches have rows beside their loads. The
+   script still refuses a netlist device that has no row, so the drawn core can't fall behind the schematic.

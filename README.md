@@ -17,11 +17,11 @@ node and sequences the release.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice with the kit's models at
-the corner named, by the bench named. Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`.
+Every figure below is from the schematic, from a run made before the filter core was drawn, simulated in ngspice
+with the kit's models at the corner named, by the bench named. Rows that are not met, and parts not built yet,
+are listed in `signoff/pending`.
 
-All figures are from the schematic; no block is drawn yet. They come from one whole `signoff run` of
+They come from one whole `signoff run` of
 signoff/hoist_wake.toml (.ci/run in a fresh clone), each at the corner's own supply and temperature unless a
 supply is named. Threshold figures are per mismatch sample and are given in signoff/pending.
 
@@ -48,6 +48,65 @@ trim_reaches_up, q, rejection_250k, wake_time, active_current, powerdown_current
 wake_glitches, threshold and idle_toggles were missed, and the model, logic and flow rows have no bench yet; each
 stands in `signoff/pending` with its reason.
 
+## Layout of the filter core
+
+The filter core (ip/filter_core.spice with its three conveyors of ip/dvcccta.spice) is drawn by
+layout/filter_core.py with gdstk. Transistors, MIM capacitors and rppd strips are the kit's PCells, made one at a
+time through the klayout module. The script reads every size from the netlists and places the devices in rows by
+device group, with their terminals on Metal2 tracks beside each row, Metal3 columns at the side of each conveyor
+and Metal4 buses between the conveyors, the park switches, the capacitors and the resistors. It stops when a
+device of the netlist has no row, so the layout can't silently fall behind the schematic. Ports are labelled on
+Metal4 in the top cell.
+
+| devices | arrangement |
+|---|---|
+| X pair (xm5, xm6) and O pair (xm21, xm22) | ABBA in a well of its own on the tail net, a dummy at each end |
+| X loads and copies (xm7 to xm16), O loads and copies (xm23 to xm34, with the 26-unit O+ copy) | unit rows in common centroid, a dummy at each end |
+| X cascodes (xm53 to xm56) and O cascodes (xm60 to xm64) | unit rows in common centroid beside their loads, with their bias diodes |
+| PMOS mirrors (xm10 to xm15, xm26 to xm33) | unit rows in common centroid, a dummy at each end |
+| tail units (xm3, xm4, xm50 and xm19, xm20, xm57) and bias sinks (xm1, xm2 and xm17, xm18) | common centroid, a dummy at each end |
+| C1 and C2 | four units each on one row, ABBAABBA, on the common bottom plate vcm |
+| common-mode resistors, inp and inn to vcm | two interleaved serpentines of 54 rppd strips of 88.9 um, a dummy strip at each end |
+
+Each conveyor is one cell, placed three times in the same orientation. Every NMOS row has a substrate tie along
+its track channel and every PMOS well its own tie, so every N+ area lies within 20 um of a tie. The core
+measures 580.6 um by 300.5 um (0.174 mm2).
+
+`make gds` writes build/layout/filter_core.gds and measures LU.b and the wide-line spacings with
+layout/rules.py. `make layout` then runs `signoff run signoff/filter_core.toml`, which checks the core with the
+kit's KLayout deck on one thread, extracts it in Magic (capacitance only), compares it in netgen and simulates
+the extracted core in benches/core.py, fed by the bias as schematic. The receiver benches of
+signoff/hoist_wake.toml also simulate the extracted core, so the core carries no estimated wire loads.
+
+`taskset -c 5,6 make layout` on this version ended SIGNOFF PASS, and the checks and Q below are from that run.
+f0 and peak gain are from `signoff sim signoff/filter_core.toml core --corner CORNER` on the same GDS, which
+printed the same Q. Each figure is at the corner's own temperature and at the supply named, in the nominal
+sample without mismatch.
+
+| check or row | limit | result |
+|---|---|---|
+| DRC, kit's KLayout deck on one thread | 0 errors | 0 |
+| LVS, Magic extraction and netgen | match | match |
+| LU.b and wide-line spacing, layout/rules.py | 0 violations | 0 |
+| planted fault tail_via_missing (tests/faults/) | caught | caught by LVS |
+| core area | | 174,470 um2 |
+
+| core_q, extracted core at code 8 | tt | slow | fast |
+|---|---|---|---|
+| Q at 2.7 V | 5.81 | 5.59 | 6.23 |
+| Q at 3.6 V | 5.85 | 5.62 | 6.27 |
+| f0 at 2.7 V / 3.6 V (kHz) | 107.3 / 116.8 | 92.0 / 101.3 | 123.4 / 134.0 |
+| peak gain at 2.7 V / 3.6 V | 0.80 / 0.81 | 0.78 / 0.79 | 0.83 / 0.85 |
+
+The limit of core_q is 4 to 8. The same bench on the schematic (`signoff sim signoff/filter_core.toml core
+--corner tt --schematic`) gives Q of 5.33 and 5.36, f0 of 109.2 and 118.8 kHz and a peak gain of 0.74 at 2.7 V
+and 3.6 V, so the drawn core raises Q and peak gain by 9% and lowers f0 by 2%. The largest wiring loads inside
+the conveyors are on the tail gates and the O-stage mirror nodes (oup 99 fF, oleft 77 fF). The bandpass bench of
+signoff/hoist_wake.toml on the extracted core (`signoff sim signoff/hoist_wake.toml bandpass --corner tt
+--samples 0`) found code 11 and gives f0 of 118.5 and 128.9 kHz, Q after trim of 5.87 and 5.91 and a rejection
+at 250 kHz of 20.0 and 18.8 dB at 2.7 V and 3.6 V. The other receiver benches have not been run on the
+extracted core yet.
+
 ## Ports
 
 | port | direction | level | function |
@@ -70,7 +129,7 @@ resistor. D1's O+ output carries 26 units of the O stage (about 43 uS) to the re
 ## Use
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45, the IHP SG13G2 kit
-under `$PDK_ROOT` and Python 3 with numpy and pytest. Only a `signoff run` whose last line reads `SIGNOFF PASS` is
+under `$PDK_ROOT` and Python 3 with numpy, pytest, gdstk and klayout. Only a `signoff run` whose last line reads `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Run the receiver at the typical corner (the pattern bench, 10110010 at 8 kbit/s from 10 mV at the coil):
@@ -89,9 +148,12 @@ Other targets:
 | `make size` | writes ip/sizes.spice from design/targets.toml and the tables |
 | `make sim BENCH=wake CORNER=slow TEMP=-40 VDD=2.7` | runs one bench at one set of conditions in build/sim |
 | `make signoff` | runs `signoff run signoff/hoist_wake.toml` |
-| `make layout`, `make model`, `make logic`, `make datasheet` | not built yet (see signoff/pending) |
+| `make gds` | draws the filter core into build/layout/filter_core.gds and measures LU.b and the wide-line spacings |
+| `make layout` | `make gds`, then `signoff run signoff/filter_core.toml` on the drawn core |
+| `make layout-image` | redraws doc/filter_core_layout.png from the GDS |
+| `make model`, `make logic`, `make datasheet` | not built yet (see signoff/pending) |
 
-`.ci/run` installs what it needs, builds the tables and sizes, runs `signoff run` on every configuration in signoff/,
+`.ci/run` installs what it needs, builds the tables and sizes, draws the filter core (`make gds`), runs `signoff run` on every configuration in signoff/,
 runs `make test` and prints signoff/pending.
 
 ## Files
@@ -102,6 +164,7 @@ runs `make test` and prints signoff/pending.
 | benches/ | ngspice decks, the bandpass command, the coil model and the trim search |
 | measure/ | f0, Q, pulse and threshold measurement code |
 | design/ | gm/ID tables and sizing |
+| layout/ | the gdstk script of the filter core, the LU.b and wide-line spacing measurement, the layout picture |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review and design notes |
-| tests/ | pytest tests of the measurement code and sizes |
+| doc/ | design review, design notes and the layout picture |
+| tests/ | pytest tests of the measurement code, sizes and rule measurement, and the planted faults |
