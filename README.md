@@ -104,8 +104,10 @@ and 3.6 V, so the drawn core raises Q and peak gain by 9% and lowers f0 by 2%. T
 the conveyors are on the tail gates and the O-stage mirror nodes (oup 99 fF, oleft 77 fF). The bandpass bench of
 signoff/hoist_wake.toml on the extracted core (`signoff sim signoff/hoist_wake.toml bandpass --corner tt
 --samples 0`) found code 11 and gives f0 of 118.5 and 128.9 kHz, Q after trim of 5.87 and 5.91 and a rejection
-at 250 kHz of 20.0 and 18.8 dB at 2.7 V and 3.6 V. The other receiver benches have not been run on the
-extracted core yet.
+at 250 kHz of 20.0 and 18.8 dB at 2.7 V and 3.6 V. The wake bench at tt on the extracted core (`signoff sim
+signoff/hoist_wake.toml wake --corner tt --samples 0`) found code 11 and gives a wake time of 74.4 us with no
+idle glitches. The pattern, threshold, supply, stability and startup benches have not been run on the extracted
+core yet.
 
 ## Ports
 
