@@ -100,8 +100,9 @@ sample without mismatch.
 
 The limit of core_q is 4 to 8. The same bench on the schematic (`signoff sim signoff/filter_core.toml core
 --corner tt --schematic`) gives Q of 5.33 and 5.36, f0 of 109.2 and 118.8 kHz and a peak gain of 0.74 at 2.7 V
-and 3.6 V, so the drawn core raises Q and peak gain by 9% and lowers f0 by 2%. The largest wiring loads inside
-the conveyors are on the tail gates and the O-stage mirror nodes (oup 99 fF, oleft 77 fF). The bandpass bench of
+and 3.6 V, so the drawn core raises Q and peak gain by 9% and lowers f0 by 2%. Most of the rise comes from
+about 30 fF of wiring on each X-stage mirror node (xleft, xright, xup), which the sizing of gm1 does not yet
+include (doc/design_notes.rst). The bandpass bench of
 signoff/hoist_wake.toml on the extracted core (`signoff sim signoff/hoist_wake.toml bandpass --corner tt
 --samples 0`) found code 11 and gives f0 of 118.5 and 128.9 kHz, Q after trim of 5.87 and 5.91 and a rejection
 at 250 kHz of 20.0 and 18.8 dB at 2.7 V and 3.6 V. The wake bench at tt on the extracted core (`signoff sim
