@@ -8,7 +8,7 @@ CORE_GDS = build/layout/filter_core.gds
 
 sim_conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
-.PHONY: all tables size sim signoff test crossings gds layout layout-image model logic datasheet clean
+.PHONY: all tables size sim signoff test crossings gds layout layout-image model logic datasheet clean review
 
 all: size
 
@@ -43,6 +43,9 @@ layout: gds
 
 layout-image: $(CORE_GDS)
 	$(PYTHON) layout/image.py $(CORE_GDS) doc/filter_core_layout.png
+
+review:
+	$(PYTHON) benches/review.py
 
 model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
