@@ -31,7 +31,8 @@ BUS_WIDTH = 0.3
 # rows by device group, from the bottom up
 # each stage's loads and cascodes sit next to its pair, so that the mirror nodes get short columns
 CONVEYOR_GROUPS = {
-    "bias sinks": [("nmos", "vss", [("centroid", "xm1 xm2"), ("centroid", "xm17 xm18"), ("plain", "xm36 xm37 xm38 xm43 xm44")])],
+    "bias sinks": [("nmos", "vss", [("centroid", "xm1 xm1_2 xm1_3 xm2 xm2_2 xm2_3"), ("centroid", "xm1c xm2c"), ("plain", "xm2b xm2p xm36 xm37 xm38")]),
+                   ("nmos", "vss", [("centroid", "xm17 xm17_2 xm17_3 xm18 xm18_2 xm18_3"), ("centroid", "xm17c xm18c"), ("plain", "xm18b xm18p xm43 xm44")])],
     "x loads": [("nmos", "vss", [("centroid", "xm7 xm8 xm9 xm12 xm14 xm16"), ("plain", "xm39 xm40")])],
     "x cascodes": [("nmos", "vss", [("centroid", "xm53 xm54 xm55 xm56"), ("plain", "xm51 xm52 xm65")])],
     "x pair": [("pmos", "xtail", [("abba", "xm5 xm6")])],
@@ -40,8 +41,11 @@ CONVEYOR_GROUPS = {
     "o cascodes": [("nmos", "vss", [("centroid", "xm60 xm61 xm62 xm63 xm64"), ("plain", "xm58 xm59 xm66")])],
     "o pair": [("pmos", "otail", [("abba", "xm21 xm22")])],
     "o mirrors": [("pmos", "vdd", [("centroid", "xm26 xm28 xm29 xm31 xm33")])],
-    "x tail": [("pmos", "vdd", [("centroid", "xm3 xm4 xm50")])],
-    "o tail": [("pmos", "vdd", [("centroid", "xm19 xm20 xm57")])],
+    "x tail": [("pmos", "vdd", [("centroid", "xm3 xm4")]),
+               ("pmos", "vdd", [("centroid", "xm3c xm4c"), ("plain", "xm50 xm3b xm3b_2 xm3b_3 xm3p xm3q xm4p")])],
+    "o tail": [("pmos", "vdd", [("centroid", "xm19 xm20")]),
+               ("pmos", "vdd", [("centroid", "xm19_2 xm20_2")]),
+               ("pmos", "vdd", [("centroid", "xm19c xm20c"), ("plain", "xm57 xm19b xm19b_2 xm19b_3 xm19p xm19q xm20p")])],
 }
 CONVEYOR_ROWS = [row for rows in CONVEYOR_GROUPS.values() for row in rows]
 PARK_ROWS = [
