@@ -127,13 +127,18 @@ Cascodes without a row
    script still refuses a netlist device that has no row, so the drawn core can't fall behind the schematic.
 
 Q of the extracted core above the schematic's
-   The core bench at tt gives Q of 5.81 and 5.85 at 2.7 V and 3.6 V on the extracted core against 5.33 and
-   5.36 on the schematic, and 6.27 at fast and 3.6 V, above the plan's 12% around 5.5. In 20 mismatch samples
-   at tt Q spreads from 5.08 to 8.45 on the extracted core and from 4.31 to 7.49 on the schematic. The core
-   bench's deck was rerun by hand on copies of the extracted netlist with groups of wiring capacitors left
-   out. Without those of xleft, xright and xup in each conveyor Q at tt and 2.7 V is 5.31, and without any
-   wiring capacitance 5.18. The cascode sources, the bias nodes, the filter nodes and each O-stage mirror node
-   move it by 0.13 or less. About 30 fF of wiring on each X-stage mirror node, a third of it between xleft and
-   xright, lowers mirror poles that the sizing of gm1 took from the schematic alone. A track pitch of 1.5 um
-   (Q 5.75, and a DRC error) and the cascode rows above the mirrors (Q 5.79) helped little and were not kept.
-   This is open. gm1 must be sized against the extracted poles, which lower 1/Q by about 0.016 at tt.
+   Before the bias rebuild, the core bench at tt gave Q of 5.81 and 5.85 at 2.7 V and 3.6 V on the extracted
+   core against 5.33 and 5.36 on the schematic, and 6.27 at fast and 3.6 V, above the plan's 12% around 5.5.
+   In 20 mismatch samples at tt Q spread from 5.08 to 8.45 extracted and from 4.31 to 7.49 on the schematic.
+   The core bench's deck was then rerun by hand on copies of the extracted netlist with groups of wiring
+   capacitors left out. Without those of xleft, xright and xup in each conveyor Q at tt and 2.7 V is 5.31,
+   and without any wiring capacitance 5.18. The cascode sources, the bias nodes, the filter nodes and each
+   O-stage mirror node move it by 0.13 or less. About 30 fF of wiring on each X-stage mirror node, a third of
+   it between xleft and xright, lowers mirror poles that the sizing of gm1 took from the schematic alone. A
+   track pitch of 1.5 um (Q 5.75, and a DRC error) and the cascode rows above the mirrors (Q 5.79) helped
+   little and were not kept.
+
+   With the rebuilt bias the extracted core gives 5.81 at tt against 5.26 on the schematic and 6.32 at fast
+   (make layout). In 20 mismatch samples at tt Q spreads from 5.15 to 7.44 extracted and from 4.78 to 6.18
+   on the schematic. This is open. gm1 must be sized against the extracted poles, which lower 1/Q by about
+   0.016 to 0.018 at tt.

@@ -64,13 +64,15 @@ Metal4 in the top cell.
 | X loads and copies (xm7 to xm16), O loads and copies (xm23 to xm34, with the 26-unit O+ copy) | unit rows in common centroid, a dummy at each end |
 | X cascodes (xm53 to xm56) and O cascodes (xm60 to xm64) | unit rows in common centroid beside their loads, with their bias diodes |
 | PMOS mirrors (xm10 to xm15, xm26 to xm33) | unit rows in common centroid, a dummy at each end |
-| tail units (xm3, xm4, xm50 and xm19, xm20, xm57) and bias sinks (xm1, xm2 and xm17, xm18) | common centroid, a dummy at each end |
+| bias sinks, the stacks of xm1 with xm2 and of xm17 with xm18 | common centroid, a dummy at each end, their cascodes (xm1c, xm2c and xm17c, xm18c) in a second group |
+| tail sources xm3 with xm4 (4 and 17 units) and xm19 with xm20 (7 and 9 units, each half of the series pair in its own row) | common centroid, a dummy at each end, their cascodes in a row of their own |
 | C1 and C2 | four units each on one row, ABBAABBA, on the common bottom plate vcm |
 | common-mode resistors, inp and inn to vcm | two interleaved serpentines of 54 rppd strips of 88.9 um, a dummy strip at each end |
 
 Each conveyor is one cell, placed three times in the same orientation. Every NMOS row has a substrate tie along
 its track channel and every PMOS well its own tie, so every N+ area lies within 20 um of a tie. The core
-measures 580.6 um by 300.5 um (0.174 mm2).
+measures 947.1 um by 360.5 um (0.341 mm2). The rows of the 10 um long bias and tail devices set the width of
+each conveyor.
 
 `make gds` writes build/layout/filter_core.gds and measures LU.b and the wide-line spacings with
 layout/rules.py. `make layout` then runs `signoff run signoff/filter_core.toml`, which checks the core with the
@@ -78,10 +80,8 @@ kit's KLayout deck on one thread, extracts it in Magic (capacitance only), compa
 the extracted core in benches/core.py, fed by the bias as schematic. The receiver benches of
 signoff/hoist_wake.toml also simulate the extracted core, so the core carries no estimated wire loads.
 
-`taskset -c 5,6 make layout` on this version ended SIGNOFF PASS, and the checks and Q below are from that run.
-f0 and peak gain are from `signoff sim signoff/filter_core.toml core --corner CORNER` on the same GDS, which
-printed the same Q. Each figure is at the corner's own temperature and at the supply named, in the nominal
-sample without mismatch.
+`taskset -c 5,6 make layout` on this version ended SIGNOFF PASS, and the figures below are from that run, each
+at the corner's own temperature and at the supply named, in the nominal sample without mismatch.
 
 | check or row | limit | result |
 |---|---|---|
@@ -89,26 +89,27 @@ sample without mismatch.
 | LVS, Magic extraction and netgen | match | match |
 | LU.b and wide-line spacing, layout/rules.py | 0 violations | 0 |
 | planted fault tail_via_missing (tests/faults/) | caught | caught by LVS |
-| core area | | 174,470 um2 |
+| core area | | 341,440 um2 |
 
 | core_q, extracted core at code 8 | tt | slow | fast |
 |---|---|---|---|
-| Q at 2.7 V | 5.81 | 5.59 | 6.23 |
-| Q at 3.6 V | 5.85 | 5.62 | 6.27 |
-| f0 at 2.7 V / 3.6 V (kHz) | 107.3 / 116.8 | 92.0 / 101.3 | 123.4 / 134.0 |
-| peak gain at 2.7 V / 3.6 V | 0.80 / 0.81 | 0.78 / 0.79 | 0.83 / 0.85 |
+| Q at 2.7 V | 5.81 | 5.54 | 6.32 |
+| Q at 3.6 V | 5.81 | 5.54 | 6.32 |
+| f0 at 2.7 V / 3.6 V (kHz) | 126.5 / 126.7 | 105.2 / 105.4 | 153.3 / 153.6 |
+| peak gain at 2.7 V / 3.6 V | 0.876 / 0.876 | 0.877 / 0.877 | 0.896 / 0.898 |
 
 The limit of core_q is 4 to 8. The same bench on the schematic (`signoff sim signoff/filter_core.toml core
---corner tt --schematic`) gives Q of 5.33 and 5.36, f0 of 109.2 and 118.8 kHz and a peak gain of 0.74 at 2.7 V
-and 3.6 V, so the drawn core raises Q and peak gain by 9% and lowers f0 by 2%. Most of the rise comes from
-about 30 fF of wiring on each X-stage mirror node (xleft, xright, xup), which the sizing of gm1 does not yet
-include (doc/design_notes.rst). The bandpass bench of
-signoff/hoist_wake.toml on the extracted core (`signoff sim signoff/hoist_wake.toml bandpass --corner tt
---samples 0`) found code 11 and gives f0 of 118.5 and 128.9 kHz, Q after trim of 5.87 and 5.91 and a rejection
-at 250 kHz of 20.0 and 18.8 dB at 2.7 V and 3.6 V. The wake bench at tt on the extracted core (`signoff sim
-signoff/hoist_wake.toml wake --corner tt --samples 0`) found code 11 and gives a wake time of 74.4 us with no
-idle glitches. The pattern, threshold, supply, stability and startup benches have not been run on the extracted
-core yet.
+--corner tt --schematic`) gives Q of 5.26, f0 of 129.5 and 129.8 kHz and a peak gain of 0.795 at 2.7 V and
+3.6 V, so the drawn core raises Q and peak gain by 10% and lowers f0 by 2%. On the core before the bias
+rebuild, most of the rise came from about 30 fF of wiring on each X-stage mirror node (xleft, xright, xup),
+which the sizing of gm1 does not yet include (doc/design_notes.rst).
+
+The bandpass bench of signoff/hoist_wake.toml on the extracted core (`signoff sim signoff/hoist_wake.toml
+bandpass --corner tt --samples 0`) found code 8 and gives f0 of 126.5 and 126.7 kHz, Q after trim of 5.81 and a
+rejection at 250 kHz of 18.9 dB at 2.7 V and 3.6 V. The wake bench at tt (`signoff sim signoff/hoist_wake.toml
+wake --corner tt --samples 0`) stops with 'timestep too small' at pd_lv 250 us into the transient, on the
+extracted core and on the schematic alike, so it gives no figure on this version. The pattern, threshold,
+supply, stability, startup and gmr benches have not been run on the extracted core yet.
 
 ## Ports
 
