@@ -106,10 +106,11 @@ which the sizing of gm1 does not yet include (doc/design_notes.rst).
 
 The bandpass bench of signoff/hoist_wake.toml on the extracted core (`signoff sim signoff/hoist_wake.toml
 bandpass --corner tt --samples 0`) found code 8 and gives f0 of 126.5 and 126.7 kHz, Q after trim of 5.81 and a
-rejection at 250 kHz of 18.9 dB at 2.7 V and 3.6 V. The wake bench at tt (`signoff sim signoff/hoist_wake.toml
-wake --corner tt --samples 0`) stops with 'timestep too small' at pd_lv 250 us into the transient, on the
-extracted core and on the schematic alike, so it gives no figure on this version. The pattern, threshold,
-supply, stability, startup and gmr benches have not been run on the extracted core yet.
+rejection at 250 kHz of 18.9 dB at 2.7 V and 3.6 V. The wake and pattern benches at tt (`signoff sim
+signoff/hoist_wake.toml wake --corner tt --samples 0`, and pattern alike) stop with 'timestep too small' at
+pd_lv, 250 us and 10 us into their transients, on the extracted core and on the schematic alike, so they give
+no figure on this version. The threshold, supply, stability, startup and gmr benches have not been run on the
+extracted core yet.
 
 ## Ports
 
