@@ -91,3 +91,14 @@ def test_figures_read_from_logs(tmp_path):
     assert sorted(found["q_change_pct"]) == [-1.5, 0.5]
     assert found["ripple_to_bp"] == [0.02]
     assert "indented" not in found
+
+
+def test_crossing_rows_read_from_signoff_output():
+    import crossings
+    output = ("wake tt: wake_us=70.3, idle_glitches=0\n"
+              "row wake_time, met on the schematic: 70.3 us (at most 100) at tt\n"
+              "row wake_glitches, missed on the schematic: 2 (at most 0) at tt\n"
+              "Not a sign-off. Schematic of rectifier; runs in build/x\n")
+    rows = crossings.ROW.findall(output)
+    assert [name for name, _, _ in rows] == ["wake_time", "wake_glitches"]
+    assert rows[1][1].startswith("missed")
