@@ -22,6 +22,25 @@ Peak gain above its window
    A0 equals Q Rx2/Rx1, so with ib1_1 at 20 nA it was 0.88 at typical and 0.92 at fast. ib1_1 was lowered to
    17.5 nA in the bias block, which centres A0 at 0.80.
 
+Mirror copies follow their drain voltage
+   The hv NMOS at L = 2 um changes its current by 6 to 9% per volt, and the X and O copies of the conveyor sat at
+   drain voltages far from their diodes', so xm9 carried 14% more than its diode. With no mismatch at typical BP
+   sat 2.58 mV below VCM and iop carried -40 nA of DC (bandpass bench under signoff sim, tt). Every NMOS copy of the
+   X and O stages now sits under a cascode biased by two stacked diodes from one tail unit, which holds the
+   copy's drain at the diode's own V_GS. BP then sits 0.27 mV below VCM and iop carries -3.7 nA.
+
+Trim centre moved by the cascodes
+   With the cascodes the X stages convey more of their current and f0 at code 8 fell by about 10%, so on the bias
+   then in place the typical part chose code 11 (code 0 82.5 kHz, code 15 142.0 kHz, bandpass bench under signoff
+   sim, tt). The trim law was re-centred with the new bias.
+
+Random offset at the rectifier input
+   Over 16 mismatch seeds at typical, with the cascodes in, BP sat within a sigma of about 4 mV of VCM (largest
+   10 mV) and iop carried a DC sigma of about 250 nA (-359 to +525 nA), from the O stage's single-unit mirrors
+   ahead of the 26-unit O+ copy and from the BP offset times 43 uS. These figures come from an operating-point
+   sweep of the bandpass circuit over seeds that is not kept. The rectifier servo is sized for a range above five
+   sigma of this, about 1.3 uA.
+
 Bias
 ----
 
@@ -124,6 +143,11 @@ No operating point in the active state
    power-down release, measuring the band-pass response at 112.5 kHz and 137.5 kHz. The bandpass bench, whose
    circuit has no rectifier, slicer or coil, still uses ac analyses.
 
+Trim search at the corner's temperature
+   The .ac trim search sets 27 C with ``option temp`` and then re-reads the circuit with ``reset``. In that order
+   reset restored the deck's .temp, so at slow and fast the search ran at -40 C and 125 C instead of 27 C. The
+   search now resets first and sets the temperature after it.
+
 Coil drive calibration
    The carrier amplitude is set from an ac run of the coil at 125 kHz. In the transient at fast the coil then
    showed 9.3 mV instead of 10 mV.
@@ -148,3 +172,29 @@ Idle toggles after release
    ramp, right after blank ends, so their measured threshold is too low (down to 1.7 mV at the coil). The
    settling of the filter offset and of the rectifier servo outlasts blank, as the design review foresaw in
    R3. This is open.
+
+Layout
+------
+
+Cascodes without a row
+   After the X and O stages gained their cascoded NMOS copies, layout/filter_core.py stopped with "dvcccta
+   places no row for xm50 ... xm66", because its rows named the devices one by one. The rows are now a table
+   by device group, and the cascodes, their bias diodes and park switches have rows beside their loads. The
+   script still refuses a netlist device that has no row, so the drawn core can't fall behind the schematic.
+
+Q of the extracted core above the schematic's
+   Before the bias rebuild, the core bench at tt gave Q of 5.81 and 5.85 at 2.7 V and 3.6 V on the extracted
+   core against 5.33 and 5.36 on the schematic, and 6.27 at fast and 3.6 V, above the plan's 12% around 5.5.
+   In 20 mismatch samples at tt Q spread from 5.08 to 8.45 extracted and from 4.31 to 7.49 on the schematic.
+   The core bench's deck was then rerun by hand on copies of the extracted netlist with groups of wiring
+   capacitors left out. Without those of xleft, xright and xup in each conveyor Q at tt and 2.7 V is 5.31,
+   and without any wiring capacitance 5.18. The cascode sources, the bias nodes, the filter nodes and each
+   O-stage mirror node move it by 0.13 or less. About 30 fF of wiring on each X-stage mirror node, a third of
+   it between xleft and xright, lowers mirror poles that the sizing of gm1 took from the schematic alone. A
+   track pitch of 1.5 um (Q 5.75, and a DRC error) and the cascode rows above the mirrors (Q 5.79) helped
+   little and were not kept.
+
+   With the rebuilt bias the extracted core gives 5.81 at tt against 5.26 on the schematic and 6.32 at fast
+   (make layout). In 20 mismatch samples at tt Q spreads from 5.15 to 7.44 extracted and from 4.78 to 6.18
+   on the schematic. This is open. gm1 must be sized against the extracted poles, which lower 1/Q by about
+   0.016 to 0.018 at tt.
