@@ -115,7 +115,9 @@ No operating point at slow, 3.6 V and code 8
    bit did not help. It also converges when the blank timer's rppd resistor in the power-down network is
    replaced by an ideal 2.12 MOhm, and that resistor is the one device that reports voltages above its model's
    vmax while both its ends sit at VDD. A plain operating point of the whole receiver fails in the same way at
-   slow and 3.6 V (receiver_op), while slow at 2.7 V and fast at 3.6 V converge. It is not fixed.
+   slow and 3.6 V (receiver_op), while slow at 2.7 V and fast at 3.6 V converge. With the extracted filter core
+   the bandpass bench at the same corner converged and read Q 5.54, so the failure depends on the netlist and
+   is not fixed.
 
 Search and corner disagree in a few mismatch samples
    In 3 of 20 typical mismatch samples of the bandpass bench, the corner run at the trimmed code read a
