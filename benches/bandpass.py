@@ -15,10 +15,10 @@ from measure import biquad  # noqa: E402
 RESET_CODE = 8
 CODES = range(16)
 
+# the filter core, the vcm follower and the level shifters arrive in $SIGNOFF_NETLIST
+INCLUDES = ["bias", "pdnet"]
+
 CIRCUIT = """
-.include "{root}/ip/filter_core.spice"
-.include "{root}/ip/bias.spice"
-.include "{root}/ip/pdnet.spice"
 .param search=1 code={code}
 .param vsup={{search*3.3+(1-search)*vdd}}
 .param vlogic={{search*1.2+(1-search)*vddd}}
@@ -130,8 +130,19 @@ def read(path, columns):
     return data
 
 
-def deck(title, header, netlist, body, code):
-    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{CIRCUIT.format(root=ROOT, code=code)}{body}\n.end\n"
+def deck(title, header, netlist, body, code, includes=INCLUDES):
+    cells = "".join(f".include \"{ROOT}/ip/{name}.spice\"\n" for name in includes)
+    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{cells}{CIRCUIT.format(code=code)}{body}\n.end\n"
+
+
+def responses(folder, header, netlist, codes, includes=INCLUDES):
+    """{code: (frequency, bp, lp, hp)} from ac sweeps at the corner, each over v(inp) - v(inn)."""
+    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes))), RESET_CODE, includes))
+    found = {}
+    for code in codes:
+        data = read(folder / f"corner_{code}", 9)
+        found[code] = data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4], data[:, 5] + 1j * data[:, 6]
+    return found
 
 
 def main():
@@ -152,27 +163,26 @@ def main():
     print(f"f0_lowest_code_khz = {reach[0] / 1e3:.3f}")
     print(f"f0_highest_code_khz = {reach[15] / 1e3:.3f}")
 
-    codes = sorted({trimmed, RESET_CODE})
-    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes))), RESET_CODE))
-    for code in codes:
-        data = read(folder / f"corner_{code}", 9)
-        frequency = data[:, 0]
-        bp = data[:, 1] + 1j * data[:, 2]
-        lp = data[:, 3] + 1j * data[:, 4]
-        hp = data[:, 5] + 1j * data[:, 6]
+    for code, (frequency, bp, lp, hp) in responses(folder, header, netlist, sorted({trimmed, RESET_CODE})).items():
         centre, quality, peak = biquad.bandpass(frequency, bp)
         if code == trimmed:
             rejection = 20 * numpy.log10(peak / biquad.gain_at(frequency, bp, 250e3))
-            lp_f0, lp_q = biquad.lowpass(frequency, lp)
-            hp_f0, hp_q = biquad.highpass(frequency, hp)
             print(f"f0_khz = {centre / 1e3:.3f}")
             print(f"q_trimmed = {quality:.3f}")
             print(f"peak_gain = {peak:.4f}")
             print(f"rejection_250k_db = {rejection:.2f}")
-            print(f"lp_f0_khz = {lp_f0 / 1e3:.3f}")
-            print(f"lp_q = {lp_q:.3f}")
-            print(f"hp_f0_khz = {hp_f0 / 1e3:.3f}")
-            print(f"hp_q = {hp_q:.3f}")
+            for name, fit, response in (("lp", biquad.lowpass, lp), ("hp", biquad.highpass, hp)):
+                # in a mismatch sample the copies leave a floor of 10 to 100 nA/V under the hp current at 10 kHz,
+                # so a failed shape check is printed as fit 0 and leaves the band-pass figures standing
+                try:
+                    other_f0, other_q = fit(frequency, response)
+                except biquad.MeasureError as error:
+                    print(f"{name} response: {error}", file=sys.stderr)
+                    print(f"{name}_fit = 0")
+                    continue
+                print(f"{name}_fit = 1")
+                print(f"{name}_f0_khz = {other_f0 / 1e3:.3f}")
+                print(f"{name}_q = {other_q:.3f}")
         if code == RESET_CODE:
             print(f"q_untrimmed = {quality:.3f}")
 

@@ -74,6 +74,64 @@ Trim range short at slow
    125 kHz. The trim mirrors were changed to 20 fixed units out of 28, so the factor is (20 + code)/28, from 0.714
    to 1.25.
 
+f0 drift over temperature and supply
+   On the NMOS weak-inversion core, D2's X-pair gm at tt and code 8 was 7.1% higher at -40 C and 8.7% lower at
+   125 C than at 27 C, and its X tail rose 8.9% from 2.7 V to 3.6 V. The core pair was NMOS while the conveyor
+   pairs are hv PMOS, so the slope factors did not cancel in gm R, and no mirror held its drain against VDD. The
+   core is now an hv PMOS beta multiplier at l = 1 um and the X pair's current density, with both halves under
+   cascodes. Every mirror between the core and a conveyor tail is a series stack of long devices in strong
+   inversion under a cascode, inside the bias and in the conveyor (xm1 to xm4, xm17 to xm20). The gmr bench at
+   tt then gives gm R of 1.867, 1.883 and 1.899 at -40, 27 and 125 C (1.67%), and 1.881 and 1.884 at 2.7 V and
+   3.6 V (0.19%).
+
+Start-up only on the pd edge
+   The capacitor kick of the first core left the zero-current state as a DC solution. The start-up now compares a
+   copy of the core current with a leaker biased from the VCM divider and pulls the cascode gates down whenever
+   the copy is missing. A plain operating point of the whole receiver (receiver_op, tt, code 8) finds bgood and
+   run high, VCM at 0.4996 VDD and 25.9 uA, and the startup bench at tt recovers from a 1 us dip to 1.5 V in
+   2.0 us with pd held low.
+
+No operating point without the power-on transient
+   Without optran, the bias with three conveyors at tt and -40 C failed Newton, gmin stepping and source
+   stepping, although each part alone converged. With rshunt at 1e12 Ohm in the simulator options (3.6 pA a
+   node at 3.6 V) dynamic gmin stepping completes at tt, slow and fast. The cause is not proven. The inner nodes
+   of the series stacks are the suspects, because they have no DC path but the channels of their own stack.
+
+ib1_1 above its ratio
+   The 0.42 um wide units of the ib1_1 output gave 25.4 nA where their width ratio gives 20.8 nA, and A0 rose
+   to 0.90. The output is now four 0.84 um units in series under a cascode, which gives A0 of 0.79 at tt.
+
+Trim centre after the cascoded conveyor copies
+   The cascoded NMOS copies of the conveyor lowered f0 at code 8 by about 10%, and the typical part chose
+   code 11. With the new core at 356 nA the typical part chose code 7 at 123.2 kHz. The core resistor was
+   shortened from 460 um to 452 um, so that code 7 gives 125.4 kHz. The law (23 + code)/31 then reaches 0.767 and
+   1.267 times the typical f0, and its largest half step is 2.2% at code 0. Slow chooses code 13 and fast code 1.
+
+No operating point at slow, 3.6 V and code 8
+   At slow (ss, -40 C) and 3.6 V the bandpass bench read Q 13.1 at code 8, while code 13 gave 5.1. Newton, gmin
+   stepping and source stepping failed at code 8, and ngspice's own 10 us transient operating point left VCM at
+   1.2 V with the filter parked. The solution turns NaN during gmin stepping. The same circuit converges at
+   3.3 V, at code 13, with run held high, or without the level shifters, and a steering switch on every trim
+   bit did not help. It also converges when the blank timer's rppd resistor in the power-down network is
+   replaced by an ideal 2.12 MOhm, and that resistor is the one device that reports voltages above its model's
+   vmax while both its ends sit at VDD. A plain operating point of the whole receiver fails in the same way at
+   slow and 3.6 V (receiver_op), while slow at 2.7 V and fast at 3.6 V converge. With the extracted filter core
+   the bandpass bench at the same corner converged and read Q 5.54, so the failure depends on the netlist and
+   is not fixed.
+
+Search and corner disagree in a few mismatch samples
+   In 3 of 20 typical mismatch samples of the bandpass bench, the corner run at the trimmed code read a
+   different f0 from the search at the same conditions (sample 14 125.0 against 123.0 kHz, 16 126.4 against
+   130.4 kHz, 17 126.2 against 126.5 kHz), so the two analyses found different operating points. The other
+   17 agree within 0.02 kHz. The cause is not found.
+
+Receiver transients after the bias rebuild
+   The supply bench at tt stopped with 'timestep too small' at node pd_lv 4.5 us after release, where the
+   inner nodes of the bias's PMOS output stacks rise from near 0 V to VDD. The time of the failure moves
+   with any change of options (rshunt on or off, maximum step 0.5 us or 0.2 us), and holding those inner
+   nodes at VDD in power-down only moved it to 12 us after release. A run without rshunt went through and
+   drew 26.2 uA, but its search fell back to ngspice's transient operating point and chose code 8.
+
 Receiver
 --------
 
@@ -165,3 +223,29 @@ Threshold bench run time
    an hour of the sign-off run. The bench now runs one transient per sample that stops at the first data edge
    under carrier, with the coil ramped at 20 mV/ms from 1.5 mV. Twenty typical samples took 13.3 minutes on two
    cores (signoff sim, about 1.3 minutes a sample), the nominal part at fast 1.4 minutes and at slow 2.6 minutes.
+
+Layout
+------
+
+Cascodes without a row
+   After the X and O stages gained their cascoded NMOS copies, layout/filter_core.py stopped with "dvcccta
+   places no row for xm50 ... xm66", because its rows named the devices one by one. The rows are now a table
+   by device group, and the cascodes, their bias diodes and park switches have rows beside their loads. The
+   script still refuses a netlist device that has no row, so the drawn core can't fall behind the schematic.
+
+Q of the extracted core above the schematic's
+   Before the bias rebuild, the core bench at tt gave Q of 5.81 and 5.85 at 2.7 V and 3.6 V on the extracted
+   core against 5.33 and 5.36 on the schematic, and 6.27 at fast and 3.6 V, above the plan's 12% around 5.5.
+   In 20 mismatch samples at tt Q spread from 5.08 to 8.45 extracted and from 4.31 to 7.49 on the schematic.
+   The core bench's deck was then rerun by hand on copies of the extracted netlist with groups of wiring
+   capacitors left out. Without those of xleft, xright and xup in each conveyor Q at tt and 2.7 V is 5.31,
+   and without any wiring capacitance 5.18. The cascode sources, the bias nodes, the filter nodes and each
+   O-stage mirror node move it by 0.13 or less. About 30 fF of wiring on each X-stage mirror node, a third of
+   it between xleft and xright, lowers mirror poles that the sizing of gm1 took from the schematic alone. A
+   track pitch of 1.5 um (Q 5.75, and a DRC error) and the cascode rows above the mirrors (Q 5.79) helped
+   little and were not kept.
+
+   With the rebuilt bias the extracted core gives 5.81 at tt against 5.26 on the schematic and 6.32 at fast
+   (make layout). In 20 mismatch samples at tt Q spreads from 5.15 to 7.44 extracted and from 4.78 to 6.18
+   on the schematic. This is open. gm1 must be sized against the extracted poles, which lower 1/Q by about
+   0.016 to 0.018 at tt.

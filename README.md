@@ -17,11 +17,11 @@ node and sequences the release.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice with the kit's models at
-the corner named, by the bench named. Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`.
+Every figure below is from the schematic, from a run made before the filter core was drawn, simulated in ngspice
+with the kit's models at the corner named, by the bench named. Rows that are not met, and parts not built yet,
+are listed in `signoff/pending`.
 
-All figures are from the schematic; no block is drawn yet. They come from one whole `signoff run` of
+They come from one whole `signoff run` of
 signoff/hoist_wake.toml (.ci/run in a fresh clone), each at the corner's own supply and temperature unless a
 supply is named. Threshold figures are per mismatch sample and are given in signoff/pending.
 
@@ -48,13 +48,77 @@ trim_reaches_up, q, rejection_250k, wake_time, active_current, powerdown_current
 wake_glitches, threshold and idle_toggles were missed, and the model, logic and flow rows have no bench yet; each
 stands in `signoff/pending` with its reason.
 
+## Layout of the filter core
+
+The filter core (ip/filter_core.spice with its three conveyors of ip/dvcccta.spice) is drawn by
+layout/filter_core.py with gdstk. Transistors, MIM capacitors and rppd strips are the kit's PCells, made one at a
+time through the klayout module. The script reads every size from the netlists and places the devices in rows by
+device group, with their terminals on Metal2 tracks beside each row, Metal3 columns at the side of each conveyor
+and Metal4 buses between the conveyors, the park switches, the capacitors and the resistors. It stops when a
+device of the netlist has no row, so the layout can't silently fall behind the schematic. Ports are labelled on
+Metal4 in the top cell.
+
+| devices | arrangement |
+|---|---|
+| X pair (xm5, xm6) and O pair (xm21, xm22) | ABBA in a well of its own on the tail net, a dummy at each end |
+| X loads and copies (xm7 to xm16), O loads and copies (xm23 to xm34, with the 26-unit O+ copy) | unit rows in common centroid, a dummy at each end |
+| X cascodes (xm53 to xm56) and O cascodes (xm60 to xm64) | unit rows in common centroid beside their loads, with their bias diodes |
+| PMOS mirrors (xm10 to xm15, xm26 to xm33) | unit rows in common centroid, a dummy at each end |
+| bias sinks, the stacks of xm1 with xm2 and of xm17 with xm18 | common centroid, a dummy at each end, their cascodes (xm1c, xm2c and xm17c, xm18c) in a second group |
+| tail sources xm3 with xm4 (4 and 17 units) and xm19 with xm20 (7 and 9 units, each half of the series pair in its own row) | common centroid, a dummy at each end, their cascodes in a row of their own |
+| C1 and C2 | four units each on one row, ABBAABBA, on the common bottom plate vcm |
+| common-mode resistors, inp and inn to vcm | two interleaved serpentines of 54 rppd strips of 88.9 um, a dummy strip at each end |
+
+Each conveyor is one cell, placed three times in the same orientation. Every NMOS row has a substrate tie along
+its track channel and every PMOS well its own tie, so every N+ area lies within 20 um of a tie. The core
+measures 947.1 um by 360.5 um (0.341 mm2). The rows of the 10 um long bias and tail devices set the width of
+each conveyor.
+
+`make gds` writes build/layout/filter_core.gds and measures LU.b and the wide-line spacings with
+layout/rules.py. `make layout` then runs `signoff run signoff/filter_core.toml`, which checks the core with the
+kit's KLayout deck on one thread, extracts it in Magic (capacitance only), compares it in netgen and simulates
+the extracted core in benches/core.py, fed by the bias as schematic. The receiver benches of
+signoff/hoist_wake.toml also simulate the extracted core, so the core carries no estimated wire loads.
+
+`taskset -c 5,6 make layout` on this version ended SIGNOFF PASS, and the figures below are from that run, each
+at the corner's own temperature and at the supply named, in the nominal sample without mismatch.
+
+| check or row | limit | result |
+|---|---|---|
+| DRC, kit's KLayout deck on one thread | 0 errors | 0 |
+| LVS, Magic extraction and netgen | match | match |
+| LU.b and wide-line spacing, layout/rules.py | 0 violations | 0 |
+| planted fault tail_via_missing (tests/faults/) | caught | caught by LVS |
+| core area | | 341,440 um2 |
+
+| core_q, extracted core at code 8 | tt | slow | fast |
+|---|---|---|---|
+| Q at 2.7 V | 5.81 | 5.54 | 6.32 |
+| Q at 3.6 V | 5.81 | 5.54 | 6.32 |
+| f0 at 2.7 V / 3.6 V (kHz) | 126.5 / 126.7 | 105.2 / 105.4 | 153.3 / 153.6 |
+| peak gain at 2.7 V / 3.6 V | 0.876 / 0.876 | 0.877 / 0.877 | 0.896 / 0.898 |
+
+The limit of core_q is 4 to 8. The same bench on the schematic (`signoff sim signoff/filter_core.toml core
+--corner tt --schematic`) gives Q of 5.26, f0 of 129.5 and 129.8 kHz and a peak gain of 0.795 at 2.7 V and
+3.6 V, so the drawn core raises Q and peak gain by 10% and lowers f0 by 2%. On the core before the bias
+rebuild, most of the rise came from about 30 fF of wiring on each X-stage mirror node (xleft, xright, xup),
+which the sizing of gm1 does not yet include (doc/design_notes.rst).
+
+The bandpass bench of signoff/hoist_wake.toml on the extracted core (`signoff sim signoff/hoist_wake.toml
+bandpass --corner tt --samples 0`) found code 8 and gives f0 of 126.5 and 126.7 kHz, Q after trim of 5.81 and a
+rejection at 250 kHz of 18.9 dB at 2.7 V and 3.6 V. The wake and pattern benches at tt (`signoff sim
+signoff/hoist_wake.toml wake --corner tt --samples 0`, and pattern alike) stop with 'timestep too small' at
+pd_lv, 250 us and 10 us into their transients, on the extracted core and on the schematic alike, so they give
+no figure on this version. The threshold, supply, stability, startup and gmr benches have not been run on the
+extracted core yet.
+
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
 | inp, inn | in | vdd/2 common mode | coil terminals, 2.4 MOhm from each to vcm |
 | pd_lv | in | VDDD | power-down, high asserted |
-| trim_lv0..3 | in | VDDD | trim code, trim_lv3 the most significant bit; f0 scales with (20 + code)/28 |
+| trim_lv0..3 | in | VDDD | trim code, trim_lv3 the most significant bit; f0 scales with (23 + code)/31 |
 | data | out | VDDD | sliced carrier envelope, high while the carrier is present |
 | vdd | supply | 2.7 to 3.6 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters and the data driver |
@@ -70,7 +134,7 @@ resistor. D1's O+ output carries 26 units of the O stage (about 43 uS) to the re
 ## Use
 
 The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45, the IHP SG13G2 kit
-under `$PDK_ROOT` and Python 3 with numpy and pytest. Only a `signoff run` whose last line reads `SIGNOFF PASS` is
+under `$PDK_ROOT` and Python 3 with numpy, pytest, gdstk and klayout. Only a `signoff run` whose last line reads `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Run the receiver at the typical corner (the pattern bench, 10110010 at 8 kbit/s from 10 mV at the coil):
@@ -89,9 +153,12 @@ Other targets:
 | `make size` | writes ip/sizes.spice from design/targets.toml and the tables |
 | `make sim BENCH=wake CORNER=slow TEMP=-40 VDD=2.7` | runs one bench at one set of conditions in build/sim |
 | `make signoff` | runs `signoff run signoff/hoist_wake.toml` |
-| `make layout`, `make model`, `make logic`, `make datasheet` | not built yet (see signoff/pending) |
+| `make gds` | draws the filter core into build/layout/filter_core.gds and measures LU.b and the wide-line spacings |
+| `make layout` | `make gds`, then `signoff run signoff/filter_core.toml` on the drawn core |
+| `make layout-image` | redraws doc/filter_core_layout.png from the GDS |
+| `make model`, `make logic`, `make datasheet` | not built yet (see signoff/pending) |
 
-`.ci/run` installs what it needs, builds the tables and sizes, runs `signoff run` on every configuration in signoff/,
+`.ci/run` installs what it needs, builds the tables and sizes, draws the filter core (`make gds`), runs `signoff run` on every configuration in signoff/,
 runs `make test` and prints signoff/pending.
 
 ## Files
@@ -102,6 +169,7 @@ runs `make test` and prints signoff/pending.
 | benches/ | ngspice decks, the bandpass command, the coil model and the trim search |
 | measure/ | f0, Q, pulse and threshold measurement code |
 | design/ | gm/ID tables and sizing |
+| layout/ | the gdstk script of the filter core, the LU.b and wide-line spacing measurement, the layout picture |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review and design notes |
-| tests/ | pytest tests of the measurement code and sizes |
+| doc/ | design review, design notes and the layout picture |
+| tests/ | pytest tests of the measurement code, sizes and rule measurement, and the planted faults |
