@@ -19,12 +19,12 @@ shows it. Where a figure is quoted it names the run that made it.
        108 kHz, so the 125 kHz carrier sees 0.4 to 0.5 of the peak gain and pulses are lost or cut short.
      - serious
      - Every bench that drives the receiver searches the trim code at 27 C and 3.3 V in the same deck
-       (``benches/trim_search.inc``), drives trim_lv0..3 with it and then runs at the corner. The search runs in
-       the time domain from a power-down release and measures the band-pass response at 112.5 kHz and
-       137.5 kHz. It prints ``trim_code``, ``trim_f0_khz`` and ``trim_q``, and failing figures when it found no
-       code.
-     - pattern, wake, threshold and supply print the code at every corner. The planted fault that skips the
-       search is not built yet (signoff/pending).
+       (``benches/trim_search.inc``), drives trim_lv0..3 with it and then runs at the corner. The search is a
+       series of .ac sweeps from the DC operating point. It prints ``trim_code``, ``trim_f0_khz`` and ``trim_q``,
+       and failing figures when it found no code.
+     - pattern, wake, threshold and supply print the code at every corner. The planted fault skip_trim_search
+       (tests/faults/) runs the pattern bench at code 8 and must fail the pattern row; a hand run at fast gave 24
+       bit errors on the extracted core.
    * - R2
      - VCM was both the filter reference and the sink of X, test and unused output currents, with C1 and C2 on
        VSS. A 1 kOhm follower raised Q from 5.5 to 6.7, and supply ripple read as carrier.
@@ -32,7 +32,7 @@ shows it. Where a figure is quoted it names the run that made it.
      - VCM is the one signal ground of the filter: X returns, Y references, O references and the bottom plates of
        C1 and C2 all sit on it. The follower is held below 250 Ohm at 125 kHz.
      - The stability bench prints ``vcm_zout_ohm``. The runs with 1 kOhm in series and from VDD ripple to BP
-       are listed in signoff/pending until they are recorded in runs/.
+       are recorded in runs/review.md (``make review``).
    * - R3
      - After release the filter rings from VCM to its offset point while the servo passes the step, so an idle
        part can toggle once blank ends.
@@ -40,7 +40,8 @@ shows it. Where a figure is quoted it names the run that made it.
      - run waits for bgood (bias up and VCM inside its window), and blank holds the envelope for at least 30 us
        after run.
      - The idle segment of the threshold bench runs in every sample at every corner (idle_toggles), and the wake
-       bench counts edges after an idle release (wake_glitches).
+       bench counts edges after an idle release (wake_glitches). The run with 6 mV in series with a D2 input
+       gate, both signs, is recorded in runs/review.md.
    * - R4
      - After trim the carrier may sit 5.5 to 6.5% off f0, so a threshold centred at the peak read above 6 mV at
        the carrier.
@@ -53,7 +54,8 @@ shows it. Where a figure is quoted it names the run that made it.
      - A threshold near 3 mV breaks the pulse-width row, and the pattern bench has no mismatch.
      - moderate
      - Threshold mirrors sized for matching, hysteresis of 10%, threshold centred at 4.2 mV.
-     - The pattern run at typical with the lowest threshold sample is not recorded yet (signoff/pending).
+     - The pattern bench over the same 20 typical mismatch samples as the threshold bench, which hold its lowest
+       sample, is recorded in runs/review.md.
    * - R6
      - Mirror poles of D2 and D3 add excess phase that raises Q from 5.5 to about 6.9.
      - moderate
@@ -66,7 +68,8 @@ shows it. Where a figure is quoted it names the run that made it.
      - moderate
      - A0 is 0.8. The X stage is a weak-inversion PMOS pair instead, which compresses, by 0.8% at 10 mV and
        -40 C in a DC sweep of the cell.
-     - f0 against carrier amplitude at slow is not recorded yet (signoff/pending).
+     - f0 against carrier amplitude from 1 to 20 mV at slow is recorded in runs/review.md. On the bias before its
+       rebuild it moved by -0.24% at 20 mV.
    * - S1
      - The correlator cut its 64 kHz samples into groups of eight from reset, with no search for bit
        boundaries. A pattern starting four samples into a group gives ties in six of nine groups, and wake never
@@ -76,3 +79,85 @@ shows it. Where a figure is quoted it names the run that made it.
        compares at every clock.
      - Not built yet. Its bench must run all eight start phases with pulses 40% wide and 40% narrow
        (signoff/pending).
+
+Review of the first receiver
+----------------------------
+
+The first receiver, with every block as first-cut transistors on the schematic, was reviewed from its netlists,
+benches and one whole sign-off run. The figures of the failing cases are from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At tt and code 8 D2's X-pair gm was 7.1% higher at -40 C and 8.7% lower at 125 C than at 27 C, and its X
+       tail rose 8.9% from 2.7 V to 3.6 V, so f0 after trim left 115 to 135 kHz at slow and 3.6 V and at fast
+       and 2.7 V.
+     - serious
+     - The core is an hv PMOS beta multiplier at the X pair's length and current density, so the slope factor
+       cancels in gm R, and every mirror from the core to a conveyor tail is a cascoded series stack that holds
+       its drain against VDD.
+     - benches/gmr.sp prints gm R of D2's X pair at -40, 27 and 125 C and at 2.7 V and 3.6 V (1.67% and 0.19% at
+       tt on the schematic, against 2.5% and 1%). The f0 row at every corner and both supplies.
+   * - F2
+     - The bias mirrors ran in weak inversion, so over 20 typical samples the coil-to-rectifier gain spread from
+       26.5 to 48 uS and the trim code from 5 to 11.
+     - serious
+     - Every mirror that carries a bias current runs in strong inversion, as series stacks of long devices where
+       the current is small. Only the conveyor pairs and the core pair stay in weak inversion.
+     - The threshold row over 20 samples at every corner. The bandpass bench over 20 typical samples on the
+       schematic chose codes 6 to 9.
+   * - F3
+     - In 6 of 20 samples at tt and slow data rose 68 to 120 us after an idle release and stayed high, because
+       iop carried about 200 nA of DC against a servo range of 100 nA.
+     - serious
+     - Every NMOS copy of the conveyor's X and O stages sits under a cascode, which cut the systematic BP offset
+       from 2.58 mV to 0.27 mV at tt. The rectifier servo has a range of 1.6 uA either way, above five sigma of
+       the remaining iop offset (sigma about 250 nA). The threshold bench measures through the whole receiver
+       with the coil's own amplitude at the trip.
+     - The threshold and idle_toggles rows over 20 samples at every corner.
+   * - F4
+     - In most typical samples data rose for 40 to 50 us after blank, also in the ramp copy, so the envelope
+       path had not settled when blank ended.
+     - serious
+     - The node that settled last was found from the release waveforms and fixed at its cause (rectifier and
+       slicer entries of doc/design_notes.rst).
+     - The idle_toggles and wake_glitches rows at every corner and sample.
+   * - F5
+     - The start-up was a capacitor kick on the pd edge, so the zero-current state was a DC solution and every
+       analysis needed a 250 us power-on transient.
+     - moderate
+     - The start-up compares a copy of the core current with a leaker biased from the VCM divider and injects
+       current whenever the core is off. The optran card is gone.
+     - benches/receiver_op.sp, a plain .op of the whole receiver with pd low, finds bgood and run high at tt,
+       at slow and 2.7 V and at fast and 3.6 V; at slow and 3.6 V on the schematic it does not (design notes).
+       The startup bench recovers from a 1 us dip to 1.5 V without a pd toggle.
+   * - F6
+     - The slow part needed code 15 and the fast part code 3, and the time-domain search read f0 about 3% low,
+       so the receiver benches ran one code higher than the bandpass bench chose.
+     - moderate
+     - The trim law (23 + code)/31 is centred on the extracted core, and one .ac search from the DC operating
+       point (benches/trim_search.inc) serves every bench.
+     - Every bench prints its code. On the extracted core the bandpass bench chooses 8 at tt, 14 at slow and 2
+       at fast, and the pattern bench chooses the same codes.
+   * - F7
+     - The wake measurement took the first rising edge after release, so a part stuck high or a release glitch
+       passed wake_time.
+     - moderate
+     - A wake edge counts only if data then stays high for a bit while the carrier is present, and the same
+       part's idle release shows no edge.
+     - tests/test_wake.py has a glitch before the true edge and a part that rises with no carrier, which must
+       fail.
+   * - F8
+     - ``make size`` wrote ip/sizes.spice, which no netlist read.
+     - moderate
+     - ``make size`` writes the widths of the listed devices into the hand-written netlists themselves, and
+       keeps the comments beside them.
+     - signoff's rebuilt check compares what ``make size`` writes with the committed netlists, and
+       tests/test_sizes.py has a test that a changed target changes the netlist.
