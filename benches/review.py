@@ -17,6 +17,13 @@ RUNS = [
     ("R5", "pattern", "tt", ["--samples", "20"], "bit errors over 20 mismatch samples", "bit_errors", lambda v: v == 0),
     ("R5", "pattern", "tt", ["--samples", "20"], "worst pulse-width error over 20 mismatch samples", "width_error_pct",
      lambda v: v <= 40),
+    ("F4", "bursts", "tt", [], "bit errors, bursts of one to eight bits of carrier and of silence", "bit_errors",
+     lambda v: v == 0),
+    ("F4", "bursts", "tt", [], "latest fall of data after the carrier stops (one bit is 125 us)", "fall_delay_us",
+     lambda v: v <= 125),
+    ("F4", "bursts", "slow", [], "bit errors, bursts at slow", "bit_errors", lambda v: v == 0),
+    ("F4", "bursts", "slow", [], "latest fall of data after the carrier stops at slow", "fall_delay_us",
+     lambda v: v <= 125),
     ("R7", "review_amplitude", "slow", [], "largest f0 shift from 1 to 20 mV of carrier", "f0_shift_max_pct",
      lambda v: abs(v) <= 3),
 ]

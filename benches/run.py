@@ -36,7 +36,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header.header(arguments.corner, arguments.temp, arguments.vdd, arguments.seed,
                                                                 process=arguments.process, res=arguments.res, cap=arguments.cap)
-                                         + ".options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7 itl4=100 gmin=1e-13 rshunt=1e12\n")
+                                         + ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 itl4=100 gmin=1e-13 rshunt=1e12\n")
     (folder / ".spiceinit").write_text(header.spiceinit())
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(conditions["vdd"]),
                                 "SIGNOFF_VDDD": str(conditions["vddd"]), "SIGNOFF_TEMP": str(conditions["temp"]),

@@ -1,7 +1,9 @@
 * bias start-up after power-down release, after a slow supply ramp and after a supply dip
 .include ../ip/bias.spice
 .include ../ip/vcmbuf.spice
-.options method=gear reltol=1e-4
+* trtol 1 keeps the steps of the supply ramp short where the three biases cross their start-up region, where
+* the default step control loses convergence near 1.5 V
+.options method=gear reltol=1e-4 trtol=1
 
 .param release=20u ramp=1m dip=100u
 

@@ -116,8 +116,12 @@ No operating point at slow, 3.6 V and code 8
    replaced by an ideal 2.12 MOhm, and that resistor is the one device that reports voltages above its model's
    vmax while both its ends sit at VDD. A plain operating point of the whole receiver fails in the same way at
    slow and 3.6 V (receiver_op), while slow at 2.7 V and fast at 3.6 V converge. With the extracted filter core
-   the bandpass bench at the same corner converged and read Q 5.54, so the failure depends on the netlist and
-   is not fixed.
+   the bandpass bench at the same corner converged and read Q 5.54. The blank timer now precharges its
+   capacitor to VDD and discharges it through a switch into the resistor, and the bgood delay does the same, so
+   both resistors idle at VSS in every state. The bandpass bench at slow then read Q 5.54 at 2.7 V and 3.6 V at
+   code 8 on the extracted core (signoff sim, slow, nominal sample). The plain operating point of the whole
+   receiver on the schematic at slow and 3.6 V still fails after this change (receiver_op by benches/run.py:
+   bgood low, VCM at 0.34 VDD), so that failure has another cause and is open.
 
 Search and corner disagree in a few mismatch samples
    In 3 of 20 typical mismatch samples of the bandpass bench, the corner run at the trimmed code read a
@@ -130,7 +134,14 @@ Receiver transients after the bias rebuild
    inner nodes of the bias's PMOS output stacks rise from near 0 V to VDD. The time of the failure moves
    with any change of options (rshunt on or off, maximum step 0.5 us or 0.2 us), and holding those inner
    nodes at VDD in power-down only moved it to 12 us after release. A run without rshunt went through and
-   drew 26.2 uA, but its search fell back to ngspice's transient operating point and chose code 8.
+   drew 26.2 uA, but its search fell back to ngspice's transient operating point and chose code 8. In a saved
+   pattern run at tt, xbias.cc1 went from 0.26 V to 2.80 V and xbias.ctat_top from 0.39 V to 2.89 V in the last
+   five steps before the stop. The earlier attempt had left vpc parked at VSS, so the cascodes stayed on and the
+   nodes under them still rose at release. Now vpc is parked at VDD, which turns every PMOS cascode off, and every
+   inner node of a PMOS stack except the leaker's is held at VDD in power-down. After that, signoff sim at tt
+   in the nominal sample ran every receiver bench through: pattern 0 bit errors and 23.3% width error, wake
+   71.6 us with no glitch, supply 27.3 uA active and 0.011 uA in power-down, threshold 3.83 mV with no idle
+   toggle. pattern at fast also ran (0 bit errors, 23.6%).
 
 Receiver
 --------
@@ -143,7 +154,8 @@ No operating point in the active state
    The benches now take every operating point that Newton misses from a 250 us power-on transient with a 20 us
    supply ramp (``optran``), and the trim search of the receiver benches runs in the time domain from a
    power-down release, measuring the band-pass response at 112.5 kHz and 137.5 kHz. The bandpass bench, whose
-   circuit has no rectifier, slicer or coil, still uses ac analyses.
+   circuit has no rectifier, slicer or coil, still uses ac analyses. The rebuilt bias starts at DC (Bias:
+   Start-up only on the pd edge), so optran is gone and every bench searches its code by .ac.
 
 Trim search at the corner's temperature
    The .ac trim search sets 27 C with ``option temp`` and then re-reads the circuit with ``reset``. In that order
@@ -158,14 +170,18 @@ Timestep collapse in the receiver transients
    Transients of the whole receiver stopped with 'timestep too small', most often naming the node pd_lv, at
    the first time point or at a switching event such as the first data edge. Any small change of tolerances
    moved or removed the failure. The logic lines now carry a 50 fF input load (the node had only gate charge
-   behind 10 kOhm), and every simulation runs with abstol 1e-13, vntol 1e-7, gmin 1e-13 and itl4 100, which
-   suit the nA currents of the design. The wake bench at typical then ran through.
+   behind 10 kOhm), and every simulation ran with abstol 1e-13, vntol 1e-7, gmin 1e-13 and itl4 100. The wake
+   bench at typical then ran through. After the bias rebuild the idle segment of the wake bench stopped at the
+   pd edge with these tolerances and ran through with ngspice's default abstol 1e-12 and vntol 1e-6 (hand runs
+   of the segment at tt), so the defaults are back. The startup bench's supply ramp lost convergence near 1.5 V
+   with the default step control, and its deck sets trtol 1. Which of these changes the failure depends on is
+   not established, so the failure can come back.
 
 f0 follows the supply
    After trim at 27 C and 3.3 V, f0 at typical is 117.4 kHz at 2.7 V and 132.1 kHz at 3.6 V (bandpass bench
    under signoff), about 12% over the supply range against a budget of 1%. At slow and 3.6 V it reaches
    142.7 kHz and at fast and 2.7 V 106.4 kHz, outside 115 to 135 kHz. The bias outputs and the conveyor tails
-   have too little supply rejection. This is open.
+   have too little supply rejection. The rebuilt bias fixed it (Bias: f0 drift over temperature and supply).
 
 Idle toggles after release
    At fast (3.6 V, 125 C) the slicer toggles twice after a release with the input idle, in the wake bench and
@@ -173,7 +189,7 @@ Idle toggles after release
    bench toggle once or twice. In the same samples the ramped rectifier and slicer trip at the start of their
    ramp, right after blank ends, so their measured threshold is too low (down to 1.7 mV at the coil). The
    settling of the filter offset and of the rectifier servo outlasts blank, as the design review foresaw in
-   R3. This is open.
+   R3. The rectifier servo and the threshold bench were rebuilt (Rectifier and Slicer sections).
 
 Rectifier
 ---------

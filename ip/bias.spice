@@ -198,9 +198,14 @@ xnand_n2 series1 below_high series2 vss sg13_hv_nmos w=1u l=0.5u ng=1
 xnand_n3 series2 running vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xgood_p good window vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xgood_n good window vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-xdelay_resistor good delayed vss rppd w=0.5u l=4800u b=0 $ 2.5 mohm
-xdelay_cap delayed vss cap_cmim w=44.7u l=44.7u $ 3 pf, about 5 us to the inverter threshold
-xdelay_clear delayed window vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ falls at once when a condition is lost
+* the delay capacitor is precharged to vdd and discharges through the resistor once good rises. the resistor
+* sits between the switch and vss, so it idles at vss; with both ends at vdd its model leaves its vmax.
+xdelay_precharge held good vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 $ held rises at once when a condition is lost
+xdelay_switch held good delay_bottom vss sg13_hv_nmos w=1u l=0.5u ng=1
+xdelay_resistor delay_bottom vss vss rppd w=0.5u l=4800u b=0 $ 2.5 mohm
+xdelay_cap held vss cap_cmim w=44.7u l=44.7u $ 3 pf, about 5 us to the inverter threshold
+xdelay_p delayed held vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xdelay_n delayed held vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 xshape_p shaped delayed vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xshape_n shaped delayed vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 xbgood_p bgood shaped vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
@@ -214,7 +219,7 @@ xpark_vcn vcn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_vn vn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_mirror mirror pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_sense sense pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xpark_vpc vpc pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ cascodes on, so the nodes under them follow their parked ends
+xpark_vpc vpc pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 $ cascodes off, the nodes under them are held at vdd
 xpark_vcp vcp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpark_rail rail pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_trim_sum trim_sum pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
@@ -232,6 +237,59 @@ xpark_above_low above_low pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_high_out high_out pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_high_fold high_fold pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_below_high below_high pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xpark_delayed delayed pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_held held pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+
+* pmos stack nodes
+* every inner node of a pmos series stack but the leaker's is held at vdd in power-down. left floating, the nodes sit near
+* vss and snap to vdd a few us after release, which stops the receiver transients with 'timestep too small'.
+xpark_stack_pc0 pc0 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_pc1 pc1 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_pc2 pc2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_rail_top rail_top pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_rail_source rail_source pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_ptat_top ptat_top pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_ptat_source ptat_source pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o11a o11a pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o11b o11b pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o11d o11d pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o11e o11e pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o12a o12a pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o12b o12b pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o13a o13a pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o13b o13b pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o21a o21a pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o21b o21b pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o22a o22a pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o22b o22b pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o23a o23a pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_o23b o23b pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_ora ora pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_orb orb pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_osa osa pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_osb osb pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_ctat_source ctat_source pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_ctat_top ctat_top pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_cc1 cc1 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_cc2 cc2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_fp1 fp1 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_fp2 fp2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_flat_top flat_top pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_flat_source flat_source pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_ota ota pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_otb otb pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+
+* wire loads of the logic nodes
+xwire_running running vss cparasitic c=5f
+xwire_above_low above_low vss cparasitic c=5f
+xwire_below_high below_high vss cparasitic c=5f
+xwire_window window vss cparasitic c=5f
+xwire_series1 series1 vss cparasitic c=5f
+xwire_series2 series2 vss cparasitic c=5f
+xwire_good good vss cparasitic c=5f
+xwire_delayed delayed vss cparasitic c=5f
+xwire_shaped shaped vss cparasitic c=5f
+xwire_bgood bgood vss cparasitic c=5f
+xwire_low_out low_out vss cparasitic c=5f
+xwire_high_out high_out vss cparasitic c=5f
 
 .ends bias

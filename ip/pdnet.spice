@@ -16,16 +16,19 @@ xpr3 run runb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xnr3 run runb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * blank timer
-xpch rt runb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xrt rt ct vss rppd w=0.5u l=4080u b=0 ; 2.12 MOhm, 21 us with the capacitor
+* the capacitor is precharged to vdd while run is low and discharges through the resistor once run rises. the
+* resistor sits between the switch and vss, so it idles at vss in both states; with both ends at vdd its model
+* leaves its vmax and the operating point of the receiver is lost.
+xpch ct run vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ; precharge while run is low
+xnsw ct run rt vss sg13_hv_nmos w=2u l=0.45u ng=1 ; opens the discharge when run rises
+xrt rt vss vss rppd w=0.5u l=4080u b=0 ; 2.12 MOhm, 21 us with the capacitor
 xct ct vss cap_cmim w=81.6u l=81.6u ; 10 pF
-xnrs ct runb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; clears the capacitor at once when run falls
 
-* threshold near vdd minus the pmos threshold
-xpdt det ct vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 ; strong, the trip tracks vdd - vtp and offsets the rc spread
-xnd1 det ct nd1 vss sg13_hv_nmos w=0.3u l=10u ng=1 ; weak stack limits the crowbar current
-xnd2 nd1 ct nd2 vss sg13_hv_nmos w=0.3u l=10u ng=1
-xnd3 nd2 ct vss vss sg13_hv_nmos w=0.3u l=10u ng=1
+* threshold near the nmos threshold
+xndt det ct vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; strong, the trip tracks vtn and offsets the rc spread
+xpd1 det ct pd1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ; weak stack limits the crowbar current
+xpd2 pd1 ct pd2 vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xpd3 pd2 ct vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
 
 * schmitt trigger
 xps1 ps det vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
@@ -35,9 +38,11 @@ xns1 ns det vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xps3 ps done vss vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xns3 ns done vdd vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* blank
-xpb blank done vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xnb blank done vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+* blank, high while det is low
+xpb1 doneb done vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xnb1 doneb done vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xpb blank doneb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xnb blank doneb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * wire loads
 xwire_runb runb vss cparasitic c=5f
@@ -45,6 +50,7 @@ xwire_run run vss cparasitic c=5f
 xwire_rt rt vss cparasitic c=5f
 xwire_det det vss cparasitic c=5f
 xwire_done done vss cparasitic c=5f
+xwire_doneb doneb vss cparasitic c=5f
 xwire_ps ps vss cparasitic c=5f
 xwire_ns ns vss cparasitic c=5f
 xwire_blank blank vss cparasitic c=5f
