@@ -150,12 +150,14 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make tables` | sweeps sg13_hv NMOS and PMOS in ngspice and writes gm/ID tables to build/design |
-| `make size` | writes ip/sizes.spice from design/targets.toml and the tables |
+| `make size` | writes the widths of the devices listed in design/targets.toml into the netlists of ip/ (`SIZED=DIR` writes them elsewhere) |
 | `make sim BENCH=wake CORNER=slow TEMP=-40 VDD=2.7` | runs one bench at one set of conditions in build/sim |
 | `make signoff` | runs `signoff run signoff/hoist_wake.toml` |
 | `make gds` | draws the filter core into build/layout/filter_core.gds and measures LU.b and the wide-line spacings |
 | `make layout` | `make gds`, then `signoff run signoff/filter_core.toml` on the drawn core |
 | `make layout-image` | redraws doc/filter_core_layout.png from the GDS |
+| `make crossings` | runs the shortest bench of each block at the four crossings of runs/crossings.toml into runs/crossings.md |
+| `make review` | runs the design review's recorded runs of runs/review.toml into runs/review.md |
 | `make model`, `make logic`, `make datasheet` | not built yet (see signoff/pending) |
 
 `.ci/run` installs what it needs, builds the tables and sizes, draws the filter core (`make gds`), runs `signoff run` on every configuration in signoff/,
@@ -165,11 +167,12 @@ runs `make test` and prints signoff/pending.
 
 | folder | contents |
 |---|---|
-| ip/ | one hand-written subcircuit a file: dvcccta, filter_core, bias, vcmbuf, rectifier, slicer, levelshift, pdnet, receiver; sizes.spice is generated |
+| ip/ | one hand-written subcircuit a file: dvcccta, filter_core, bias, vcmbuf, rectifier, slicer, levelshift, pdnet, receiver; the widths of the devices in design/targets.toml are written by design/size.py |
 | benches/ | ngspice decks, the bandpass command, the coil model and the trim search |
 | measure/ | f0, Q, pulse and threshold measurement code |
 | design/ | gm/ID tables and sizing |
 | layout/ | the gdstk script of the filter core, the LU.b and wide-line spacing measurement, the layout picture |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
 | doc/ | design review, design notes and the layout picture |
+| runs/ | configurations of the crossings and the review runs, and their records |
 | tests/ | pytest tests of the measurement code, sizes and rule measurement, and the planted faults |
