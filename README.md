@@ -17,36 +17,34 @@ node and sequences the release.
 
 ## Results
 
-Every figure below is from the schematic, from a run made before the filter core was drawn, simulated in ngspice
-with the kit's models at the corner named, by the bench named. Rows that are not met, and parts not built yet,
-are listed in `signoff/pending`.
-
-They come from one whole `signoff run` of
-signoff/hoist_wake.toml (.ci/run in a fresh clone), each at the corner's own supply and temperature unless a
-supply is named. Threshold figures are per mismatch sample and are given in signoff/pending.
+The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
+schematic, in ngspice with the kit's models, in the nominal sample without mismatch. The bandpass and pattern
+figures come from the `signoff run signoff/hoist_wake.toml` of .ci/run in a fresh clone of this version. The
+wake, supply and startup figures come from `signoff sim signoff/hoist_wake.toml BENCH --corner tt --samples 0`
+on the same netlists, and the stability and gmr figures from the same command on the bias before its last
+power-down changes (held stack nodes, bgood delay), which do not touch the active circuit. Rows that are not met, and parts not built yet, stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
-| largest pulse-width error | 40 % | 5.6 % | 7.1 % | 8.5 % | pattern |
-| trim code found at 27 C, 3.3 V | | 9 | 15 | 3 | pattern |
-| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 117.4 / 132.1 | 124.9 / 142.7 | 106.4 / 118.9 | bandpass |
-| Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.34 / 5.47 | 5.17 / 5.32 | 5.63 / 5.75 | bandpass |
-| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 19.2 / 17.7 | 18.1 / 16.2 | 20.9 / 19.6 | bandpass |
-| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 91.4 / 155.8 | 73.8 / 126.0 | 115.6 / 196.5 | bandpass |
-| wake time after release, carrier present | 100 us | 70.3 | 72.8 | 63.6 | wake |
-| slicer edges after an idle release | 0 | 0 | 0 | 2 | wake |
-| active supply current | 80 uA | 20.8 | | 25.8 | supply |
-| power-down current, both supplies | 0.5 uA | 0.0002 | | 0.049 | supply |
-| VCM follower phase margin | 45 deg | 49.7 | 50.7 | 49.0 | stability |
-| VCM output impedance at 125 kHz | 250 Ohm (budget) | 138 | 208 | 104 | stability |
-| bias settling after release or ramp | 20 us | 8.8 | 8.9 | 8.7 | startup |
+| trim code found at 27 C, 3.3 V | | 8 | 14 | 2 | bandpass |
+| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 126.5 / 126.7 | 124.9 / 125.1 | 124.1 / 124.4 | bandpass |
+| Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.81 / 5.81 | 5.54 / 5.54 | 6.32 / 6.32 | bandpass |
+| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 18.9 / 18.9 | 18.8 / 18.8 | 19.7 / 19.7 | bandpass |
+| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 94.5 / 154.3 | 78.4 / 128.0 | 116.3 / 189.7 | bandpass |
+| pattern bit errors, 10 mV at the coil | 0 | 0 | no value (trim search found no operating point) | 0 | pattern |
+| largest pulse-width error | 40 % | 23.3 % | no value | 23.6 % | pattern |
+| trim code of the pattern bench | | 7 | none | 2 | pattern |
+| wake time after release, carrier present | 100 us | 71.6 | | | wake |
+| slicer edges after an idle release | 0 | 0 | | | wake |
+| active supply current | 80 uA | 27.3 | | | supply |
+| power-down current | 0.5 uA | 0.011 | | | supply |
+| smallest phase margin (VCM follower, rectifier input loop and servo) | 45 deg | 49.8 | | | stability |
+| bias settling after release, ramp or dip | 20 us | 6.6 | | | startup |
+| gm R of D2's X pair over -40 to 125 C / 2.7 to 3.6 V | 2.5 % / 1 % | 1.67 % / 0.19 % | | | gmr |
 
-A whole `signoff run` of this version (.ci/run in a fresh clone, 50 minutes of benches on 8 cores) ended SIGNOFF
-OPEN. It met pattern_typical, pattern and pulse_width at tt, slow and fast, and also trim_reaches_down,
-trim_reaches_up, q, rejection_250k, wake_time, active_current, powerdown_current, stability and startup. f0,
-wake_glitches, threshold and idle_toggles were missed, and the model, logic and flow rows have no bench yet; each
-stands in `signoff/pending` with its reason.
+The threshold bench over 20 mismatch samples read 3.11 to 4.32 mV at the coil at tt in the samples that ran,
+with no idle toggle, but about a fifth of the samples gave no value (signoff/pending). The design review's
+recorded runs and the crossings have configurations in runs/ and have not been run on this version.
 
 ## Layout of the filter core
 
