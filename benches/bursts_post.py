@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import pulses  # noqa: E402
+from measure import pulses, waveform  # noqa: E402
 from measure.biquad import MeasureError  # noqa: E402
 
 PATTERN = "111111110100000000111111100110000000111111000111000000111110000111100000"
@@ -19,15 +19,7 @@ END = 9.19e-3
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / "bursts.txt"
-    if not path.exists():
-        sys.exit("bursts.txt was not written, so the transient did not run")
-    try:
-        data = numpy.loadtxt(path)
-    except ValueError as error:
-        sys.exit(f"bursts.txt cannot be read: {error}")
-    if data.ndim != 2 or data.shape[1] < 2 or data[-1, 0] < END:
-        sys.exit("bursts.txt holds no whole run")
+    data = waveform.load(folder, "bursts.txt", 1, END)
     level = float(os.environ["SIGNOFF_VDDD"]) / 2
     try:
         errors, width, latency = pulses.decode(data[:, 0], data[:, 1], level, PATTERN, START, BIT)

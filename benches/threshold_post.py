@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import pulses, ramp  # noqa: E402
+from measure import pulses, ramp, waveform  # noqa: E402
 from measure.biquad import MeasureError  # noqa: E402
 
 CARRIER = 125e3
@@ -27,15 +27,7 @@ def printed(log, name):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     logic, supply = float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_VDD"])
-    path = folder / "threshold.txt"
-    if not path.exists():
-        sys.exit("threshold.txt was not written, so the transient did not run")
-    try:
-        data = numpy.loadtxt(path)
-    except ValueError as error:
-        sys.exit(f"threshold.txt cannot be read: {error}")
-    if data.ndim != 2 or data.shape[1] < 8:
-        sys.exit("threshold.txt holds no waveform")
+    data = waveform.load(folder, "threshold.txt", 4)
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
     centre, quality = printed(log, "trim_f0_khz"), printed(log, "trim_q")
     if centre is None or quality is None or not centre > 0 or not quality > 0:

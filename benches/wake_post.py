@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import pulses  # noqa: E402
+from measure import pulses, waveform  # noqa: E402
 from measure.biquad import MeasureError  # noqa: E402
 from measure.wake import wake  # noqa: E402
 
@@ -17,26 +17,11 @@ IDLE_END = 449e-6
 CARRIER_END = 479e-6
 
 
-def waveform(folder, name, columns, end):
-    path = folder / name
-    if not path.exists():
-        sys.exit(f"{name} was not written, so the transient did not run")
-    try:
-        data = numpy.loadtxt(path)
-    except ValueError as error:
-        sys.exit(f"{name} cannot be read: {error}")
-    if data.ndim != 2 or data.shape[1] < 2 * columns:
-        sys.exit(f"{name} holds no waveform")
-    if data[-1, 0] < end:
-        sys.exit(f"{name} ends at {data[-1, 0] * 1e6:.1f} us, before {end * 1e6:.0f} us")
-    return data
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     logic, supply = float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_VDD"])
-    carrier = waveform(folder, "wake_carrier.txt", 3, CARRIER_END)
-    idle = waveform(folder, "wake_idle.txt", 1, IDLE_END)
+    carrier = waveform.load(folder, "wake_carrier.txt", 3, CARRIER_END)
+    idle = waveform.load(folder, "wake_idle.txt", 1, IDLE_END)
 
     time = carrier[:, 0]
     try:
