@@ -135,9 +135,53 @@ def deck(title, header, netlist, body, code, includes=INCLUDES):
     return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{cells}{CIRCUIT.format(code=code)}{body}\n.end\n"
 
 
+CONTINUATION = """
+.control
+set filetype = ascii
+alterparam search = 0
+reset
+dc vsup {start} {stop} {step}
+write continuation.raw
+.endc
+"""
+
+
+def last_point(path):
+    """{node: volts} at the last point of an ascii raw file, inner nodes of the device models left out."""
+    lines = path.read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [line.split()[1] if line.split()[2] == "voltage" else "" for line in lines[start:start + count]]
+    values = [line.split()[-1] for line in lines[lines.index("Values:") + 1:] if line.strip()]
+    if len(values) % count:
+        raise SystemExit(f"{path.name} holds {len(values)} values for {count} variables")
+    final = [float(value) for value in values[-count:]]
+    return {name[2:-1]: value for name, value in zip(names, final)
+            if name.startswith("v(") and "#" not in name and name != "v(v-sweep)"}
+
+
+def continuation(folder, header, netlist, code, includes):
+    """.nodeset lines from a dc sweep of the supply up from 2.7 V to the corner's vdd.
+    newton from the bare netlist fails at ss, -40 C and 3.6 V, while the sweep from 2.7 V holds the solution
+    at every step, so the corner's operating point starts from the end of the sweep."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+    start = min(2.7, vdd)
+    steps = max(1, round((vdd - start) / 0.05))
+    body = CONTINUATION.format(start=start, stop=vdd, step=(vdd - start) / steps if vdd > start else 0.1)
+    try:
+        ngspice(folder, "continuation", deck("supply continuation", header, netlist, body, code, includes))
+        found = last_point(folder / "continuation.raw")
+    except SystemExit as error:
+        print(f"continuation: {error}; the corner's operating point starts from the netlist", file=sys.stderr)
+        return ""
+    return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in found.items() if name != "0")
+
+
 def responses(folder, header, netlist, codes, includes=INCLUDES):
     """{code: (frequency, bp, lp, hp)} from ac sweeps at the corner, each over v(inp) - v(inn)."""
-    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, CORNER.format(codes=" ".join(map(str, codes))), RESET_CODE, includes))
+    nodesets = continuation(folder, header, netlist, codes[0], includes)
+    body = nodesets + CORNER.format(codes=" ".join(map(str, codes)))
+    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, body, RESET_CODE, includes))
     found = {}
     for code in codes:
         data = read(folder / f"corner_{code}", 9)

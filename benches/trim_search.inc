@@ -1,8 +1,11 @@
 * trim search at 27 C and 3.3 V by .ac of the band-pass response v(bp, vcm)/v(inp, inn)
-* f0 is the geometric mean of the -3 dB points. Codes 8 and 7 are measured first, the secant between them
-* gives the next code, and the search then steps from the best code toward 125 kHz until the neighbour on that
-* side has been measured, so the code closest to 125 kHz is found with four or five sweeps.
+* f0 is the geometric mean of the -3 dB points. Code 8 is measured first; f0 follows the trim current
+* (23 + code)/31, which predicts the next code. The search then steps from the best code toward 125 kHz until
+* the neighbour on that side has been measured, so the code closest to 125 kHz is found with two to four sweeps.
 .control
+* a sweep whose newton iteration fails falls back to ngspice's transient operating point. 80 us in 100 ns
+* steps let bgood, blank, vcm and the servos settle, where the default of 10 us leaves vcm low.
+optran 1 1 1 100n 80u 0
 setplot const
 let trim_f0 = vector(16) * 0
 let trim_quality = vector(16) * 0
@@ -84,31 +87,24 @@ while trim_next >= 0
     let trim_k = trim_k + 1
   end
   if trim_sweeps = 1
-    let trim_next = 7
-  else
-    if trim_sweeps = 2
-      let trim_next = floor(8 + (125k - trim_f0[8]) / (trim_f0[8] - trim_f0[7]) + 0.5)
-      if trim_next < 0
-        let trim_next = 0
-      end
-      if trim_next > 15
-        let trim_next = 15
-      end
-      if trim_f0[trim_next] > 0
-        let trim_next = trim_best
-      end
+    let trim_next = floor(31 * 125k / trim_f0[8] - 23 + 0.5)
+    if trim_next < 0
+      let trim_next = 0
     end
-    if trim_f0[trim_next] > 0
-      let trim_next = trim_best + 1
-      if trim_f0[trim_best] > 125k
-        let trim_next = trim_best - 1
-      end
-      if trim_next < 0 or trim_next > 15
+    if trim_next > 15
+      let trim_next = 15
+    end
+  end
+  if trim_f0[trim_next] > 0
+    let trim_next = trim_best + 1
+    if trim_f0[trim_best] > 125k
+      let trim_next = trim_best - 1
+    end
+    if trim_next < 0 or trim_next > 15
+      let trim_next = -1
+    else
+      if trim_f0[trim_next] > 0
         let trim_next = -1
-      else
-        if trim_f0[trim_next] > 0
-          let trim_next = -1
-        end
       end
     end
   end

@@ -129,4 +129,14 @@ xm49 odown pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
 xm65 xcas pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
 xm66 ocas pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
 
+* pmos stack nodes
+* every inner node of a pmos series stack is held at vdd in power-down. left floating, the nodes sit near vss and
+* snap to vdd as the stack starts, which stopped receiver transients with 'timestep too small' after release.
+xm67 xcascode_a pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm68 xcascode_b pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm69 ocascode_a pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm70 ocascode_b pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm71 osource_a pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+xm72 ofeed_a pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
+
 .ends

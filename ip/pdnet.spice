@@ -29,6 +29,8 @@ xndt det ct vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ; strong, the trip tracks vtn
 xpd1 det ct pd1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 ; weak stack limits the crowbar current
 xpd2 pd1 ct pd2 vdd sg13_hv_pmos w=0.3u l=10u ng=1
 xpd3 pd2 ct vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
+xpark_pd1 pd1 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; stack nodes held at vdd in power-down, as in the bias
+xpark_pd2 pd2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 
 * schmitt trigger
 xps1 ps det vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1

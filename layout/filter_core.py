@@ -42,10 +42,10 @@ CONVEYOR_GROUPS = {
     "o pair": [("pmos", "otail", [("abba", "xm21 xm22")])],
     "o mirrors": [("pmos", "vdd", [("centroid", "xm26 xm28 xm29 xm31 xm33")])],
     "x tail": [("pmos", "vdd", [("centroid", "xm3 xm4")]),
-               ("pmos", "vdd", [("centroid", "xm3c xm4c"), ("plain", "xm50 xm3b xm3b_2 xm3b_3 xm3p xm3q xm4p")])],
-    "o tail": [("pmos", "vdd", [("centroid", "xm19 xm20")]),
+               ("pmos", "vdd", [("centroid", "xm3c xm4c"), ("plain", "xm50 xm3b xm3b_2 xm3b_3 xm3p xm3q xm4p xm67 xm68")])],
+    "o tail": [("pmos", "vdd", [("centroid", "xm19 xm20"), ("plain", "xm71 xm72")]),
                ("pmos", "vdd", [("centroid", "xm19_2 xm20_2")]),
-               ("pmos", "vdd", [("centroid", "xm19c xm20c"), ("plain", "xm57 xm19b xm19b_2 xm19b_3 xm19p xm19q xm20p")])],
+               ("pmos", "vdd", [("centroid", "xm19c xm20c"), ("plain", "xm57 xm19b xm19b_2 xm19b_3 xm19p xm19q xm20p xm69 xm70")])],
 }
 CONVEYOR_ROWS = [row for rows in CONVEYOR_GROUPS.values() for row in rows]
 PARK_ROWS = [
