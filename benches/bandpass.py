@@ -65,11 +65,14 @@ xloads ibs ibs 0 0 sg13_hv_nmos w=2u l=4u
 xloadt ith ith 0 0 sg13_hv_nmos w=2u l=4u
 """
 
+# the search runs on the whole receiver with its coil, as in every bench that drives the receiver, so that all of
+# them choose the same code; the rectifier, slicer and receiver netlists are included beside the cells
+RECEIVER = ["bias", "pdnet", "rectifier", "slicer", "receiver"]
 SEARCH = """
-.control
-set trim_bp = "bp"
-set trim_vcm = "vcm"
-.endc
+.param release_run=10u
+.include "{root}/benches/coil.spice"
+.include "{root}/benches/receiver_drive.inc"
+vmod modulation 0 0
 .include "{root}/benches/trim_search.inc"
 .control
 set wr_singlescale
@@ -79,9 +82,9 @@ foreach code 0 15
   alterparam code = $code
   reset
   option temp = 27
-  save v(bp) v(inp) v(inn)
+  save v(xrx.bp) v(xrx.vcm) v(inp) v(inn)
   ac dec 500 30k 480k
-  wrdata reach_$code mag(v(bp) / (v(inp) - v(inn)))
+  wrdata reach_$code mag((v(xrx.bp) - v(xrx.vcm)) / (v(inp) - v(inn)))
 end
 .endc
 """
@@ -130,9 +133,9 @@ def read(path, columns):
     return data
 
 
-def deck(title, header, netlist, body, code, includes=INCLUDES):
+def deck(title, header, netlist, body, code, includes=INCLUDES, circuit=CIRCUIT):
     cells = "".join(f".include \"{ROOT}/ip/{name}.spice\"\n" for name in includes)
-    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{cells}{CIRCUIT.format(code=code)}{body}\n.end\n"
+    return f"* {title}\n.include \"{header}\"\n.include \"{netlist}\"\n{cells}{circuit.format(code=code)}{body}\n.end\n"
 
 
 CONTINUATION = """
@@ -179,11 +182,10 @@ def continuation(folder, header, netlist, code, includes):
 
 def responses(folder, header, netlist, codes, includes=INCLUDES):
     """{code: (frequency, bp, lp, hp)} from ac sweeps at the corner, each over v(inp) - v(inn)."""
-    nodesets = continuation(folder, header, netlist, codes[0], includes)
-    body = nodesets + CORNER.format(codes=" ".join(map(str, codes)))
-    ngspice(folder, "corner", deck("bandpass at the corner", header, netlist, body, RESET_CODE, includes))
     found = {}
     for code in codes:
+        body = continuation(folder, header, netlist, code, includes) + CORNER.format(codes=code)
+        ngspice(folder, f"corner_code{code}", deck("bandpass at the corner", header, netlist, body, code, includes))
         data = read(folder / f"corner_{code}", 9)
         found[code] = data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4], data[:, 5] + 1j * data[:, 6]
     return found
@@ -193,7 +195,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    ngspice(folder, "search", deck("bandpass trim search", header, netlist, SEARCH.format(root=ROOT), RESET_CODE))
+    ngspice(folder, "search", deck("bandpass trim search", header, netlist, SEARCH.format(root=ROOT), RESET_CODE,
+                                   RECEIVER, circuit=""))
     log = (folder / "search.log").read_text()
     trimmed = int(printed(log, "trim_code"))
     if trimmed not in CODES:

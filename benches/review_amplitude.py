@@ -60,7 +60,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     bandpass.ngspice(folder, "search", bandpass.deck("review trim search", header, netlist,
-                                                     bandpass.SEARCH.format(root=ROOT), bandpass.RESET_CODE))
+                                                     bandpass.SEARCH.format(root=ROOT), bandpass.RESET_CODE,
+                                                     bandpass.RECEIVER, circuit=""))
     code = int(bandpass.printed((folder / "search.log").read_text(), "trim_code"))
     print(f"trim_code = {code}")
 

@@ -52,7 +52,8 @@ def main():
     original = f'.include "{ROOT}/ip/bias.spice"'
 
     bandpass.ngspice(folder, "search", bandpass.deck("review trim search", header, netlist,
-                                                     bandpass.SEARCH.format(root=ROOT), bandpass.RESET_CODE))
+                                                     bandpass.SEARCH.format(root=ROOT), bandpass.RESET_CODE,
+                                                     bandpass.RECEIVER, circuit=""))
     code = int(bandpass.printed((folder / "search.log").read_text(), "trim_code"))
     print(f"trim_code = {code}")
 

@@ -123,6 +123,18 @@ No operating point at slow, 3.6 V and code 8
    receiver on the schematic at slow and 3.6 V still fails after this change (receiver_op by benches/run.py:
    bgood low, VCM at 0.34 VDD), so that failure has another cause and is open.
 
+Operating point at slow and 3.6 V from the netlist
+   After the conveyors' stack nodes were parked (Receiver: Stack nodes of the conveyors), the core bench at
+   slow and 3.6 V read no Q: its operating point fell back to ngspice's 10 us transient and the peak left the
+   sweep. On the bias, power-down network, VCM follower and filter alone, Newton from the netlist fails at ss,
+   -40 C and 3.6 V with gmin from 1e-11 to 1e-13, with or without rshunt, with reltol 1e-3 or with 300
+   iterations, and partial nodesets (VCM, bgood, run, the core nodes) did not help. A 60 us transient operating
+   point from the same netlist stopped with 'timestep too small' and NaN in the core mirror nodes. A dc sweep
+   of the supply from 2.7 V holds the solution at every 50 mV step up to 3.6 V (VCM 0.4996 VDD, bgood high).
+   The bandpass and core benches now run that sweep first and start the corner's operating point from
+   .nodeset values of every node at its end. core_q at slow and 3.6 V then read 5.54 from a plain Newton
+   solution (signoff sim of signoff/filter_core.toml, extracted core, nominal sample).
+
 Search and corner disagree in a few mismatch samples
    In 3 of 20 typical mismatch samples of the bandpass bench, the corner run at the trimmed code read a
    different f0 from the search at the same conditions (sample 14 125.0 against 123.0 kHz, 16 126.4 against
@@ -157,6 +169,21 @@ No operating point in the active state
    circuit has no rectifier, slicer or coil, still uses ac analyses. The rebuilt bias starts at DC (Bias:
    Start-up only on the pd edge), so optran is gone and every bench searches its code by .ac.
 
+Fallback operating point of the trim search
+   Newton still misses some sweeps of the trim search on the whole receiver, and ngspice's default fallback, a
+   10 us transient, leaves VCM low (0.19 VDD at slow and 2.7 V), so the pattern bench at slow chose no code. A
+   fallback of 60 us in 100 ns steps gave VCM 0.4999 VDD with bgood and run high on the same netlist, while 0.5
+   us steps stopped with 'timestep too small'. The search now sets ``optran 1 1 1 100n 80u 0``, and the pattern
+   bench at slow found code 14 (125.4 kHz). Each fallback costs about a minute of the extracted receiver, so the
+   search now predicts its second code from f0 at code 8 and the trim law (23 + code)/31, and takes two to
+   four sweeps instead of four or five.
+
+Two searches on two circuits
+   The bandpass bench searched its code on the filter driven through 100 Ohm, the receiver benches on the whole
+   receiver with its coil. At tt f0 at codes 7 and 8 lies about 1.5 kHz either side of 125 kHz, and the two
+   chose 8 and 7. The bandpass bench now searches on the whole receiver with its coil, with the same deck as the
+   others, and chose code 7 at 123.4 kHz at tt (signoff sim, nominal sample).
+
 Trim search at the corner's temperature
    The .ac trim search sets 27 C with ``option temp`` and then re-reads the circuit with ``reset``. In that order
    reset restored the deck's .temp, so at slow and fast the search ran at -40 C and 125 C instead of 27 C. The
@@ -182,6 +209,17 @@ f0 follows the supply
    under signoff), about 12% over the supply range against a budget of 1%. At slow and 3.6 V it reaches
    142.7 kHz and at fast and 2.7 V 106.4 kHz, outside 115 to 135 kHz. The bias outputs and the conveyor tails
    have too little supply rejection. The rebuilt bias fixed it (Bias: f0 drift over temperature and supply).
+
+Stack nodes of the conveyors
+   In mismatch sample 4 at tt the threshold bench stopped with 'timestep too small' 10.7 us after release. In
+   a saved copy of that run xd3_xcascode_a and xd2_xcascode_a, inner nodes of the conveyors' PMOS cascode-bias
+   stacks, rose from 0.17 V and 0.09 V to 3.1 V and 2.1 V in the last five steps, as the bias's own stack nodes
+   had done before (Bias: Receiver transients after the bias rebuild). Every inner node of a PMOS stack in the
+   conveyors (xm67 to xm72) and in the release timer's detector is now parked at VDD in power-down. In 20
+   typical samples afterwards (signoff sim) the transient still stopped in some samples: at the release itself
+   (10.04 us), 60 us later and at the first data edge, each time with ngspice naming pd_lv. pd_lv is the first
+   free node of the matrix, so the name says little; the stops fall on regenerative switching (the release
+   sequence, the slicer's hysteresis). This is open.
 
 Idle toggles after release
    At fast (3.6 V, 125 C) the slicer toggles twice after a release with the input idle, in the wake bench and
