@@ -143,10 +143,11 @@ benches and one whole sign-off run. The figures of the failing cases are from th
        so the receiver benches ran one code higher than the bandpass bench chose.
      - moderate
      - The trim law (23 + code)/31 is centred on the extracted core, and one .ac search from the DC operating
-       point (benches/trim_search.inc) serves every bench.
-     - Every bench prints its code. In the sign-off run the bandpass bench chose 8 at tt, 14 at slow and 2 at
-       fast on the extracted core, and the pattern bench chose 7 at tt and 2 at fast and found no operating point
-       at slow, so the two do not yet agree at every corner (signoff/pending).
+       point (benches/trim_search.inc) serves every bench, on the whole receiver with its coil in each, the
+       bandpass bench included.
+     - Every bench prints its code. In signoff sim runs of the final netlists (nominal sample) the bandpass and
+       pattern benches both chose 7 at tt, 14 at slow and 2 at fast, and wake and supply chose the same codes
+       where they ran. Mismatch samples were run at tt only.
    * - F7
      - The wake measurement took the first rising edge after release, so a part stuck high or a release glitch
        passed wake_time.

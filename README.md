@@ -18,33 +18,39 @@ node and sequences the release.
 ## Results
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
-schematic, in ngspice with the kit's models, in the nominal sample without mismatch. The bandpass and pattern
-figures come from the `signoff run signoff/hoist_wake.toml` of .ci/run in a fresh clone of this version. The
-wake, supply and startup figures come from `signoff sim signoff/hoist_wake.toml BENCH --corner tt --samples 0`
-on the same netlists, and the stability and gmr figures from the same command on the bias before its last
-power-down changes (held stack nodes, bgood delay), which do not touch the active circuit. Rows that are not met, and parts not built yet, stand in `signoff/pending`.
+schematic, in ngspice with the kit's models. The figures below come from `signoff sim signoff/hoist_wake.toml
+BENCH --corner C` runs of this version, one bench at one corner, in the nominal sample without mismatch unless a
+row says otherwise. They are not a sign-off: only the `signoff run` of .ci/run signs off, and rows that are not
+met, and parts not built yet, stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| trim code found at 27 C, 3.3 V | | 8 | 14 | 2 | bandpass |
-| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 126.5 / 126.7 | 124.9 / 125.1 | 124.1 / 124.4 | bandpass |
+| trim code found at 27 C, 3.3 V | | 7 | 14 | 2 | bandpass |
+| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 122.5 / 122.7 | 124.9 / 125.1 | 124.1 / 124.4 | bandpass |
 | Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.81 / 5.81 | 5.54 / 5.54 | 6.32 / 6.32 | bandpass |
-| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 18.9 / 18.9 | 18.8 / 18.8 | 19.7 / 19.7 | bandpass |
-| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 94.5 / 154.3 | 78.4 / 128.0 | 116.3 / 189.7 | bandpass |
-| pattern bit errors, 10 mV at the coil | 0 | 0 | no value (trim search found no operating point) | 0 | pattern |
-| largest pulse-width error | 40 % | 23.3 % | no value | 23.6 % | pattern |
-| trim code of the pattern bench | | 7 | none | 2 | pattern |
-| wake time after release, carrier present | 100 us | 71.6 | | | wake |
-| slicer edges after an idle release | 0 | 0 | | | wake |
-| active supply current | 80 uA | 27.3 | | | supply |
-| power-down current | 0.5 uA | 0.011 | | | supply |
-| smallest phase margin (VCM follower, rectifier input loop and servo) | 45 deg | 49.8 | | | stability |
-| bias settling after release, ramp or dip | 20 us | 6.6 | | | startup |
+| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 19.4 / 19.3 | 18.8 / 18.8 | 19.7 / 19.7 | bandpass |
+| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 95.1 / 155.5 | 78.7 / 128.7 | 117.2 / 191.5 | bandpass |
+| pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
+| largest pulse-width error | 40 % | 23.3 % | 24.3 % | 23.6 % | pattern |
+| trim code of the pattern bench | | 7 | 14 | 2 | pattern |
+| wake time after release, carrier present | 100 us | 71.6 | 84.1 | | wake |
+| slicer edges after an idle release | 0 | 0 | 0 | | wake |
+| active supply current | 80 uA | 27.3 | | 35.9 | supply |
+| power-down current | 0.5 uA | 0.011 | | 0.047 | supply |
+| smallest phase margin (VCM follower, rectifier input loop and servo) | 45 deg | 49.8 | 50.6 | | stability |
+| bias settling after release, ramp or dip | 20 us | 6.6 | 9.7 | | startup |
 | gm R of D2's X pair over -40 to 125 C / 2.7 to 3.6 V | 2.5 % / 1 % | 1.67 % / 0.19 % | | | gmr |
 
-The threshold bench over 20 mismatch samples read 3.11 to 4.32 mV at the coil at tt in the samples that ran,
-with no idle toggle, but about a fifth of the samples gave no value (signoff/pending). The design review's
-recorded runs and the crossings have configurations in runs/ and have not been run on this version.
+The bandpass and pattern rows at every corner, wake, stability and startup at slow and supply at fast ran on
+the final netlists. The tt figures of wake, supply, stability, startup and gmr come from the same command before
+the conveyors' PMOS stack nodes were parked in power-down (devices that are off while the receiver listens), and
+the f0, Q and rejection rows at the corner are measured on the filter with its bias, the search on the whole
+receiver with its coil. An empty cell was not run on this version.
+
+The threshold bench over 20 typical mismatch samples (`--samples 20`) read 3.38 to 4.49 mV at the coil, with
+codes 6 to 9 and no idle toggle, in the 12 samples that ran; 4 transients stopped with 'timestep too small' and 4
+passed the time limit while 12 runs shared 8 cores (signoff/pending). The design review's recorded runs and the
+crossings have configurations in runs/ and have not been run on this version.
 
 ## Layout of the filter core
 
@@ -69,7 +75,7 @@ Metal4 in the top cell.
 
 Each conveyor is one cell, placed three times in the same orientation. Every NMOS row has a substrate tie along
 its track channel and every PMOS well its own tie, so every N+ area lies within 20 um of a tie. The core
-measures 947.1 um by 360.5 um (0.341 mm2). The rows of the 10 um long bias and tail devices set the width of
+measures 947.1 um by 362.2 um (0.343 mm2). The rows of the 10 um long bias and tail devices set the width of
 each conveyor.
 
 `make gds` writes build/layout/filter_core.gds and measures LU.b and the wide-line spacings with
@@ -78,7 +84,7 @@ kit's KLayout deck on one thread, extracts it in Magic (capacitance only), compa
 the extracted core in benches/core.py, fed by the bias as schematic. The receiver benches of
 signoff/hoist_wake.toml also simulate the extracted core, so the core carries no estimated wire loads.
 
-`taskset -c 5,6 make layout` on this version ended SIGNOFF PASS, and the figures below are from that run, each
+`taskset -c 3,4 make layout` on this version ended SIGNOFF PASS, and the figures below are from that run, each
 at the corner's own temperature and at the supply named, in the nominal sample without mismatch.
 
 | check or row | limit | result |
@@ -87,28 +93,20 @@ at the corner's own temperature and at the supply named, in the nominal sample w
 | LVS, Magic extraction and netgen | match | match |
 | LU.b and wide-line spacing, layout/rules.py | 0 violations | 0 |
 | planted fault tail_via_missing (tests/faults/) | caught | caught by LVS |
-| core area | | 341,440 um2 |
+| core area | | 342,998 um2 |
 
 | core_q, extracted core at code 8 | tt | slow | fast |
 |---|---|---|---|
 | Q at 2.7 V | 5.81 | 5.54 | 6.32 |
 | Q at 3.6 V | 5.81 | 5.54 | 6.32 |
 | f0 at 2.7 V / 3.6 V (kHz) | 126.5 / 126.7 | 105.2 / 105.4 | 153.3 / 153.6 |
-| peak gain at 2.7 V / 3.6 V | 0.876 / 0.876 | 0.877 / 0.877 | 0.896 / 0.898 |
+| peak gain at 2.7 V / 3.6 V | 0.876 / 0.876 | 0.877 / 0.877 | 0.899 / 0.902 |
 
 The limit of core_q is 4 to 8. The same bench on the schematic (`signoff sim signoff/filter_core.toml core
 --corner tt --schematic`) gives Q of 5.26, f0 of 129.5 and 129.8 kHz and a peak gain of 0.795 at 2.7 V and
 3.6 V, so the drawn core raises Q and peak gain by 10% and lowers f0 by 2%. On the core before the bias
 rebuild, most of the rise came from about 30 fF of wiring on each X-stage mirror node (xleft, xright, xup),
 which the sizing of gm1 does not yet include (doc/design_notes.rst).
-
-The bandpass bench of signoff/hoist_wake.toml on the extracted core (`signoff sim signoff/hoist_wake.toml
-bandpass --corner tt --samples 0`) found code 8 and gives f0 of 126.5 and 126.7 kHz, Q after trim of 5.81 and a
-rejection at 250 kHz of 18.9 dB at 2.7 V and 3.6 V. The wake and pattern benches at tt (`signoff sim
-signoff/hoist_wake.toml wake --corner tt --samples 0`, and pattern alike) stop with 'timestep too small' at
-pd_lv, 250 us and 10 us into their transients, on the extracted core and on the schematic alike, so they give
-no figure on this version. The threshold, supply, stability, startup and gmr benches have not been run on the
-extracted core yet.
 
 ## Ports
 
