@@ -210,6 +210,14 @@ f0 follows the supply
    142.7 kHz and at fast and 2.7 V 106.4 kHz, outside 115 to 135 kHz. The bias outputs and the conveyor tails
    have too little supply rejection. The rebuilt bias fixed it (Bias: f0 drift over temperature and supply).
 
+Pattern run shorter than the decoder's window
+   The pattern decoder accepts a receiver latency of up to one bit (125 us), but the deck stopped at 3.2 ms,
+   where the last bit's centre lies only 112 us after its sent time. With the planted fault skip_trim_search at
+   slow (code 8, f0 near 105 kHz) the data came later than that, and the decoder stopped with 'the run ends
+   before the last bit' instead of counting bit errors, so the fault was not caught. The deck now runs to 3.3 ms;
+   a patched copy then gave 4 bit errors at slow with a latency of 114.7 us, and the unpatched pattern bench at
+   tt still gave 0 bit errors and 23.3% (signoff sim, nominal sample).
+
 Stack nodes of the conveyors
    In mismatch sample 4 at tt the threshold bench stopped with 'timestep too small' 10.7 us after release. In
    a saved copy of that run xd3_xcascode_a and xd2_xcascode_a, inner nodes of the conveyors' PMOS cascode-bias
@@ -218,8 +226,11 @@ Stack nodes of the conveyors
    conveyors (xm67 to xm72) and in the release timer's detector is now parked at VDD in power-down. In 20
    typical samples afterwards (signoff sim) the transient still stopped in some samples: at the release itself
    (10.04 us), 60 us later and at the first data edge, each time with ngspice naming pd_lv. pd_lv is the first
-   free node of the matrix, so the name says little; the stops fall on regenerative switching (the release
-   sequence, the slicer's hysteresis). This is open.
+   free node of the matrix; the stops fall on regenerative switching (the release sequence, the slicer's
+   hysteresis). A saved copy of typical sample 12 with every node stops 36 ns into the 100 ns pd edge, with
+   pd_lv at 0.78 V, where the level shifter's latch flips and its 8 um input device couples the swing of pdb
+   back onto pd_lv behind 10 kOhm. The same samples stop at the same times in every run of their own deck. This
+   is open.
 
 Idle toggles after release
    At fast (3.6 V, 125 C) the slicer toggles twice after a release with the input idle, in the wake bench and

@@ -18,10 +18,12 @@ node and sequences the release.
 ## Results
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
-schematic, in ngspice with the kit's models. The figures below come from `signoff sim signoff/hoist_wake.toml
-BENCH --corner C` runs of this version, one bench at one corner, in the nominal sample without mismatch unless a
-row says otherwise. They are not a sign-off: only the `signoff run` of .ci/run signs off, and rows that are not
-met, and parts not built yet, stand in `signoff/pending`.
+schematic, in ngspice with the kit's models. The figures below come from the `signoff run
+signoff/hoist_wake.toml` of .ci/run in a fresh clone of commit 3252e25, in the nominal sample without mismatch
+unless a row says otherwise. Its spec check ended open: every row below is met, and rows that are not met, and
+parts not built yet, stand in `signoff/pending`. The run as a whole ended SIGNOFF FAIL, because the planted
+fault skip_trim_search gave no value at two corners instead of a failing figure (signoff/pending). The next
+commit lengthened the pattern deck from 3.2 ms to 3.3 ms and changed only text besides.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -32,25 +34,23 @@ met, and parts not built yet, stand in `signoff/pending`.
 | f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 95.1 / 155.5 | 78.7 / 128.7 | 117.2 / 191.5 | bandpass |
 | pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
 | largest pulse-width error | 40 % | 23.3 % | 24.3 % | 23.6 % | pattern |
-| trim code of the pattern bench | | 7 | 14 | 2 | pattern |
-| wake time after release, carrier present | 100 us | 71.6 | 84.1 | | wake |
-| slicer edges after an idle release | 0 | 0 | 0 | | wake |
+| trim code of the pattern, wake and supply benches | | 7 | 14 | 2 | pattern, wake, supply |
+| wake time after release, carrier present | 100 us | 71.5 | 84.1 | 63.3 | wake |
+| slicer edges after an idle release | 0 | 0 | 0 | 0 | wake |
 | active supply current | 80 uA | 27.3 | | 35.9 | supply |
-| power-down current | 0.5 uA | 0.011 | | 0.047 | supply |
-| smallest phase margin (VCM follower, rectifier input loop and servo) | 45 deg | 49.8 | 50.6 | | stability |
-| bias settling after release, ramp or dip | 20 us | 6.6 | 9.7 | | startup |
-| gm R of D2's X pair over -40 to 125 C / 2.7 to 3.6 V | 2.5 % / 1 % | 1.67 % / 0.19 % | | | gmr |
+| power-down current | 0.5 uA | 0.012 | | 0.047 | supply |
+| smallest phase margin (VCM follower, rectifier input loop and servo) | 45 deg | 49.8 | 50.6 | 49.0 | stability |
+| bias settling after release, ramp or dip | 20 us | 6.6 | 9.7 | 4.9 | startup |
 
-The bandpass and pattern rows at every corner, wake, stability and startup at slow and supply at fast ran on
-the final netlists. The tt figures of wake, supply, stability, startup and gmr come from the same command before
-the conveyors' PMOS stack nodes were parked in power-down (devices that are off while the receiver listens), and
-the f0, Q and rejection rows at the corner are measured on the filter with its bias, the search on the whole
-receiver with its coil. An empty cell was not run on this version.
+f0, Q and rejection at the corner are measured on the filter with its bias, and the code is searched on the whole
+receiver with its coil. gm R of D2's X pair (gmr bench, 1.67 % over temperature and 0.19 % over supply at tt) was
+measured by `signoff sim` before the last power-down changes and is not part of the sign-off run.
 
-The threshold bench over 20 typical mismatch samples (`--samples 20`) read 3.38 to 4.49 mV at the coil, with
-codes 6 to 9 and no idle toggle, in the 12 samples that ran; 4 transients stopped with 'timestep too small' and 4
-passed the time limit while 12 runs shared 8 cores (signoff/pending). The design review's recorded runs and the
-crossings have configurations in runs/ and have not been run on this version.
+The threshold bench of the sign-off run of this version (.ci/run, 20 mismatch samples at each corner) read
+3.38 to 4.49 mV at the coil at tt, 3.37 to 4.92 mV at slow and 3.44 to 5.10 mV at fast, with no idle toggle, in
+the 54 samples that ran; 6 samples stopped with 'timestep too small' and give no value (signoff/pending). The
+design review's recorded runs and the crossings have configurations in runs/ and have not been run on this
+version.
 
 ## Layout of the filter core
 
