@@ -6,24 +6,39 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import bandpass  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases" / "continuation"
+HEAD = """Title: * supply continuation
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(vcm)\tvoltage
+\t2\ti(vsup)\tcurrent
+\t3\tv(xbias.vn)\tvoltage
+\t4\tv(n.xfilter.x1.nsg13_hv_nmos#bi)\tvoltage
+Values:
+"""
+FIRST = " 0\t2.7\n\t1.3496\n\t-2.0e-05\n\n\t0.816\n\t0.1\n\n"
+LAST = " 1\t3.6\n\t1.7986628911\n\t-2.5e-05\n\t0.8187\n\t0.2\n"
 
 
-def test_last_point_of_a_sweep():
-    found = bandpass.last_point(CASES / "sweep.raw")
+def raw(tmp_path, text):
+    path = tmp_path / "continuation.raw"
+    path.write_text(text)
+    return path
+
+
+def test_last_point_of_a_sweep(tmp_path):
+    found = bandpass.last_point(raw(tmp_path, HEAD + FIRST + LAST))
     assert found == {"vcm": pytest.approx(1.7986628911), "xbias.vn": pytest.approx(0.8187)}
 
 
-def test_first_point_is_not_taken():
-    found = bandpass.last_point(CASES / "sweep.raw")
-    assert found["vcm"] > 1.7
-
-
-def test_short_file_fails():
+def test_short_file_fails(tmp_path):
     with pytest.raises(SystemExit):
-        bandpass.last_point(CASES / "short.raw")
+        bandpass.last_point(raw(tmp_path, HEAD + FIRST + LAST.rsplit("\n", 3)[0] + "\n"))
 
 
-def test_missing_file_fails():
+def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        bandpass.last_point(CASES / "absent.raw")
+        bandpass.last_point(tmp_path / "absent.raw")
