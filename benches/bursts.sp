@@ -28,7 +28,7 @@ if trim_ok = 1
   alterparam emf = $&emf_peak
   reset
   save v(data)
-  tran 0.2u 9.2m 0 0.2u
+  tran 0.1u 9.2m 0 0.1u
   wrdata bursts.txt v(data)
 end
 if trim_ok = 0

@@ -30,7 +30,7 @@ if trim_ok = 1
   reset
   save v(data) v(inp) v(inn)
   * the decoder accepts a latency up to one bit, so the run covers the last bit's centre 125 us late
-  tran 0.2u 3.3m 0 0.2u
+  tran 0.1u 3.3m 0 0.1u
   let coil = v(inp) - v(inn)
   meas tran coil_peak max coil from=550u to=650u
   let coil_peak_mv = coil_peak * 1k

@@ -38,7 +38,7 @@ if trim_ok = 1
   alterparam emf = 0
   reset
   save v(data) v(xrx.blank)
-  tran 0.2u {stop}u 0 0.2u
+  tran 0.1u {stop}u 0 0.1u
   wrdata idle_{name}.txt v(data) v(xrx.blank)
 end
 .endc

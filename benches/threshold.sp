@@ -37,7 +37,7 @@ if trim_ok = 1
   reset
   save v(data) v(xrx.blank) v(inp) v(inn) v(carrier_data)
   stop when v(carrier_data) > 0.8
-  tran 0.2u 540u 0 0.2u
+  tran 0.1u 540u 0 0.1u
   wrdata threshold.txt v(data) v(xrx.blank) v(inp) v(inn)
 end
 if trim_ok = 0

@@ -26,13 +26,13 @@ if trim_ok = 1
   alterparam emf = $&emf_peak
   reset
   save v(data) v(xrx.run) v(xrx.blank)
-  tran 0.2u 480u 0 0.2u
+  tran 0.1u 480u 0 0.1u
   wrdata wake_carrier.txt v(data) v(xrx.run) v(xrx.blank)
 
   alterparam emf = 0
   reset
   save v(data)
-  tran 0.2u 450u 0 0.2u
+  tran 0.1u 450u 0 0.1u
   wrdata wake_idle.txt v(data)
 end
 if trim_ok = 0

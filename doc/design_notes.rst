@@ -229,8 +229,22 @@ Stack nodes of the conveyors
    free node of the matrix; the stops fall on regenerative switching (the release sequence, the slicer's
    hysteresis). A saved copy of typical sample 12 with every node stops 36 ns into the 100 ns pd edge, with
    pd_lv at 0.78 V, where the level shifter's latch flips and its 8 um input device couples the swing of pdb
-   back onto pd_lv behind 10 kOhm. The same samples stop at the same times in every run of their own deck. This
-   is open.
+   back onto pd_lv behind 10 kOhm. The same samples stop at the same times in every run of their own deck. See
+   Timestep collapse after a failed Newton step.
+
+Timestep collapse after a failed Newton step
+   With the level shifter's input buffered by a second small inverter, so that the pin drives two small gates
+   and not the 8 um latch device, the saved copy of typical sample 12 ran through its release; the mismatch of
+   every later device moves with the two new devices, so the samples of earlier runs are not the same parts.
+   With abstol 1e-11 and vntol 1e-5 (from 1e-12 and 1e-6) the threshold bench at tt (signoff sim, 20 samples,
+   0.2 us steps) still gave no value in 3 samples: sample 8 in the trim search's transient operating point,
+   samples 14 and 20 in the transient at 418.5 us and 351.7 us. A saved copy of sample 14 with every node shows
+   the last accepted steps at the 0.2 us maximum while the slicer's o1 and o2 start to switch, and then the
+   step falls to 2.5e-19 s. ngspice's OSDI load routine evaluates the kit's PSP devices from the last Newton
+   iterate and does no device prediction, so after one failed Newton step every shorter retry starts from the
+   failed iterate; this is read from ngspice's source and not shown in these runs. The receiver transients now
+   step at most 0.1 us, and the search's transient operating point ramps the supplies over 10 us. Samples 14
+   and 8 then ran from copies of their decks.
 
 Idle toggles after release
    At fast (3.6 V, 125 C) the slicer toggles twice after a release with the input idle, in the wake bench and
