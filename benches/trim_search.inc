@@ -3,10 +3,11 @@
 * (23 + code)/31, which predicts the next code. The search then steps from the best code toward 125 kHz until
 * the neighbour on that side has been measured, so the code closest to 125 kHz is found with two to four sweeps.
 .control
-* a sweep whose newton iteration fails falls back to ngspice's transient operating point. 80 us in 100 ns
-* steps let bgood, blank, vcm and the servos settle, where the default of 10 us leaves vcm low. The supplies
-* ramp over the first 10 us, as at power-up; switched on at once, the whole receiver lost convergence there.
-optran 1 1 1 100n 80u 10u
+* a sweep whose newton iteration fails falls back to ngspice's transient operating point. 80 us let bgood,
+* blank, vcm and the servos settle, where the default of 10 us leaves vcm low. The supplies ramp over the
+* first 10 us, as at power-up, and the steps are 20 ns; switched on at once, or in 100 ns steps, the receiver
+* lost convergence in some mismatch samples.
+optran 1 1 1 20n 80u 10u
 setplot const
 let trim_f0 = vector(16) * 0
 let trim_quality = vector(16) * 0

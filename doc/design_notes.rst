@@ -244,7 +244,9 @@ Timestep collapse after a failed Newton step
    iterate and does no device prediction, so after one failed Newton step every shorter retry starts from the
    failed iterate; this is read from ngspice's source and not shown in these runs. The receiver transients now
    step at most 0.1 us, and the search's transient operating point ramps the supplies over 10 us. Samples 14
-   and 8 then ran from copies of their decks.
+   and 8 then ran from copies of their decks. In the next run of 20 typical samples (signoff sim) sample 6
+   stopped in the search's transient operating point at code 8 in 100 ns steps; a copy in 50 ns or 20 ns steps
+   found code 8, and the fallback now steps 20 ns.
 
 Idle toggles after release
    At fast (3.6 V, 125 C) the slicer toggles twice after a release with the input idle, in the wake bench and
