@@ -35,15 +35,15 @@ def run(crossing, bench):
 
 def main():
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
     lines = ["| crossing | bench | block | result | rows |", "|---|---|---|---|---|"]
     failures = 0
     for crossing, bench, code, rows, netlist, first in results:
-        if code or not rows:
-            result = f"did not run ({'; '.join(first) or 'no row judged'})"
-        elif any(not status.startswith("met") for _, status, _ in rows):
+        if rows and any(not status.startswith("met") for _, status, _ in rows):
             result = "missed"
+        elif code or not rows:
+            result = f"did not run ({'; '.join(first) or 'no row judged'})"
         else:
             result = "met"
         failures += result != "met"

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "runs/review.toml"
 # runs side by side, one core each
 WORKERS = 4
-# the threshold bench's lowest sample at tt (signoff sim of this version: sample 2, 3.19 mV at the coil)
+# the threshold bench's lowest sample at tt (signoff sim of this version: sample 2, 3.16 mV at the coil)
 LOWEST = 2
 
 # id, bench, corner, extra options, what it shows, figure, test

@@ -54,8 +54,8 @@ shows it. Where a figure is quoted it names the run that made it.
      - A threshold near 3 mV breaks the pulse-width row, and the pattern bench has no mismatch.
      - moderate
      - Threshold mirrors sized for matching, hysteresis of 10%, threshold centred at 4.2 mV.
-     - The pattern bench over the same 20 typical mismatch samples as the threshold bench, which hold its lowest
-       sample, is recorded in runs/review.md.
+     - The pattern bench at tt in the nominal part and in mismatch samples 1 and 2, which hold the threshold
+       bench's lowest typical sample (sample 2), is recorded in runs/review.md.
    * - R6
      - Mirror poles of D2 and D3 add excess phase that raises Q from 5.5 to about 6.9.
      - moderate
