@@ -216,7 +216,8 @@ Pattern run shorter than the decoder's window
    slow (code 8, f0 near 105 kHz) the data came later than that, and the decoder stopped with 'the run ends
    before the last bit' instead of counting bit errors, so the fault was not caught. The deck now runs to 3.3 ms;
    a patched copy then gave 4 bit errors at slow with a latency of 114.7 us, and the unpatched pattern bench at
-   tt still gave 0 bit errors and 23.3% (signoff sim, nominal sample).
+   tt still gave 0 bit errors and 23.3% (signoff sim, nominal sample). With 0.1 us steps a patched copy gave 0,
+   4 and 24 bit errors at tt, slow and fast, and the unpatched bench 0 at each (signoff sim).
 
 Stack nodes of the conveyors
    In mismatch sample 4 at tt the threshold bench stopped with 'timestep too small' 10.7 us after release. In
