@@ -20,7 +20,7 @@ vmod modulation 0 dc 0
 .control
 if trim_ok = 1
   save i(vsup) i(vlogic)
-  tran 0.5u 200u 0 0.5u
+  tran 0.1u 200u 0 0.1u
   meas tran active_supply avg i(vsup) from=150u to=200u
   meas tran active_logic avg i(vlogic) from=150u to=200u
   let active_ua = -(active_supply + active_logic) * 1e6
@@ -29,7 +29,7 @@ if trim_ok = 1
   alterparam release_run = 1
   reset
   save i(vsup) i(vlogic)
-  tran 0.5u 80u 0 0.5u
+  tran 0.1u 80u 0 0.1u
   meas tran powerdown_supply avg i(vsup) from=40u to=80u
   meas tran powerdown_logic avg i(vlogic) from=40u to=80u
   let powerdown_ua = -(powerdown_supply + powerdown_logic) * 1e6

@@ -247,7 +247,21 @@ Timestep collapse after a failed Newton step
    step at most 0.1 us, and the search's transient operating point ramps the supplies over 10 us. Samples 14
    and 8 then ran from copies of their decks. In the next run of 20 typical samples (signoff sim) sample 6
    stopped in the search's transient operating point at code 8 in 100 ns steps; a copy in 50 ns or 20 ns steps
-   found code 8, and the fallback now steps 20 ns.
+   found code 8, and the fallback now steps 20 ns. In the sign-off run of 6f11c93 three slow threshold samples
+   stopped at 36.5, 35.6 and 10.05 us, and the supply bench at tt, then still at 0.5 us steps, at 10.04 us. The
+   supply bench now steps 0.1 us as well, and gave 27.3 uA at tt and 0.048 uA in power-down at fast (signoff
+   sim). The remaining stops fall at the power-down release or 20.9 to 26.5 us after it. This is open
+   (signoff/pending).
+
+Blank short at ss with bcs passives
+   make crossings on this version ran every block's shortest bench at four crossings of process, passives,
+   temperature and supply. At ss, -40 C and 2.7 V with the rppd and cmim bcs corners the wake bench's idle
+   release showed a data pulse from 324.7 to 351.8 us, 29 us after blank ended, so wake_glitches read 2, and the
+   wake edge under carrier did not count (wake_time 1000 us) because the same part's idle release had an edge.
+   Blank lasted 25.8 us after run there, against 38.5 to 39.5 us at tt, slow and fast (sign-off run of 3252e25)
+   and 58.8 us with wcs passives, because the blank timer's rc and its trip near the nmos threshold both shorten
+   at that crossing while the envelope path settles slowly at ss and -40 C. A longer rc would push the wake time
+   at slow (84.1 us) towards its 100 us limit. This is open.
 
 Idle toggles after release
    At fast (3.6 V, 125 C) the slicer toggles twice after a release with the input idle, in the wake bench and

@@ -18,12 +18,14 @@ node and sequences the release.
 ## Results
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
-schematic, in ngspice with the kit's models. The figures below come from the `signoff run
-signoff/hoist_wake.toml` of .ci/run in a fresh clone of commit 3252e25, in the nominal sample without mismatch
-unless a row says otherwise. Its spec check ended open: every row below is met, and rows that are not met, and
-parts not built yet, stand in `signoff/pending`. The run as a whole ended SIGNOFF FAIL, because the planted
-fault skip_trim_search gave no value at two corners instead of a failing figure (signoff/pending). The next
-commit lengthened the pattern deck from 3.2 ms to 3.3 ms and changed only text besides.
+schematic, in ngspice with the kit's models. The figures below come from the `signoff run signoff/hoist_wake.toml`
+of .ci/run in a fresh clone of commit 6f11c93, in the nominal sample without mismatch unless a row says otherwise.
+Every row below is met except the active supply current, whose transient at tt stopped with 'timestep too small' at
+the power-down release (10.04 us) and gave no value, so that run ended SIGNOFF FAIL. The next commit runs the
+supply bench at 0.1 us steps, as the other receiver benches, and was not run by .ci/run; the supply rows in the
+table come from `signoff sim signoff/hoist_wake.toml supply --corner tt,fast` on that commit (the specification
+judges the active current at tt and the power-down current at fast). Rows that are not met, and parts not built
+yet, stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -31,14 +33,14 @@ commit lengthened the pattern deck from 3.2 ms to 3.3 ms and changed only text b
 | f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 122.5 / 122.7 | 124.9 / 125.1 | 124.1 / 124.4 | bandpass |
 | Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.81 / 5.81 | 5.54 / 5.54 | 6.32 / 6.32 | bandpass |
 | rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 19.4 / 19.3 | 18.8 / 18.8 | 19.7 / 19.7 | bandpass |
-| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 95.1 / 155.5 | 78.7 / 128.7 | 117.2 / 191.5 | bandpass |
+| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 95.1 / 155.5 | 78.7 / 128.7 | 117.0 / 191.5 | bandpass |
 | pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
-| largest pulse-width error | 40 % | 23.3 % | 24.3 % | 23.6 % | pattern |
+| largest pulse-width error | 40 % | 26.3 % | 26.9 % | 25.0 % | pattern |
 | trim code of the pattern, wake and supply benches | | 7 | 14 | 2 | pattern, wake, supply |
-| wake time after release, carrier present | 100 us | 71.5 | 84.1 | 63.3 | wake |
+| wake time after release, carrier present | 100 us | 70.8 | 83.8 | 62.9 | wake |
 | slicer edges after an idle release | 0 | 0 | 0 | 0 | wake |
 | active supply current | 80 uA | 27.3 | | 35.9 | supply |
-| power-down current | 0.5 uA | 0.012 | | 0.047 | supply |
+| power-down current | 0.5 uA | 0.012 | | 0.048 | supply |
 | smallest phase margin (VCM follower, rectifier input loop and servo) | 45 deg | 49.8 | 50.6 | 49.0 | stability |
 | bias settling after release, ramp or dip | 20 us | 6.6 | 9.7 | 4.9 | startup |
 
@@ -46,11 +48,12 @@ f0, Q and rejection at the corner are measured on the filter with its bias, and 
 receiver with its coil. gm R of D2's X pair (gmr bench, 1.67 % over temperature and 0.19 % over supply at tt) was
 measured by `signoff sim` before the last power-down changes and is not part of the sign-off run.
 
-The threshold bench of the sign-off run of this version (.ci/run, 20 mismatch samples at each corner) read
-3.38 to 4.49 mV at the coil at tt, 3.37 to 4.92 mV at slow and 3.44 to 5.10 mV at fast, with no idle toggle, in
-the 54 samples that ran; 6 samples stopped with 'timestep too small' and give no value (signoff/pending). The
-design review's recorded runs and the crossings have configurations in runs/ and have not been run on this
-version.
+The threshold bench of the same run (20 mismatch samples at each corner) read 3.16 to 4.81 mV at the coil at tt
+(20 samples), 3.12 to 5.07 mV at slow (17) and 3.38 to 4.82 mV at fast (20), with no idle toggle. Three slow
+samples stopped with 'timestep too small' (samples 3 and 7 at 36.5 and 35.6 us, sample 20 at 10.05 us) and give
+no value, so the threshold and idle_toggles rows stay in signoff/pending. The crossings (runs/crossings.md) and
+the design review's recorded runs (runs/review.md) were made on commit 3376f7a, whose netlists and benches are
+those of the sign-off run.
 
 ## Layout of the filter core
 
