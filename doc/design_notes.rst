@@ -237,6 +237,7 @@ Timestep collapse after a failed Newton step
    With the level shifter's input buffered by a second small inverter, so that the pin drives two small gates
    and not the 8 um latch device, the saved copy of typical sample 12 ran through its release; the mismatch of
    every later device moves with the two new devices, so the samples of earlier runs are not the same parts.
+   Every run of this entry simulates the filter core as its extracted layout and the other blocks as schematics.
    With abstol 1e-11 and vntol 1e-5 (from 1e-12 and 1e-6) the threshold bench at tt (signoff sim, 20 samples,
    0.2 us steps) still gave no value in 3 samples: sample 8 in the trim search's transient operating point,
    samples 14 and 20 in the transient at 418.5 us and 351.7 us. A saved copy of sample 14 with every node shows
@@ -254,8 +255,8 @@ Timestep collapse after a failed Newton step
    (signoff/pending).
 
 Blank short at ss with bcs passives
-   make crossings on this version ran every block's shortest bench at four crossings of process, passives,
-   temperature and supply. At ss, -40 C and 2.7 V with the rppd and cmim bcs corners the wake bench's idle
+   make crossings on 3376f7a ran every block's shortest bench at four crossings of process, passives,
+   temperature and supply, with the filter core extracted and the other blocks as schematics. At ss, -40 C and 2.7 V with the rppd and cmim bcs corners the wake bench's idle
    release showed a data pulse from 324.7 to 351.8 us, 29 us after blank ended, so wake_glitches read 2, and the
    wake edge under carrier did not count (wake_time 1000 us) because the same part's idle release had an edge.
    Blank lasted 25.8 us after run there, against 38.5 to 39.5 us at tt, slow and fast (sign-off run of 3252e25)
