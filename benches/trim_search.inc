@@ -1,6 +1,6 @@
 * trim search at 27 C and 3.3 V by .ac of the band-pass response v(bp, vcm)/v(inp, inn)
 * f0 is the geometric mean of the -3 dB points. Code 8 is measured first; f0 follows the trim current
-* (23 + code)/31, which predicts the next code. The search then steps from the best code toward 125 kHz until
+* (16 + code)/23, which predicts the next code. The search then steps from the best code toward 125 kHz until
 * the neighbour on that side has been measured, so the code closest to 125 kHz is found with two to four sweeps.
 .control
 * a sweep whose newton iteration fails falls back to ngspice's transient operating point. 80 us let bgood,
@@ -89,7 +89,7 @@ while trim_next >= 0
     let trim_k = trim_k + 1
   end
   if trim_sweeps = 1
-    let trim_next = floor(31 * 125k / trim_f0[8] - 23 + 0.5)
+    let trim_next = floor(24 * 125k / trim_f0[8] - 16 + 0.5)
     if trim_next < 0
       let trim_next = 0
     end

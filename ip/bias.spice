@@ -7,15 +7,15 @@ xcore_unit vg vg vdd vdd sg13_hv_pmos w=80u l=1u ng=8 $ 4.4 na/um, the x-pair de
 xcore_unit_cascode vgc vgc vg vg sg13_hv_pmos w=80u l=1u ng=8 $ same density, own well
 xcore_multiple core_drain vg core_source core_source sg13_hv_pmos w=640u l=1u ng=64 $ k = 8
 xcore_cascode vcn vgc core_drain core_drain sg13_hv_pmos w=80u l=1u ng=8 $ holds core_drain one v_sg below vdd
-xcore_resistor vdd core_source vss rppd w=0.5u l=452u b=0 $ 0.24 mohm, n ut ln 8 gives 0.36 ua at 27 c
+xcore_resistor vdd core_source vss rppd w=0.5u l=467u b=0 $ 0.25 mohm, n ut ln 8 gives 0.35 ua at 27 c
 xcore_stack vcn vcn vn vss sg13_hv_nmos w=12u l=2u ng=4 $ cascode diode
-xcore_sink1 vn vn sink1 vss sg13_hv_nmos w=9.3u l=10u ng=31 $ 31 trim units in series of three, 11.5 na each
-xcore_sink2 sink1 vn sink2 vss sg13_hv_nmos w=9.3u l=10u ng=31
-xcore_sink3 sink2 vn vss vss sg13_hv_nmos w=9.3u l=10u ng=31
+xcore_sink1 vn vn sink1 vss sg13_hv_nmos w=6.9u l=10u ng=23 $ 23 trim units in series of three, 15 na each
+xcore_sink2 sink1 vn sink2 vss sg13_hv_nmos w=6.9u l=10u ng=23
+xcore_sink3 sink2 vn vss vss sg13_hv_nmos w=6.9u l=10u ng=23
 xcore_mirror_cascode vgc vcn mirror vss sg13_hv_nmos w=12u l=2u ng=4
-xcore_mirror1 mirror vn mirror1 vss sg13_hv_nmos w=9.3u l=10u ng=31 $ 1:1 with the sink
-xcore_mirror2 mirror1 vn mirror2 vss sg13_hv_nmos w=9.3u l=10u ng=31
-xcore_mirror3 mirror2 vn vss vss sg13_hv_nmos w=9.3u l=10u ng=31
+xcore_mirror1 mirror vn mirror1 vss sg13_hv_nmos w=6.9u l=10u ng=23 $ 1:1 with the sink
+xcore_mirror2 mirror1 vn mirror2 vss sg13_hv_nmos w=6.9u l=10u ng=23
+xcore_mirror3 mirror2 vn vss vss sg13_hv_nmos w=6.9u l=10u ng=23
 xwire_vg vg vss cparasitic c=50f
 xwire_vn vn vss cparasitic c=50f
 
@@ -34,7 +34,7 @@ xstart_inject vgc sense vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ a few ua while 
 xwire_sense sense vss cparasitic c=10f
 
 * pmos cascode bias
-xpc_copy vpc vn vss vss sg13_hv_nmos w=0.6u l=10u ng=1 $ about 60 na
+xpc_copy vpc vn vss vss sg13_hv_nmos w=0.45u l=10u ng=1 $ about 60 na
 xpc_enable pc0 pd vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 xpc_diode1 pc1 vpc pc0 vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ three in series, v_sg 0.5 v above the cascodes
 xpc_diode2 pc2 vpc pc1 vdd sg13_hv_pmos w=0.3u l=10u ng=1
@@ -42,17 +42,17 @@ xpc_diode3 vpc vpc pc2 vdd sg13_hv_pmos w=0.3u l=10u ng=1
 
 * untrimmed ptat rail
 xrail_copy_cascode vcp vcn rail vss sg13_hv_nmos w=4u l=2u ng=1
-xrail_copy1 rail vn rail1 vss sg13_hv_nmos w=3u l=10u ng=10 $ ten trim units, 115 na
-xrail_copy2 rail1 vn rail2 vss sg13_hv_nmos w=3u l=10u ng=10
-xrail_copy3 rail2 vn vss vss sg13_hv_nmos w=3u l=10u ng=10
-xrail_diode1 rail_top vcp vdd vdd sg13_hv_pmos w=2.4u l=10u ng=1 $ 100 na per 2.4u / 20u
-xrail_diode2 rail_source vcp rail_top vdd sg13_hv_pmos w=2.4u l=10u ng=1
-xrail_cascode vcp vpc rail_source vdd sg13_hv_pmos w=1.2u l=2u ng=1
+xrail_copy1 rail vn rail1 vss sg13_hv_nmos w=2.1u l=10u ng=7 $ seven trim units, 107 na
+xrail_copy2 rail1 vn rail2 vss sg13_hv_nmos w=2.1u l=10u ng=7
+xrail_copy3 rail2 vn vss vss sg13_hv_nmos w=2.1u l=10u ng=7
+xrail_diode1 rail_top vcp vdd vdd sg13_hv_pmos w=2.21u l=10u ng=1 $ 100 na per 2.4u / 20u, scaled with the rail
+xrail_diode2 rail_source vcp rail_top vdd sg13_hv_pmos w=2.21u l=10u ng=1
+xrail_cascode vcp vpc rail_source vdd sg13_hv_pmos w=1.1u l=2u ng=1
 
-* ptat trim mirror, (23 + code)/31 of the core current
-xtrim_fixed1 trim_sum vn fixed1 vss sg13_hv_nmos w=6.9u l=10u ng=23
-xtrim_fixed2 fixed1 vn fixed2 vss sg13_hv_nmos w=6.9u l=10u ng=23
-xtrim_fixed3 fixed2 vn vss vss sg13_hv_nmos w=6.9u l=10u ng=23
+* ptat trim mirror, (16 + code)/23 of the core current
+xtrim_fixed1 trim_sum vn fixed1 vss sg13_hv_nmos w=4.8u l=10u ng=16
+xtrim_fixed2 fixed1 vn fixed2 vss sg13_hv_nmos w=4.8u l=10u ng=16
+xtrim_fixed3 fixed2 vn vss vss sg13_hv_nmos w=4.8u l=10u ng=16
 xtrim_bit0a bit0 vn bit0a vss sg13_hv_nmos w=0.3u l=10u ng=1
 xtrim_bit0b bit0a vn bit0b vss sg13_hv_nmos w=0.3u l=10u ng=1
 xtrim_bit0c bit0b vn vss vss sg13_hv_nmos w=0.3u l=10u ng=1
@@ -71,7 +71,7 @@ xtrim_switch2 bit2 trim2 trim_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xtrim_switch3 bit3 trim3 trim_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xtrim_cascode vtp vcn trim_sum vss sg13_hv_nmos w=12u l=2u ng=4
 
-* ptat outputs, 0.36 ua in the diode at code 8
+* ptat outputs, 0.35 ua in the diode at code 7
 xptat_diode1 ptat_top vtp vdd vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xptat_diode2 ptat_source vtp ptat_top vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xptat_cascode vtp vpc ptat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
@@ -123,12 +123,12 @@ xflat_ptat_cascode fcn vpc fp2 vdd sg13_hv_pmos w=1.7u l=2u ng=1
 
 * flat trim mirror, identical to the ptat one
 xflat_stack fcn fcn fn vss sg13_hv_nmos w=12u l=2u ng=4
-xflat_sink1 fn fn fsink1 vss sg13_hv_nmos w=9.3u l=10u ng=31
-xflat_sink2 fsink1 fn fsink2 vss sg13_hv_nmos w=9.3u l=10u ng=31
-xflat_sink3 fsink2 fn vss vss sg13_hv_nmos w=9.3u l=10u ng=31
-xflat_fixed1 flat_sum fn ffixed1 vss sg13_hv_nmos w=6.9u l=10u ng=23
-xflat_fixed2 ffixed1 fn ffixed2 vss sg13_hv_nmos w=6.9u l=10u ng=23
-xflat_fixed3 ffixed2 fn vss vss sg13_hv_nmos w=6.9u l=10u ng=23
+xflat_sink1 fn fn fsink1 vss sg13_hv_nmos w=6.9u l=10u ng=23
+xflat_sink2 fsink1 fn fsink2 vss sg13_hv_nmos w=6.9u l=10u ng=23
+xflat_sink3 fsink2 fn vss vss sg13_hv_nmos w=6.9u l=10u ng=23
+xflat_fixed1 flat_sum fn ffixed1 vss sg13_hv_nmos w=4.8u l=10u ng=16
+xflat_fixed2 ffixed1 fn ffixed2 vss sg13_hv_nmos w=4.8u l=10u ng=16
+xflat_fixed3 ffixed2 fn vss vss sg13_hv_nmos w=4.8u l=10u ng=16
 xflat_bit0a fbit0 fn fbit0a vss sg13_hv_nmos w=0.3u l=10u ng=1
 xflat_bit0b fbit0a fn fbit0b vss sg13_hv_nmos w=0.3u l=10u ng=1
 xflat_bit0c fbit0b fn vss vss sg13_hv_nmos w=0.3u l=10u ng=1
