@@ -155,6 +155,18 @@ Receiver transients after the bias rebuild
    71.6 us with no glitch, supply 27.3 uA active and 0.011 uA in power-down, threshold 3.83 mV with no idle
    toggle. pattern at fast also ran (0 bit errors, 23.6%).
 
+No spare code at slow and fast
+   In the sign-off run of 6f11c93 the threshold bench's search chose code 15 in 3 of 20 slow mismatch samples
+   and code 0 in 1 of 20 fast samples, so those parts had no code left at that end. The typical samples spread
+   over codes 5 to 9, about 6.5% of f0 either side, while the law (23 + code)/31 left the nominal slow part
+   (code 13.7 needed) and the nominal fast part (code 1.6) less than two codes from the ends. A range of 0.77 to
+   1.27 with no half step above 2.2% can't hold that spread with 16 linear codes. The trim mirrors now have 16
+   fixed units over a sink of 23, so the factor is (16 + code)/23, from 0.70 to 1.35 times its value at code 7,
+   with its largest half step 3.1% at code 0. The core resistor went from 452 um to 467 um, so that code 7 stays
+   at the typical f0, and the rail copy went from 10 to 7 units with its diode scaled to hold vcp. In signoff sim
+   of the bandpass bench (nominal sample) the search chose code 7 (123.4 kHz) at tt, 12 at slow and 3 at fast,
+   and the trim reaches 71.5 to 136.7 kHz at slow and 106.4 to 203.3 kHz at fast.
+
 Receiver
 --------
 
@@ -253,6 +265,31 @@ Timestep collapse after a failed Newton step
    supply bench now steps 0.1 us as well, and gave 27.3 uA at tt and 0.048 uA in power-down at fast (signoff
    sim). The remaining stops fall at the power-down release or 20.9 to 26.5 us after it. This is open
    (signoff/pending).
+
+Timestep collapse at the run edge
+   Copies of the slow threshold decks of the sign-off run of 6f11c93, stopped at 45 us by a stop condition that
+   leaves each run's step sequence alone, stopped in samples 3, 7 and 20 at 36.48, 35.61 and 10.05 us, as in
+   the sign-off run itself. In the wake bench of that run, run rose 26.1 us after the release at slow, 20.9 us
+   at tt and 16.0 us at fast, so every stop of the slow runs falls on the pd edge or on the run edge, and the
+   typical stops 20.9 to 26.5 us after release do too. pd_lv is the node that ngspice names in most stops. It sits
+   at 0 V, so its tolerance is vntol alone, and it is the first free node of the matrix. With pd_lv driven
+   through 1 kOhm instead of 10 kOhm the same 20 decks gave one stop (sample 8, 39.9 us) instead of three, so the
+   source impedance is not the cause. The run driver is now a starved inverter into 1 pF, and run rises in 0.62
+   to 0.75 us and falls in 0.35 to 0.40 us at tt, slow and fast (the driver and its load alone), so the park
+   switches of the filter and the blank timer release over half a microsecond.
+
+Operating points of the trim search
+   Every sweep of the trim search and the transient of each receiver bench begin with an operating point, and
+   each one needs gmin stepping, about 25 s of the extracted receiver at tt (hand runs of a threshold deck),
+   so four of them take about a third of a threshold sample. Nodesets of the nominal receiver at 27 C, 3.3 V
+   and code 8 (from a plain .op of the receiver_op deck under signoff sim) let the search's sweeps at tt
+   converge at once, in 4 s, but not at slow or fast. Nodesets chosen by the corner let slow and fast converge,
+   while at tt the sweep at code 7 then failed gmin stepping and source stepping and fell back to the 80 us
+   transient operating point, which costs more than it saved. Nodesets that follow the code from codes 8 and 9
+   could not be made: the plain .op at code 9 at tt and at slow (27 C, 3.3 V) finds bgood and run low with VCM
+   at 0.435 and 0.303 VDD, and at fast and code 7 it finds no solution. The nodesets were dropped. The plain .op
+   finds the active state at code 8 at all three corners, and the search's own sweeps at codes 6 to 9 found
+   valid responses at tt. The second DC solution away from code 8 is open (signoff/pending).
 
 Blank short at ss with bcs passives
    make crossings on 3376f7a ran every block's shortest bench at four crossings of process, passives,

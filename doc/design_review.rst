@@ -142,9 +142,9 @@ benches and one whole sign-off run. The figures of the failing cases are from th
      - The slow part needed code 15 and the fast part code 3, and the time-domain search read f0 about 3% low,
        so the receiver benches ran one code higher than the bandpass bench chose.
      - moderate
-     - The trim law (23 + code)/31 is centred on the extracted core, and one .ac search from the DC operating
-       point (benches/trim_search.inc) serves every bench, on the whole receiver with its coil in each, the
-       bandpass bench included.
+     - The trim law, now (16 + code)/23, is centred on the extracted core with three codes to spare at slow
+       and fast, and one .ac search from the DC operating point (benches/trim_search.inc) serves every bench,
+       on the whole receiver with its coil in each, the bandpass bench included.
      - Every bench prints its code. In signoff sim runs of the final netlists (nominal sample) the bandpass and
        pattern benches both chose 7 at tt, 14 at slow and 2 at fast, and wake and supply chose the same codes
        where they ran. Mismatch samples were run at tt only.

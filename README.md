@@ -119,7 +119,7 @@ which the sizing of gm1 does not yet include (doc/design_notes.rst).
 |---|---|---|---|
 | inp, inn | in | vdd/2 common mode | coil terminals, 2.4 MOhm from each to vcm |
 | pd_lv | in | VDDD | power-down, high asserted |
-| trim_lv0..3 | in | VDDD | trim code, trim_lv3 the most significant bit; f0 scales with (23 + code)/31 |
+| trim_lv0..3 | in | VDDD | trim code, trim_lv3 the most significant bit; f0 scales with (16 + code)/23 |
 | data | out | VDDD | sliced carrier envelope, high while the carrier is present |
 | vdd | supply | 2.7 to 3.6 V | analog supply |
 | vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters and the data driver |
