@@ -276,7 +276,12 @@ Timestep collapse at the run edge
    through 1 kOhm instead of 10 kOhm the same 20 decks gave one stop (sample 8, 39.9 us) instead of three, so the
    source impedance is not the cause. The run driver is now a starved inverter into 1 pF, and run rises in 0.62
    to 0.75 us and falls in 0.35 to 0.40 us at tt, slow and fast (the driver and its load alone), so the park
-   switches of the filter and the blank timer release over half a microsecond.
+   switches of the filter and the blank timer release over half a microsecond. In the sign-off run of 4b0eb88
+   (.ci/run), which has this driver and the trim law (16 + code)/23, seven of the 60 threshold samples stopped
+   in the same way (typical 12 and 15, slow 5, 18 and 20, and two more), against three before, so the slow edge
+   did not help. The startup bench, which holds the bias alone, stopped there at slow 659.8 us into its supply
+   ramp; with its maximum step cut from 0.5 us to 0.2 us it runs at all three corners (signoff sim of that
+   deck: settling 6.4, 9.2 and 4.9 us at tt, slow and fast).
 
 Operating points of the trim search
    Every sweep of the trim search and the transient of each receiver bench begin with an operating point, and

@@ -89,8 +89,9 @@ kit's KLayout deck on one thread, extracts it in Magic (capacitance only), compa
 the extracted core in benches/core.py, fed by the bias as schematic. The receiver benches of
 signoff/hoist_wake.toml also simulate the extracted core, so the core carries no estimated wire loads.
 
-`taskset -c 3,4 make layout` on this version ended SIGNOFF PASS, and the figures below are from that run, each
-at the corner's own temperature and at the supply named, in the nominal sample without mismatch.
+`signoff run signoff/filter_core.toml` in the .ci/run of commit 4b0eb88 (fresh clone) ended SIGNOFF PASS, and
+the figures below are from that run, each at the corner's own temperature and at the supply named, in the
+nominal sample without mismatch.
 
 | check or row | limit | result |
 |---|---|---|
@@ -102,14 +103,15 @@ at the corner's own temperature and at the supply named, in the nominal sample w
 
 | core_q, extracted core at code 8 | tt | slow | fast |
 |---|---|---|---|
-| Q at 2.7 V | 5.81 | 5.54 | 6.32 |
-| Q at 3.6 V | 5.81 | 5.54 | 6.32 |
-| f0 at 2.7 V / 3.6 V (kHz) | 126.5 / 126.7 | 105.2 / 105.4 | 153.3 / 153.6 |
-| peak gain at 2.7 V / 3.6 V | 0.876 / 0.876 | 0.877 / 0.877 | 0.899 / 0.902 |
+| Q at 2.7 V | 5.82 | 5.55 | 6.33 |
+| Q at 3.6 V | 5.81 | 5.55 | 6.33 |
+| f0 at 2.7 V / 3.6 V (kHz) | 127.7 / 127.9 | 106.1 / 106.3 | 154.7 / 155.1 |
+| peak gain at 2.7 V / 3.6 V | 0.877 / 0.877 | 0.878 / 0.878 | 0.901 / 0.903 |
 
-The limit of core_q is 4 to 8. The same bench on the schematic (`signoff sim signoff/filter_core.toml core
---corner tt --schematic`) gives Q of 5.26, f0 of 129.5 and 129.8 kHz and a peak gain of 0.795 at 2.7 V and
-3.6 V, so the drawn core raises Q and peak gain by 10% and lowers f0 by 2%. On the core before the bias
+The limit of core_q is 4 to 8. Before the trim law (16 + code)/23, the same bench on the schematic (`signoff sim
+signoff/filter_core.toml core --corner tt --schematic`) gave Q of 5.26, f0 of 129.5 and 129.8 kHz and a peak gain of 0.795 at 2.7 V and
+3.6 V against 5.81, 126.5 and 126.7 kHz and 0.876 on the extracted core, so the drawn core raised Q and peak
+gain by 10% and lowered f0 by 2%. On the core before the bias
 rebuild, most of the rise came from about 30 fF of wiring on each X-stage mirror node (xleft, xright, xup),
 which the sizing of gm1 does not yet include (doc/design_notes.rst).
 
