@@ -145,9 +145,9 @@ benches and one whole sign-off run. The figures of the failing cases are from th
      - The trim law, now (16 + code)/23, is centred on the extracted core with three codes to spare at slow
        and fast, and one .ac search from the DC operating point (benches/trim_search.inc) serves every bench,
        on the whole receiver with its coil in each, the bandpass bench included.
-     - Every bench prints its code. In signoff sim runs of the final netlists (nominal sample) the bandpass and
-       pattern benches both chose 7 at tt, 14 at slow and 2 at fast, and wake and supply chose the same codes
-       where they ran. Mismatch samples were run at tt only.
+     - Every bench prints its code. In the sign-off run of 4b0eb88 the bandpass, pattern, wake and supply
+       benches chose 7 at tt, 12 at slow and 3 at fast, and the threshold bench's mismatch samples chose 6 to 9,
+       11 to 14 and 2 to 4.
    * - F7
      - The wake measurement took the first rising edge after release, so a part stuck high or a release glitch
        passed wake_time.

@@ -19,43 +19,41 @@ node and sequences the release.
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
 schematic, in ngspice with the kit's models. The figures below come from the `signoff run signoff/hoist_wake.toml`
-of .ci/run in a fresh clone of commit 6f11c93, in the nominal sample without mismatch unless a row says otherwise.
-Every row below is met except the active supply current, whose transient at tt stopped with 'timestep too small' at
-the power-down release (10.04 us) and gave no value, so that run ended SIGNOFF FAIL. The next commit runs the
-supply bench at 0.1 us steps, as the other receiver benches, and was not run by .ci/run; the supply rows in the
-table come from `signoff sim signoff/hoist_wake.toml supply --corner tt,fast` on that commit (the specification
-judges the active current at tt and the power-down current at fast). Rows that are not met, and parts not built
-yet, stand in `signoff/pending`. In the same run both planted faults of the receiver (skip_trim_search and
-short_zero_resistor) were caught, the filter core's configuration ended SIGNOFF PASS, and the whole of .ci/run
-took 5493 s on 8 cores.
+of .ci/run in a fresh clone of commit 4b0eb88, in the nominal sample without mismatch unless a row says otherwise.
+Every row below is met. That run ended SIGNOFF FAIL because the startup bench at slow stopped with 'timestep too
+small' 659.8 us into its supply ramp and gave no value. The next commit runs that bench at 0.2 us steps, and
+`signoff sim signoff/hoist_wake.toml startup --corner tt,slow,fast` on it gave the startup row below; .ci/run was
+not run on it. Rows that are not met, and parts not built yet, stand in `signoff/pending`. The filter core's
+configuration ended SIGNOFF PASS in the same .ci/run.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| trim code found at 27 C, 3.3 V | | 7 | 14 | 2 | bandpass |
-| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 122.5 / 122.7 | 124.9 / 125.1 | 124.1 / 124.4 | bandpass |
-| Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.81 / 5.81 | 5.54 / 5.54 | 6.32 / 6.32 | bandpass |
-| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 19.4 / 19.3 | 18.8 / 18.8 | 19.7 / 19.7 | bandpass |
-| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 95.1 / 155.5 | 78.7 / 128.7 | 117.0 / 191.5 | bandpass |
+| trim code found at 27 C, 3.3 V | | 7 | 12 | 3 | bandpass |
+| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 122.5 / 122.7 | 123.3 / 123.5 | 123.0 / 123.3 | bandpass |
+| Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.82 / 5.81 | 5.55 / 5.55 | 6.33 / 6.33 | bandpass |
+| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 19.4 / 19.3 | 19.0 / 18.9 | 19.9 / 19.8 | bandpass |
+| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 86.4 / 165.1 | 71.1 / 136.8 | 106.4 / 203.3 | bandpass |
 | pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
-| largest pulse-width error | 40 % | 26.3 % | 26.9 % | 25.0 % | pattern |
-| trim code of the pattern, wake and supply benches | | 7 | 14 | 2 | pattern, wake, supply |
-| wake time after release, carrier present | 100 us | 70.8 | 83.8 | 62.9 | wake |
+| largest pulse-width error | 40 % | 23.9 % | 23.7 % | 23.3 % | pattern |
+| trim code of the pattern, wake and supply benches | | 7 | 12 | 3 | pattern, wake, supply |
+| wake time after release, carrier present | 100 us | 71.3 | 85.0 | 63.4 | wake |
 | slicer edges after an idle release | 0 | 0 | 0 | 0 | wake |
-| active supply current | 80 uA | 27.3 | | 35.9 | supply |
-| power-down current | 0.5 uA | 0.012 | | 0.048 | supply |
-| smallest phase margin (VCM follower, rectifier input loop and servo) | 45 deg | 49.8 | 50.6 | 49.0 | stability |
-| bias settling after release, ramp or dip | 20 us | 6.6 | 9.7 | 4.9 | startup |
+| active supply current | 80 uA | 27.2 | | 35.6 | supply |
+| power-down current | 0.5 uA | 0.012 | | 0.047 | supply |
+| smallest phase margin (VCM follower, rectifier input loop and servo) | 45 deg | 49.7 | 50.5 | 48.9 | stability |
+| bias settling after release, ramp or dip (signoff sim of 666ab72) | 20 us | 6.4 | 9.2 | 4.9 | startup |
 
 f0, Q and rejection at the corner are measured on the filter with its bias, and the code is searched on the whole
-receiver with its coil. gm R of D2's X pair (gmr bench, 1.67 % over temperature and 0.19 % over supply at tt) was
-measured by `signoff sim` before the last power-down changes and is not part of the sign-off run.
+receiver with its coil. The trim law is (16 + code)/23. gm R of D2's X pair (gmr bench) is not part of the
+sign-off run, and was last measured before the last bias changes.
 
-The threshold bench of the same run (20 mismatch samples at each corner) read 3.16 to 4.81 mV at the coil at tt
-(20 samples), 3.12 to 5.07 mV at slow (17) and 3.38 to 4.82 mV at fast (20), with no idle toggle. Three slow
-samples stopped with 'timestep too small' (samples 3 and 7 at 36.5 and 35.6 us, sample 20 at 10.05 us) and give
-no value, so the threshold and idle_toggles rows stay in signoff/pending. The crossings (runs/crossings.md) and
-the design review's recorded runs (runs/review.md) were made on commit 3376f7a, whose netlists and benches are
-those of the sign-off run.
+The threshold bench of the same run (20 mismatch samples at each corner) read 3.24 to 4.45 mV at the coil at tt
+(18 samples), 3.13 to 4.76 mV at slow (16) and 3.57 to 4.48 mV at fast (19), with no idle toggle, and its trim
+search chose codes 6 to 9, 11 to 14 and 2 to 4. Five samples stopped with 'timestep too small' (typical 12 and
+15, slow 5, 18 and 20) and two passed the bench's 15-minute limit (slow 9, fast 16), so the threshold and
+idle_toggles rows stay in signoff/pending. The crossings (runs/crossings.md) and the design review's recorded runs
+(runs/review.md) were made on commit 3376f7a, before the trim law and run driver of 71b1114, and were not
+repeated.
 
 ## Layout of the filter core
 
