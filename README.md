@@ -23,8 +23,9 @@ of .ci/run in a fresh clone of commit 4b0eb88, in the nominal sample without mis
 Every row below is met. That run ended SIGNOFF FAIL because the startup bench at slow stopped with 'timestep too
 small' 659.8 us into its supply ramp and gave no value. The next commit runs that bench at 0.2 us steps, and
 `signoff sim signoff/hoist_wake.toml startup --corner tt,slow,fast` on it gave the startup row below; .ci/run was
-not run on it. Rows that are not met, and parts not built yet, stand in `signoff/pending`. The filter core's
-configuration ended SIGNOFF PASS in the same .ci/run.
+not run on it. Rows that are not met, and parts not built yet, stand in `signoff/pending`. In the same .ci/run
+both planted faults of the receiver (skip_trim_search and short_zero_resistor) were caught, the filter core's
+configuration ended SIGNOFF PASS, the tests passed (132), and the whole of .ci/run took 6869 s on 8 cores.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
