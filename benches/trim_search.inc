@@ -89,7 +89,7 @@ while trim_next >= 0
     let trim_k = trim_k + 1
   end
   if trim_sweeps = 1
-    let trim_next = floor(24 * 125k / trim_f0[8] - 16 + 0.5)
+    let trim_next = floor((16 + 8) * 125k / trim_f0[8] - 16 + 0.5)
     if trim_next < 0
       let trim_next = 0
     end

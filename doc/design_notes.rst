@@ -164,8 +164,10 @@ No spare code at slow and fast
    fixed units over a sink of 23, so the factor is (16 + code)/23, from 0.70 to 1.35 times its value at code 7,
    with its largest half step 3.1% at code 0. The core resistor went from 452 um to 467 um, so that code 7 stays
    at the typical f0, and the rail copy went from 10 to 7 units with its diode scaled to hold vcp. In signoff sim
-   of the bandpass bench (nominal sample) the search chose code 7 (123.4 kHz) at tt, 12 at slow and 3 at fast,
-   and the trim reaches 71.5 to 136.7 kHz at slow and 106.4 to 203.3 kHz at fast.
+   of the bandpass bench (nominal sample, filter core extracted) the search chose code 7 (123.4 kHz) at tt, 12
+   at slow and 3 at fast, and the trim reaches 71.5 to 136.7 kHz at slow and 106.4 to 203.3 kHz at fast. In the
+   sign-off run of 4b0eb88 the threshold bench's searches chose codes 6 to 9 at tt, 11 to 14 at slow and 2 to 4
+   at fast over the mismatch samples that finished them (59 of 60).
 
 Receiver
 --------
@@ -275,11 +277,12 @@ Timestep collapse at the run edge
    at 0 V, so its tolerance is vntol alone, and it is the first free node of the matrix. With pd_lv driven
    through 1 kOhm instead of 10 kOhm the same 20 decks gave one stop (sample 8, 39.9 us) instead of three, so the
    source impedance is not the cause. The run driver is now a starved inverter into 1 pF, and run rises in 0.62
-   to 0.75 us and falls in 0.35 to 0.40 us at tt, slow and fast (the driver and its load alone), so the park
+   to 0.75 us and falls in 0.35 to 0.40 us at tt, slow and fast (the driver and its load alone, schematic), so the park
    switches of the filter and the blank timer release over half a microsecond. In the sign-off run of 4b0eb88
-   (.ci/run), which has this driver and the trim law (16 + code)/23, seven of the 60 threshold samples stopped
-   in the same way (typical 12 and 15, slow 5, 18 and 20, and two more), against three before, so the slow edge
-   did not help. The startup bench, which holds the bias alone, stopped there at slow 659.8 us into its supply
+   (.ci/run, filter core extracted), which has this driver and the trim law (16 + code)/23, five of the 60
+   threshold samples stopped in the same way (typical 12 and 15 at 10.03 and 29.42 us, slow 5, 18 and 20 at
+   10.06, 39.10 and 36.25 us), against three before, so the slow edge did not help. Two more samples passed the
+   bench's 15-minute limit on the loaded machine, and the limit is now 30 minutes. The startup bench, which holds the bias alone, stopped there at slow 659.8 us into its supply
    ramp; with its maximum step cut from 0.5 us to 0.2 us it runs at all three corners (signoff sim of that
    deck: settling 6.4, 9.2 and 4.9 us at tt, slow and fast).
 

@@ -142,8 +142,8 @@ benches and one whole sign-off run. The figures of the failing cases are from th
      - The slow part needed code 15 and the fast part code 3, and the time-domain search read f0 about 3% low,
        so the receiver benches ran one code higher than the bandpass bench chose.
      - moderate
-     - The trim law, now (16 + code)/23, is centred on the extracted core with three codes to spare at slow
-       and fast, and one .ac search from the DC operating point (benches/trim_search.inc) serves every bench,
+     - The trim law, now (16 + code)/23, is centred on the extracted core, and the nominal part has three codes to
+       spare at slow and fast, and one .ac search from the DC operating point (benches/trim_search.inc) serves every bench,
        on the whole receiver with its coil in each, the bandpass bench included.
      - Every bench prints its code. In the sign-off run of 4b0eb88 the bandpass, pattern, wake and supply
        benches chose 7 at tt, 12 at slow and 3 at fast, and the threshold bench's mismatch samples chose 6 to 9,

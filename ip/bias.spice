@@ -45,7 +45,7 @@ xrail_copy_cascode vcp vcn rail vss sg13_hv_nmos w=4u l=2u ng=1
 xrail_copy1 rail vn rail1 vss sg13_hv_nmos w=2.1u l=10u ng=7 $ seven trim units, 107 na
 xrail_copy2 rail1 vn rail2 vss sg13_hv_nmos w=2.1u l=10u ng=7
 xrail_copy3 rail2 vn vss vss sg13_hv_nmos w=2.1u l=10u ng=7
-xrail_diode1 rail_top vcp vdd vdd sg13_hv_pmos w=2.21u l=10u ng=1 $ 100 na per 2.4u / 20u, scaled with the rail
+xrail_diode1 rail_top vcp vdd vdd sg13_hv_pmos w=2.21u l=10u ng=1 $ 107 na, width scaled with the rail so vcp holds
 xrail_diode2 rail_source vcp rail_top vdd sg13_hv_pmos w=2.21u l=10u ng=1
 xrail_cascode vcp vpc rail_source vdd sg13_hv_pmos w=1.1u l=2u ng=1
 

@@ -12,8 +12,7 @@ xpr1 runb pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xpr2 runb bgood vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xnr1 runb pdb nr vss sg13_hv_nmos w=1u l=0.45u ng=1
 xnr2 nr bgood vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-* run unparks the filter over about half a microsecond, not in a few ns. With the fast edge the receiver
-* transients lost convergence at the run edge in a few mismatch samples.
+* run unparks the filter and starts the blank timer over about half a microsecond, not in a few ns
 xpr3 run runb vdd vdd sg13_hv_pmos w=0.6u l=10u ng=1 ; starved, 1 to 3 ua into xcrun
 xnr3 run runb vss vss sg13_hv_nmos w=0.3u l=10u ng=1 ; starved, parks within 1 us
 xcrun run vss cap_cmim w=25.8u l=25.8u ; 1 pf
