@@ -12,7 +12,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import header  # noqa: E402
 
-LENGTHS = {"nmos": [0.45, 1.0, 2.0, 3.0, 4.0, 8.0, 10.0], "pmos": [0.4, 1.0, 2.0, 3.0, 4.0, 8.0, 10.0]}
+LENGTHS = {"nmos": [0.45, 1.0, 2.0, 3.0, 4.0, 8.0, 10.0, 20.0], "pmos": [0.4, 1.0, 2.0, 3.0, 4.0, 8.0, 10.0, 20.0]}
 WIDTH = 10.0
 VDS = 0.8
 STEP = 0.005

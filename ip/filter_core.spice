@@ -1,7 +1,10 @@
 .subckt filter_core inp inn vcm bp lp hp iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd vss pd run
 
-* input, damping and rectifier drive
-xd1 inp inn vcm bp hp iop bp hp ib1_1 ib2_1 vcm vdd vss pd dvcccta
+* input and damping
+xd1 inp inn vcm bp hp vcm bp hp d1_oup d1_odown d1_ocas ib1_1 ib2_1 vcm vdd vss pd conveyor
+
+* rectifier drive
+xd1o iop d1_oup d1_odown d1_ocas vdd vss pd rectifier_drive
 
 * second integrator
 xd2 bp vcm vcm lowpass vcm lp vcm vcm ib1_2 ib2_2 vcm vdd vss pd dvcccta

@@ -31,23 +31,27 @@ BUS_WIDTH = 0.3
 # rows by device group, from the bottom up
 # each stage's loads and cascodes sit next to its pair, so that the mirror nodes get short columns
 CONVEYOR_GROUPS = {
-    "bias sinks": [("nmos", "vss", [("centroid", "xm1 xm1_2 xm1_3 xm2 xm2_2 xm2_3"), ("centroid", "xm1c xm2c"), ("plain", "xm2b xm2p xm36 xm37 xm38")]),
-                   ("nmos", "vss", [("centroid", "xm17 xm17_2 xm17_3 xm18 xm18_2 xm18_3"), ("centroid", "xm17c xm18c"), ("plain", "xm18b xm18p xm43 xm44")])],
+    "bias sinks": [("nmos", "vss", [("centroid", "xm1 xm2"), ("units", "xm1c xm2c"), ("plain", "xm2b xm2p xm36 xm37 xm38")]),
+                   ("nmos", "vss", [("centroid", "xm17 xm18"), ("units", "xm17c xm18c"), ("plain", "xm18b xm18p xm43 xm44")])],
     "x loads": [("nmos", "vss", [("centroid", "xm7 xm8 xm9 xm12 xm14 xm16"), ("plain", "xm39 xm40")])],
-    "x cascodes": [("nmos", "vss", [("centroid", "xm53 xm54 xm55 xm56"), ("plain", "xm51 xm52 xm65")])],
+    "x cascodes": [("nmos", "vss", [("units", "xm53 xm54 xm55 xm56"), ("plain", "xm51 xm52 xm65")])],
     "x pair": [("pmos", "xtail", [("abba", "xm5 xm6")])],
     "x mirrors": [("pmos", "vdd", [("centroid", "xm10 xm11 xm13 xm15"), ("plain", "xm35 xm45 xm46 xm47 xm48 xm49")])],
     "o loads": [("nmos", "vss", [("centroid", "xm23 xm24 xm25 xm27 xm30 xm32 xm34"), ("plain", "xm41 xm42")])],
-    "o cascodes": [("nmos", "vss", [("centroid", "xm60 xm61 xm62 xm63 xm64"), ("plain", "xm58 xm59 xm66")])],
+    "o cascodes": [("nmos", "vss", [("units", "xm60 xm61 xm62 xm63 xm64"), ("plain", "xm58 xm59 xm66")])],
     "o pair": [("pmos", "otail", [("abba", "xm21 xm22")])],
-    "o mirrors": [("pmos", "vdd", [("centroid", "xm26 xm28 xm29 xm31 xm33")])],
+    "o mirrors": [("pmos", "vdd", [("centroid", "xm28 xm31 xm33"), ("units", "xm26 xm29")])],
     "x tail": [("pmos", "vdd", [("centroid", "xm3 xm4")]),
-               ("pmos", "vdd", [("centroid", "xm3c xm4c"), ("plain", "xm50 xm3b xm3b_2 xm3b_3 xm3p xm3q xm4p xm67 xm68")])],
-    "o tail": [("pmos", "vdd", [("centroid", "xm19 xm20"), ("plain", "xm71 xm72")]),
-               ("pmos", "vdd", [("centroid", "xm19_2 xm20_2")]),
-               ("pmos", "vdd", [("centroid", "xm19c xm20c"), ("plain", "xm57 xm19b xm19b_2 xm19b_3 xm19p xm19q xm20p xm69 xm70")])],
+               ("pmos", "vdd", [("units", "xm3c xm4c"), ("plain", "xm50 xm3b xm3p xm3q xm4p")])],
+    "o tail": [("pmos", "vdd", [("centroid", "xm19 xm20")]),
+               ("pmos", "vdd", [("units", "xm19c xm20c"), ("plain", "xm57 xm19b xm19p xm19q xm20p")])],
 }
 CONVEYOR_ROWS = [row for rows in CONVEYOR_GROUPS.values() for row in rows]
+DRIVE_ROWS = [
+    ("pmos", "vdd", [("centroid", "xm75"), ("plain", "xm73")]),
+    ("nmos", "vss", [("centroid", "xm76 xm74")]),
+    ("nmos", "vss", [("units", "xm77"), ("plain", "xm78")]),
+]
 PARK_ROWS = [
     ("nmos", "vss", [("plain", "xm1 xm3 xm5")]),
     ("pmos", "vdd", [("plain", "xm2 xm4 xm6")]),
@@ -265,12 +269,14 @@ class Block:
                         raise SystemExit(f"layout: {name} ({device.model}, body {device.nodes[3]}) does not belong in a {kind} row on {tap}")
                     counts[name], sizes[name] = count, (width, length)
                     used.add(name)
-                order = {"centroid": centroid_order, "abba": abba_order, "plain": lambda c: [n for n in c for _ in range(c[n])]}[style](counts)
+                # units are centred like a mirror but get no dummies, because nothing matches them
+                order = {"centroid": centroid_order, "units": centroid_order, "abba": abba_order,
+                         "plain": lambda c: [n for n in c for _ in range(c[n])]}[style](counts)
                 group = []
                 for name in order:
                     drain, gate, source, _ = self.subcircuit.devices[name].nodes
                     group.append(Finger(name, kind, *sizes[name], drain, gate, source))
-                if style != "plain":
+                if style in ("centroid", "abba"):
                     width, length = sizes[max(counts, key=counts.get)]
                     group = [Finger("", kind, width, length, tap, tap, tap, -1), *group, Finger("", kind, width, length, tap, tap, tap, 1)]
                 orient(group)
@@ -404,7 +410,7 @@ class Block:
                 strip = first if finger.outer < 0 else last
                 strip_x = x + (strip[0] + strip[2]) / 2
                 drawing.box(METAL1, min(strip_x, gate_x) - WIRE / 2, top + 0.27, max(strip_x, gate_x) + WIRE / 2, top + 0.53)
-                drawing.box(METAL1, strip_x - WIRE / 2, top - 0.3, strip_x + WIRE / 2, top + 0.53)
+                drawing.box(METAL1, strip_x - WIRE / 2, min(top - 0.3, offset + 0.3), strip_x + WIRE / 2, top + 0.53)
 
         # well or substrate tie under the channel
         tap_y = offset + plan["sd"][tap]
@@ -580,8 +586,13 @@ class Resistors:
 
 
 def conveyor_block(netlists, library):
-    conveyor = netlists["dvcccta"]
-    return Block("dvcccta", conveyor, CONVEYOR_ROWS, conveyor.ports, library)
+    conveyor = netlists["conveyor"]
+    return Block("conveyor", conveyor, CONVEYOR_ROWS, conveyor.ports, library)
+
+
+def drive_block(netlists, library):
+    drive = netlists["rectifier_drive"]
+    return Block("rectifier_drive", drive, DRIVE_ROWS, drive.ports, library)
 
 
 def park_block(netlists, library):
@@ -594,37 +605,57 @@ def park_block(netlists, library):
     return Block("park", core, PARK_ROWS, nets, library)
 
 
+def conveyor_nets(netlists, device):
+    """{conveyor port: core net} of one instance; the nets that a dvcccta keeps inside come back as None."""
+    if device.model == "conveyor":
+        return dict(zip(netlists["conveyor"].ports, device.nodes))
+    if device.model != "dvcccta":
+        raise SystemExit(f"layout: {device.name} is no conveyor")
+    wrapper = netlists["dvcccta"]
+    outer = dict(zip(wrapper.ports, device.nodes))
+    inner = [one for one in wrapper.devices.values() if one.model == "conveyor"]
+    if len(inner) != 1 or len(wrapper.devices) != 1:
+        raise SystemExit("layout: dvcccta must hold exactly one conveyor")
+    return {port: outer.get(net) for port, net in zip(netlists["conveyor"].ports, inner[0].nodes)}
+
+
 class Core:
-    """The conveyors and the park switches in a row above the buses, the capacitors and resistors below them."""
+    """The conveyors, the rectifier drive and the park switches in a row above the buses, the capacitors and
+    resistors below them."""
 
     def __init__(self, netlists, library):
         self.netlists, self.core = netlists, netlists["filter_core"]
-        self.conveyors = []
-        for name in CONVEYORS:
-            device = self.core.devices[name]
-            if device.model != "dvcccta":
-                raise SystemExit(f"layout: {name} is no dvcccta")
-            self.conveyors.append((name, dict(zip(netlists["dvcccta"].ports, device.nodes))))
+        self.conveyors = [(name, conveyor_nets(netlists, self.core.devices[name])) for name in CONVEYORS]
+        drives = [device for device in self.core.devices.values() if device.model == "rectifier_drive"]
+        if len(drives) != 1:
+            raise SystemExit("layout: the core needs exactly one rectifier_drive")
+        self.drive_nets = dict(zip(netlists["rectifier_drive"].ports, drives[0].nodes))
         self.conveyor = conveyor_block(netlists, library)
+        self.drive = drive_block(netlists, library)
         self.park = park_block(netlists, library)
         self.capacitors = Capacitors(self.core, library)
         self.resistors = Resistors(self.core, library)
 
     def request(self):
         self.conveyor.request()
+        self.drive.request()
         self.park.request()
 
     def draw(self):
         drawing = Drawing("filter_core")
-        conveyor, park = self.conveyor.draw(), self.park.draw()
+        conveyor, drive, park = self.conveyor.draw(), self.drive.draw(), self.park.draw()
         capacitors, resistors = self.capacitors.draw(), self.resistors.draw()
 
-        # cells above the buses
+        # cells above the buses, the rectifier drive beside d1
         drops, x = [], 0.0
-        for name, ports in self.conveyors:
+        for n, (name, ports) in enumerate(self.conveyors):
             drawing.place(conveyor, x, -self.conveyor.bottom)
-            drops += [(ports[port], METAL3, x + spot) for port, spot in self.conveyor.columns.items() if port in ports]
+            drops += [(ports[port], METAL3, x + spot) for port, spot in self.conveyor.columns.items() if ports.get(port)]
             x += self.conveyor.width + 4.0
+            if n == 0:
+                drawing.place(drive, x, -self.drive.bottom)
+                drops += [(self.drive_nets[port], METAL3, x + spot) for port, spot in self.drive.columns.items() if port in self.drive_nets]
+                x += self.drive.width + 4.0
         drawing.place(park, x + 1.5, -self.park.bottom)
         drops += [(port, METAL3, x + 1.5 + spot) for port, spot in self.park.columns.items() if port in self.park.ports]
         right = x + 1.5 + self.park.width
@@ -688,7 +719,7 @@ class Core:
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("output", type=Path)
-    parser.add_argument("--cell", choices=["filter_core", "dvcccta", "park"], default="filter_core")
+    parser.add_argument("--cell", choices=["filter_core", "conveyor", "rectifier_drive", "park"], default="filter_core")
     arguments = parser.parse_args()
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
 
@@ -701,7 +732,7 @@ def main():
     if arguments.cell == "filter_core":
         cell = core.draw()
     else:
-        cell = {"dvcccta": core.conveyor, "park": core.park}[arguments.cell].draw(labelled=True)
+        cell = {"conveyor": core.conveyor, "rectifier_drive": core.drive, "park": core.park}[arguments.cell].draw(labelled=True)
     gds = gdstk.Library("hoist_wake", unit=1e-6, precision=1e-9)
     gds.add(cell, *cell.dependencies(True))
     gds.write_gds(str(arguments.output))
