@@ -39,7 +39,8 @@ gds: $(CORE_GDS)
 	$(PYTHON) layout/rules.py $(CORE_GDS)
 
 layout: gds
-	signoff run signoff/filter_core.toml
+	signoff run signoff/filter_core.toml; status=$$?; \
+	$(PYTHON) layout/count.py build/signoff/filter_core/cells/filter_core/flat.spice && exit $$status
 
 layout-image: $(CORE_GDS)
 	$(PYTHON) layout/image.py $(CORE_GDS) doc/filter_core_layout.png

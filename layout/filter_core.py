@@ -29,18 +29,19 @@ BUS_PITCH = 0.8
 BUS_WIDTH = 0.3
 
 # rows by device group, from the bottom up
-# each stage's loads and cascodes sit next to its pair, so that the mirror nodes get short columns
+# each stage's loads and cascodes sit next to its pair, so that the mirror nodes get short columns, and the o stage
+# lies lowest, because d1 hands its o-stage mirror gates down to the rectifier drive
 CONVEYOR_GROUPS = {
     "bias sinks": [("nmos", "vss", [("centroid", "xm1 xm2"), ("units", "xm1c xm2c"), ("plain", "xm2b xm2p xm36 xm37 xm38")]),
                    ("nmos", "vss", [("centroid", "xm17 xm18"), ("units", "xm17c xm18c"), ("plain", "xm18b xm18p xm43 xm44")])],
-    "x loads": [("nmos", "vss", [("centroid", "xm7 xm8 xm9 xm12 xm14 xm16"), ("plain", "xm39 xm40")])],
-    "x cascodes": [("nmos", "vss", [("units", "xm53 xm54 xm55 xm56"), ("plain", "xm51 xm52 xm65")])],
-    "x pair": [("pmos", "xtail", [("abba", "xm5 xm6")])],
-    "x mirrors": [("pmos", "vdd", [("centroid", "xm10 xm11 xm13 xm15"), ("plain", "xm35 xm45 xm46 xm47 xm48 xm49")])],
     "o loads": [("nmos", "vss", [("centroid", "xm23 xm24 xm25 xm27 xm30 xm32 xm34"), ("plain", "xm41 xm42")])],
     "o cascodes": [("nmos", "vss", [("units", "xm60 xm61 xm62 xm63 xm64"), ("plain", "xm58 xm59 xm66")])],
     "o pair": [("pmos", "otail", [("abba", "xm21 xm22")])],
     "o mirrors": [("pmos", "vdd", [("centroid", "xm28 xm31 xm33"), ("units", "xm26 xm29")])],
+    "x loads": [("nmos", "vss", [("centroid", "xm7 xm8 xm9 xm12 xm14 xm16"), ("plain", "xm39 xm40")])],
+    "x cascodes": [("nmos", "vss", [("units", "xm53 xm54 xm55 xm56"), ("plain", "xm51 xm52 xm65")])],
+    "x pair": [("pmos", "xtail", [("abba", "xm5 xm6")])],
+    "x mirrors": [("pmos", "vdd", [("centroid", "xm10 xm11 xm13 xm15"), ("plain", "xm35 xm45 xm46 xm47 xm48 xm49")])],
     "x tail": [("pmos", "vdd", [("centroid", "xm3 xm4")]),
                ("pmos", "vdd", [("units", "xm3c xm4c"), ("plain", "xm50 xm3b xm3p xm3q xm4p")])],
     "o tail": [("pmos", "vdd", [("centroid", "xm19 xm20")]),
@@ -58,6 +59,20 @@ PARK_ROWS = [
 ]
 CLEARANCE = {METAL3: 0.5, METAL5: 2.5, TOPMETAL1: 4.0}
 CONVEYORS = ["xd1", "xd2", "xd3"]
+
+
+# mirror gates of the x and o stages: their wiring sets the poles that lower 1/Q, and coupling between the two
+# halves counts twice, because they swing in opposite directions
+MIRROR_NODES = {"xleft", "xright", "xup", "oleft", "oright", "odown", "oup"}
+
+
+def spaced(nets):
+    """Track slots in order, with one slot left free after a mirror node."""
+    slots, slot = [], 0
+    for net in nets:
+        slots.append(slot)
+        slot += 2 if net in MIRROR_NODES else 1
+    return slots
 
 
 def snap(value):
@@ -329,8 +344,9 @@ class Block:
         for net, pieces in tracks.items():
             for y, _, _ in pieces:
                 channels[net].add(y)
-        columns = sorted(net for net in tracks if len(channels[net]) > 1 and net not in self.ports) + list(self.ports)
-        column_x = {net: snap(right + n * COLUMN_PITCH + WIRE / 2) for n, net in enumerate(columns)}
+        inner = sorted(net for net in tracks if len(channels[net]) > 1 and net not in self.ports)
+        columns = [net for net in inner if net in MIRROR_NODES] + [net for net in inner if net not in MIRROR_NODES] + list(self.ports)
+        column_x = {net: snap(right + slot * COLUMN_PITCH + WIRE / 2) for net, slot in zip(columns, spaced(columns))}
         bottom = snap(min(y for pieces in tracks.values() for y, _, _ in pieces) - 1.5)
         for net, pieces in tracks.items():
             for y, x1, x2 in pieces:
@@ -372,8 +388,8 @@ class Block:
             if finger.device and finger.gate not in gate_nets:
                 gate_nets.append(finger.gate)
         sd_nets.append(tap)
-        sd_y = {net: -1.4 - n * PITCH for n, net in enumerate(sd_nets)}
-        gate_y = {net: height + 1.2 + n * PITCH for n, net in enumerate(gate_nets)}
+        sd_y = {net: -1.4 - slot * PITCH for net, slot in zip(sd_nets, spaced(sd_nets))}
+        gate_y = {net: height + 1.2 + slot * PITCH for net, slot in zip(gate_nets, spaced(gate_nets))}
         tap_y = sd_y[tap]
         left, right = placed[0][1], x - GROUP_GAP
         well = (left - 1.2, tap_y - 1.0, right + 1.2, height + 1.0)
@@ -630,6 +646,8 @@ class Core:
         if len(drives) != 1:
             raise SystemExit("layout: the core needs exactly one rectifier_drive")
         self.drive_nets = dict(zip(netlists["rectifier_drive"].ports, drives[0].nodes))
+        # d1's mirror gates run on buses between quiet ones
+        self.mirror_nets = [net for port, net in self.drive_nets.items() if port in MIRROR_NODES]
         self.conveyor = conveyor_block(netlists, library)
         self.drive = drive_block(netlists, library)
         self.park = park_block(netlists, library)
@@ -664,6 +682,8 @@ class Core:
         exits = {net for net, *_ in self.capacitors.exits + self.resistors.exits}
         nets = [net for net in dict.fromkeys([*self.core.ports, *(net for net, _, _ in drops)]) if net not in exits]
         nets += [net for net in dict.fromkeys([*self.core.ports, *(net for net, *_ in self.capacitors.exits + self.resistors.exits)]) if net in exits]
+        quiet = [net for net in nets if net not in self.mirror_nets]
+        nets = [net for pair in zip(self.mirror_nets, quiet) for net in pair] + [net for net in quiet if net not in quiet[:len(self.mirror_nets)]]
         bus = {net: -2.0 - n * BUS_PITCH for n, net in enumerate(nets)}
         floor = min(bus.values()) - 4.0
 
