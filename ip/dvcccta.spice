@@ -62,8 +62,8 @@ xm18b ocascode osink vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ about 0.5 ib2 for 
 xm19b ocascode ocascode vdd vdd sg13_hv_pmos w=0.3u l=30u ng=1 $ 0.4 v above the cascodes
 xm19 osource otailgate vdd vdd sg13_hv_pmos w=2.45u l=20u ng=1
 xm19c otailgate ocascode osource vdd sg13_hv_pmos w=2.45u l=2u ng=1
-xm20 ofeed otailgate vdd vdd sg13_hv_pmos w=3.6u l=20u ng=1 $ 3.6/2.45 raises gm1 to cover the loop excess phase
-xm20c otail ocascode ofeed vdd sg13_hv_pmos w=3.6u l=2u ng=1
+xm20 ofeed otailgate vdd vdd sg13_hv_pmos w=3.55u l=20u ng=1 $ 3.55/2.45 raises gm1 to cover the loop excess phase
+xm20c otail ocascode ofeed vdd sg13_hv_pmos w=3.55u l=2u ng=1
 xm18p ocopy pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
 xm19p ocascode pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
 xm19q osource pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
@@ -120,14 +120,14 @@ xm66 ocas pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
 
 .ends
 
-* o+ scaled by 23 for the rectifier, in d1 alone
+* o+ scaled by 24 for the rectifier, in d1 alone
 * the left half is taken from odown through a strong-inversion copy into a diode of the copy's own unit,
-* because 23 units on oleft would put a pole near 250 khz into the damping path.
+* because 24 units on oleft would put a pole near 250 khz into the damping path.
 .subckt rectifier_drive op oup odown ocas vdd vss pd
 xm73 sink odown vdd vdd sg13_hv_pmos w=0.85u l=8u ng=1 $ 1:1 with xm28
 xm74 sink sink vss vss sg13_hv_nmos w=1.95u l=3u ng=1 $ unit of the o+ copy
-xm75 op oup vdd vdd sg13_hv_pmos w=93.61u l=3u ng=23 $ 23 units of xm26 give 49 us to iop at 125 khz
-xm76 op_c sink vss vss sg13_hv_nmos w=44.85u l=3u ng=23 $ 23 units of xm74
+xm75 op oup vdd vdd sg13_hv_pmos w=97.68u l=3u ng=24 $ 24 units of xm26 give 49 us to iop at 125 khz
+xm76 op_c sink vss vss sg13_hv_nmos w=46.80u l=3u ng=24 $ 24 units of xm74
 xm77 op ocas op_c vss sg13_hv_nmos w=52u l=1u ng=4 $ cascode of xm76
 xm78 sink pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
 .ends
