@@ -4,7 +4,7 @@
 .include ../ip/rectifier.spice
 .include ../ip/slicer.spice
 
-* supplies, power-down release at 10 us, blank until 60 us, code 8
+* supplies, power-down release at 10 us and code 8, with blank ended by the slicer timer
 .param offset=0 ramp_start=160u ramp_stop=1160u ramp_low=70n ramp_high=220n
 vsup vdd 0 {vdd}
 vlogic vddd 0 {vddd}
@@ -12,8 +12,6 @@ vpd pd_source 0 pwl(0 {vdd} 10u {vdd} 10.1u 0)
 rpd pd_source pd 10k
 vpdb pdb_source 0 pwl(0 0 10u 0 10.1u {vdd})
 rpdb pdb_source pdb 10k
-vblank blank_source 0 pwl(0 {vdd} 60u {vdd} 60.1u 0)
-rblank blank_source blank 10k
 vtrim3 trim3 0 {vdd}
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
@@ -21,11 +19,12 @@ vtrim0 trim0 0 0
 
 xbias trim0 trim1 trim2 trim3 vdd 0 pd pdb ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 ibr ibs ith vcm bgood bias
 xrectifier iop env ibr vcm vdd 0 pd rectifier
-xslicer env ith ibs blank data vdd vddd 0 pd slicer
+xslicer env ith ibs pd blank data vdd vddd 0 pd slicer
 xw1 iop 0 cparasitic c=25f
 xw2 env 0 cparasitic c=15f
 xw3 ith 0 cparasitic c=15f
 xw4 data 0 cparasitic c=10f
+xw5 blank 0 cparasitic c=15f
 
 * conveyor loads of the unused bias outputs
 xload1 ib1_1 ib1_1 0 0 sg13_hv_nmos w=4u l=4u

@@ -21,7 +21,8 @@ xwire_vn vn vss cparasitic c=50f
 
 * start-up
 * a copy of the core current holds sense low against a leaker biased from the vcm divider. whenever the core
-* is off, sense rises and the injector pulls the pmos gates down, at dc as well as after a supply dip.
+* is off, sense rises and the injector pulls the pmos gates down, at dc as well as after a supply dip. the
+* injector is degenerated, so its current is limited to about 4 ua and fades as sense falls with the core current.
 xstart_sense sense vn vss vss sg13_hv_nmos w=2u l=10u ng=1 $ about 0.2 ua, twice the largest leak
 xstart_enable leak0 pd vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 xstart_leak1 leak1 high leak0 vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ six in series, 20 to 90 na over corners
@@ -30,8 +31,10 @@ xstart_leak3 leak3 high leak2 vdd sg13_hv_pmos w=0.3u l=10u ng=1
 xstart_leak4 leak4 high leak3 vdd sg13_hv_pmos w=0.3u l=10u ng=1
 xstart_leak5 leak5 high leak4 vdd sg13_hv_pmos w=0.3u l=10u ng=1
 xstart_leak6 sense high leak5 vdd sg13_hv_pmos w=0.3u l=10u ng=1
-xstart_inject vgc sense vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ a few ua while the core is off
-xwire_sense sense vss cparasitic c=10f
+xstart_switch vgc pdb inject vss sg13_hv_nmos w=0.5u l=0.5u ng=1 $ opens the injector in power-down, where sense is at vdd
+xstart_inject inject sense inject_source vss sg13_hv_nmos w=0.5u l=2u ng=1
+xstart_limit inject_source vss vss rppd w=0.5u l=960u b=0 $ 0.5 mohm
+xwire_sense sense vss cparasitic c=20f
 
 * pmos cascode bias
 xpc_copy vpc vn vss vss sg13_hv_nmos w=0.45u l=10u ng=1 $ about 60 na
@@ -189,7 +192,7 @@ xhigh_pullup below_high vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ no pull-up 
 xrun_p running sense vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xrun_n running sense vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-* bgood, a static and of the three, delayed by an rc on its rising edge
+* bgood, a static and of the three, delayed on its rising edge
 xnand_p1 window above_low vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xnand_p2 window below_high vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xnand_p3 window running vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
@@ -198,14 +201,20 @@ xnand_n2 series1 below_high series2 vss sg13_hv_nmos w=1u l=0.5u ng=1
 xnand_n3 series2 running vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xgood_p good window vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xgood_n good window vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
-* the delay capacitor is precharged to vdd and discharges through the resistor once good rises. the resistor
-* sits between the switch and vss, so it idles at vss; with both ends at vdd its model leaves its vmax.
-xdelay_precharge held good vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 $ held rises at once when a condition is lost
-xdelay_switch held good delay_bottom vss sg13_hv_nmos w=1u l=0.5u ng=1
-xdelay_resistor delay_bottom vss vss rppd w=0.5u l=4800u b=0 $ 2.5 mohm
-xdelay_cap held vss cap_cmim w=44.7u l=44.7u $ 3 pf, about 5 us to the inverter threshold
-xdelay_p delayed held vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xdelay_n delayed held vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* bgood delay
+* once good rises, a copy of the rail current ramps the capacitor from vss, and bgood follows when the ramp
+* passes the low tap. window resets the ramp at once when a condition is lost.
+xdelay_source ramp vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ 25 na
+xdelay_reset ramp window vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xdelay_cap ramp vss cap_cmim w=5u l=5u $ 38 ff, about 2 us to the low tap at 3.3 v
+xdelay_tail delay_tail vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ 25 na
+xdelay_ref delay_fold low delay_tail vdd sg13_hv_pmos w=2u l=1u ng=1 $ small gates, the tail slews them in well under a microsecond
+xdelay_in delay_out ramp delay_tail vdd sg13_hv_pmos w=2u l=1u ng=1
+xdelay_diode delay_fold delay_fold vss vss sg13_hv_nmos w=2u l=2u ng=1
+xdelay_load delay_out delay_fold vss vss sg13_hv_nmos w=2u l=2u ng=1
+xdelay_gain delayed delay_out vss vss sg13_hv_nmos w=1u l=2u ng=1
+xdelay_pullup delayed vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
 xshape_p shaped delayed vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xshape_n shaped delayed vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 xbgood_p bgood shaped vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
@@ -218,7 +227,7 @@ xpark_core_drain core_drain pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpark_vcn vcn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_vn vn pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_mirror mirror pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xpark_sense sense pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_sense sense pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 $ start-up armed, injector switched off
 xpark_vpc vpc pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 $ cascodes off, the nodes under them are held at vdd
 xpark_vcp vcp pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xpark_rail rail pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
@@ -237,11 +246,20 @@ xpark_above_low above_low pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_high_out high_out pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_high_fold high_fold pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_below_high below_high pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xpark_held held pdb vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xpark_delay_tail delay_tail pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ at vss, so the pair conducts no current into its parked drains
+xpark_delay_fold delay_fold pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_delay_out delay_out pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_delayed delayed pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * pmos stack nodes
-* every inner node of a pmos series stack but the leaker's is held at vdd in power-down. left floating, the nodes sit near
-* vss and snap to vdd a few us after release, which stops the receiver transients with 'timestep too small'.
+* every inner node of a pmos series stack is held at vdd in power-down. left floating, the nodes sit near vss and
+* snap to vdd after release, which stops the receiver transients with 'timestep too small'.
+xpark_stack_leak0 leak0 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_leak1 leak1 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_leak2 leak2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_leak3 leak3 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_leak4 leak4 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_leak5 leak5 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 xpark_stack_pc0 pc0 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 xpark_stack_pc1 pc1 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 xpark_stack_pc2 pc2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
@@ -287,6 +305,8 @@ xwire_series1 series1 vss cparasitic c=5f
 xwire_series2 series2 vss cparasitic c=5f
 xwire_good good vss cparasitic c=5f
 xwire_delayed delayed vss cparasitic c=5f
+xwire_delay_out delay_out vss cparasitic c=5f
+xwire_ramp ramp vss cparasitic c=5f
 xwire_shaped shaped vss cparasitic c=5f
 xwire_bgood bgood vss cparasitic c=5f
 xwire_low_out low_out vss cparasitic c=5f

@@ -1,7 +1,8 @@
 .subckt receiver inp inn pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 data vdd vddd vss
 
 * release sequence and level shifters
-xpdnet pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 bgood vdd vddd vss pd pdb trim0 trim1 trim2 trim3 run blank pdnet
+* pd and pdb release every block, and hold starts the blank timer once run rises
+xpdnet pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 bgood vdd vddd vss pd pdb trim0 trim1 trim2 trim3 run hold pdnet
 
 * bias, trim and vcm
 xbias trim0 trim1 trim2 trim3 vdd vss pd pdb ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 ibr ibs ith vcm bgood bias
@@ -11,7 +12,7 @@ xfilter inp inn vcm bp vcm vcm iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd vss p
 
 * rectifier and slicer
 xrectifier iop env ibr vcm vdd vss pd rectifier
-xslicer env ith ibs blank data vdd vddd vss pd slicer
+xslicer env ith ibs hold blank data vdd vddd vss pd slicer
 
 * wire loads between blocks
 xw1 vcm vss cparasitic c=60f
@@ -23,4 +24,5 @@ xw6 bp vss cparasitic c=20f
 xw7 run vss cparasitic c=15f
 xw8 blank vss cparasitic c=15f
 xw9 pd vss cparasitic c=40f
+xw10 hold vss cparasitic c=40f
 .ends receiver

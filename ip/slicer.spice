@@ -1,13 +1,13 @@
 * widths of the devices in design/targets.toml are written by design/size.py
-.subckt slicer env ith ibs blank data vdd vddd vss pd
+.subckt slicer env ith ibs hold blank data vdd vddd vss pd
 
 * envelope
-xrenv env vss vss rppd w=0.5u l=4966u b=0 ; 2.59 MOhm, centres the coil-referred threshold at 4.2 mV
+xrenv env vss vss rppd w=0.5u l=4966u b=0 ; 2.59 MOhm
 xcenv env vss cap_cmim w=51u l=51u ; 3.9 pF gives 10 us with the envelope resistor
 
 * threshold reference
-xrref ith hys vss rppd w=0.5u l=2769u b=0 ; 1.44 MOhm, ith drops 0.24 V over both parts
-xrhys hys vss vss rppd w=0.5u l=307.7u b=0 ; tenth of the reference, shorted when tripped
+xrref ith hys vss rppd w=0.5u l=3323u b=0 ; 1.73 MOhm, centres the coil-referred threshold at 4.7 mV
+xrhys hys vss vss rppd w=0.5u l=369.2u b=0 ; tenth of the reference, shorted when tripped
 xmhys hys trip vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * bias from ibs
@@ -23,6 +23,22 @@ xm2 o1 ith tail vdd sg13_hv_pmos w=8.00u l=4u ng=2
 xm3 a a vss vss sg13_hv_nmos w=1.2u l=20u ng=1 ; strong inversion, adds 0.4 of its offset at the input
 xm4 o1 a vss vss sg13_hv_nmos w=1.2u l=20u ng=1
 xm5 o2 o1 vss vss sg13_hv_nmos w=1.2u l=10u ng=1 ; twice the load's w/l at twice its current, a quarter of its gate area on o1
+
+* blank timer
+* hold resets the ramp until run. a copy of ibs then ramps xcramp from vss, and blank ends when the ramp passes
+* the threshold reference, so blank scales with the rc of the reference and with the inverse of the bias current
+xmp3 ramp bp vdd vdd sg13_hv_pmos w=1u l=20u ng=1 ; 50 nA
+xcramp ramp vss cap_cmim w=47.5u l=47.5u ; 3.38 pF, 38 us at slow
+xmb11 ramp hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmp4 btail bp vdd vdd sg13_hv_pmos w=1u l=20u ng=1 ; 50 nA tail
+xmb6 bfold ith btail vdd sg13_hv_pmos w=2u l=2u ng=1
+xmb7 bout ramp btail vdd sg13_hv_pmos w=2u l=2u ng=1
+xmb8 bfold bfold vss vss sg13_hv_nmos w=2u l=4u ng=1
+xmb9 bout bfold vss vss sg13_hv_nmos w=2u l=4u ng=1
+xmb10 elapsed bout vss vss sg13_hv_nmos w=1u l=2u ng=1
+xmp5 elapsed bp vdd vdd sg13_hv_pmos w=1u l=40u ng=1 ; 25 nA pull-up
+xpbl blank elapsed vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xnbl blank elapsed vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * hold and output logic
 xpi pdb pd vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
@@ -48,6 +64,10 @@ xsw4 bp pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xsw6 o1 pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsw7 a pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsw8 o2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xsw10 btail pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; at vss, so the pair conducts no current into its parked drains
+xsw11 bfold pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsw12 bout pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsw13 elapsed pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * wire loads
 xwire_a a vss cparasitic c=5f
@@ -59,5 +79,8 @@ xwire_n1 n1 vss cparasitic c=5f
 xwire_n2 n2 vss cparasitic c=5f
 xwire_hys hys vss cparasitic c=5f
 xwire_data data vss cparasitic c=5f
+xwire_bout bout vss cparasitic c=5f
+xwire_elapsed elapsed vss cparasitic c=5f
+xwire_blank blank vss cparasitic c=5f
 
 .ends slicer
