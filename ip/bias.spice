@@ -192,7 +192,7 @@ xhigh_pullup below_high vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 $ no pull-up 
 xrun_p running sense vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xrun_n running sense vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-* bgood, a static and of the three, delayed on its rising edge
+* bgood, a static and of the three, delayed on its rising edge and gated again by good
 xnand_p1 window above_low vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xnand_p2 window below_high vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
 xnand_p3 window running vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
@@ -215,8 +215,10 @@ xdelay_diode delay_fold delay_fold vss vss sg13_hv_nmos w=2u l=2u ng=1
 xdelay_load delay_out delay_fold vss vss sg13_hv_nmos w=2u l=2u ng=1
 xdelay_gain delayed delay_out vss vss sg13_hv_nmos w=1u l=2u ng=1
 xdelay_pullup delayed vcp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1
-xshape_p shaped delayed vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
-xshape_n shaped delayed vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+xshape_p1 shaped delayed vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xshape_p2 shaped good vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1
+xshape_n1 shaped delayed shape_series vss sg13_hv_nmos w=1u l=0.5u ng=1
+xshape_n2 shape_series good vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xbgood_p bgood shaped vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
 xbgood_n bgood shaped vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
@@ -250,6 +252,7 @@ xpark_delay_tail delay_tail pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1 $ at vss, s
 xpark_delay_fold delay_fold pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_delay_out delay_out pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_delayed delayed pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+xpark_shape_series shape_series pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * pmos stack nodes
 * every inner node of a pmos series stack is held at vdd in power-down. left floating, the nodes sit near vss and
