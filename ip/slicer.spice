@@ -28,7 +28,7 @@ xm5 o2 o1 vss vss sg13_hv_nmos w=1.2u l=10u ng=1 ; twice the load's w/l at twice
 * hold resets the ramp until run. a copy of ibs then ramps xcramp from vss, and blank ends when the ramp passes
 * the threshold reference, so blank scales with the rc of the reference and with the inverse of the bias current
 xmp3 ramp bp vdd vdd sg13_hv_pmos w=1u l=20u ng=1 ; 50 nA
-xcramp ramp vss cap_cmim w=47.5u l=47.5u ; 3.38 pF, 38 us at slow
+xcramp ramp vss cap_cmim w=47.5u l=47.5u ; 3.38 pF, about 37 us after run at slow
 xmb11 ramp hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmp4 btail bp vdd vdd sg13_hv_pmos w=1u l=20u ng=1 ; 50 nA tail
 xmb6 bfold ith btail vdd sg13_hv_pmos w=2u l=2u ng=1
