@@ -30,7 +30,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 crossings:
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) runs/crossings.py
 
 $(CORE_GDS): layout/filter_core.py ip/dvcccta.spice ip/filter_core.spice
 	$(PYTHON) layout/filter_core.py $@
@@ -45,7 +45,7 @@ layout-image: $(CORE_GDS)
 	$(PYTHON) layout/image.py $(CORE_GDS) doc/filter_core_layout.png
 
 review:
-	$(PYTHON) benches/review.py
+	$(PYTHON) runs/review.py
 
 model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2

@@ -1,4 +1,4 @@
-* hoist-wake pattern: 10110010, eight bits of carrier and eight of silence at 8 kbit/s from 10 mV peak at the coil
+* hoist-wake pattern: the word 10110010 at 8 kbit/s from 10 mV peak at the coil
 .include ../ip/dvcccta.spice
 .include ../ip/filter_core.spice
 .include ../ip/bias.spice
@@ -12,9 +12,8 @@
 .param release_run=10u
 .include receiver_drive.inc
 
-* release at 10 us, then 10110010 11111111 00000000 from 150 us, 125 us a bit, 1 us edges
-vmod modulation 0 pwl(0 0 150u 0 151u 1 275u 1 276u 0 400u 0 401u 1 650u 1 651u 0 900u 0 901u 1 1025u 1 1026u 0
-+ 1150u 0 1151u 1 2150u 1 2151u 0)
+* release at 10 us, then 10110010 from 150 us, 125 us a bit, 1 us edges
+vmod modulation 0 pwl(0 0 150u 0 151u 1 275u 1 276u 0 400u 0 401u 1 650u 1 651u 0 900u 0 901u 1 1025u 1 1026u 0)
 
 .include trim_search.inc
 
@@ -22,15 +21,12 @@ vmod modulation 0 pwl(0 0 150u 0 151u 1 275u 1 276u 0 400u 0 401u 1 650u 1 651u 
 let bit_errors = 8
 let width_error_pct = 100
 if trim_ok = 1
-  save v(inp) v(inn)
-  ac lin 3 124k 126k
-  let coil_gain = mag(v(inp) - v(inn))
-  let emf_peak = 10m / coil_gain[1]
+  let emf_peak = 10m / trim_coil_gain
   alterparam emf = $&emf_peak
   reset
   save v(data) v(inp) v(inn)
-  * the decoder accepts a latency up to one bit, so the run covers the last bit's centre 125 us late
-  tran 0.1u 3.3m 0 0.1u
+  * the run ends one bit after the word, which leaves the decoder its latency of up to one bit
+  tran 0.1u 1.275m 0 0.1u
   let coil = v(inp) - v(inn)
   meas tran coil_peak max coil from=550u to=650u
   let coil_peak_mv = coil_peak * 1k

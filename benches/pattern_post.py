@@ -9,10 +9,10 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import pulses, waveform  # noqa: E402
 
-PATTERN = "10110010" "11111111" "00000000"
+PATTERN = "10110010"
 START = 150e-6
 BIT = 125e-6
-END = 3.19e-3
+END = 1.27e-3
 
 
 def main():

@@ -4,16 +4,26 @@ import argparse
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import header
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "hoist_wake.toml"
 CELLS = ["filter_core", "dvcccta", "vcmbuf", "rectifier", "slicer", "levelshift"]
 DECKS = {"pattern": "pattern_post.py", "threshold": "threshold_post.py", "wake": "wake_post.py",
-         "supply": None, "threshold_path": None, "bursts": "bursts_post.py", "startup": None, "gmr": None,
-         "receiver_op": None}
+         "supply": None, "startup": None, "gmr": None}
 COMMANDS = {"bandpass": "bandpass.py", "stability": "stability.py"}
+
+
+def options(config=CONFIG):
+    """The .options card of sign-off's [spice] options, so that a hand run solves as sign-off does."""
+    with open(config, "rb") as file:
+        setting = tomllib.load(file).get("spice", {}).get("options", "")
+    if not isinstance(setting, str) or not setting.strip():
+        raise SystemExit(f"{config.name} gives no [spice] options")
+    return f".options {setting.strip()}\n"
 
 
 def main():
@@ -36,7 +46,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header.header(arguments.corner, arguments.temp, arguments.vdd, arguments.seed,
                                                                 process=arguments.process, res=arguments.res, cap=arguments.cap)
-                                         + ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6 itl4=100 gmin=1e-13 rshunt=1e12\n")
+                                         + options())
     (folder / ".spiceinit").write_text(header.spiceinit())
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(conditions["vdd"]),
                                 "SIGNOFF_VDDD": str(conditions["vddd"]), "SIGNOFF_TEMP": str(conditions["temp"]),

@@ -29,10 +29,7 @@ bcarrier_data carrier_data 0 v = v(data) * (time > {carrier_on})
 
 .control
 if trim_ok = 1
-  save v(inp) v(inn)
-  ac lin 3 124k 126k
-  let coil_gain = mag(v(inp) - v(inn))
-  let emf_unit = 1m / coil_gain[1]
+  let emf_unit = 1m / trim_coil_gain
   alterparam emf = $&emf_unit
   reset
   save v(data) v(xrx.blank) v(inp) v(inn) v(carrier_data)

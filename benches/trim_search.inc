@@ -2,6 +2,7 @@
 * f0 is the geometric mean of the -3 dB points. Code 8 is measured first; f0 follows the trim current
 * (16 + code)/23, which predicts the next code. The search then steps from the best code toward 125 kHz until
 * the neighbour on that side has been measured, so the code closest to 125 kHz is found with two to four sweeps.
+* Each sweep also gives the coil gain v(inp, inn) at 125 kHz, which the benches use to set the carrier.
 .control
 * a sweep whose newton iteration fails falls back to ngspice's transient operating point. 80 us let bgood,
 * blank, vcm and the servos settle, where the default of 10 us leaves vcm low. The supplies ramp over the
@@ -11,22 +12,31 @@ optran 1 1 1 20n 80u 10u
 setplot const
 let trim_f0 = vector(16) * 0
 let trim_quality = vector(16) * 0
+let trim_gain = vector(16) * 0
 let trim_next = 8
 let trim_ok = 1
 let trim_sweeps = 0
 let trim_centre = 0
 let trim_width = 1
+let trim_carrier_gain = 0
 while trim_next >= 0
   alterparam search = 1
   alterparam code = $&trim_next
   reset
   option temp = 27
   save v($trim_bp) v($trim_vcm) v(inp) v(inn)
-  ac dec 200 40k 400k
+  * every .ac solves its operating point from the start (gmin stepping), so the coil gain comes from this sweep.
+  * These limits put point 99 of the 201 at 125 kHz within 1e-6.
+  ac dec 200 39981.6 399908.4
   set trim_plot = $curplot
   let trim_h = mag((v($trim_bp) - v($trim_vcm)) / (v(inp) - v(inn)))
+  let trim_coil = mag(v(inp) - v(inn))
   let trim_fr = real(frequency)
   let trim_n = length(trim_h)
+  let const.trim_carrier_gain = 0
+  if abs(trim_fr[99] - 125k) < 1
+    let const.trim_carrier_gain = trim_coil[99]
+  end
   let trim_top = 0
   let trim_at = 0
   let trim_k = 0
@@ -68,12 +78,13 @@ while trim_next >= 0
   destroy $trim_plot
 
   let trim_sweeps = trim_sweeps + 1
-  if trim_centre = 0
+  if trim_centre = 0 or trim_carrier_gain = 0
     let trim_ok = 0
     break
   end
   let trim_f0[trim_next] = trim_centre
   let trim_quality[trim_next] = trim_centre / trim_width
+  let trim_gain[trim_next] = trim_carrier_gain
 
   let trim_best = -1
   let trim_k = 0
@@ -114,15 +125,18 @@ end
 let trim_code = -1
 let trim_f0_khz = 0
 let trim_q = 0
+let trim_coil_gain = 0
 if trim_ok = 1
   let trim_code = trim_best
   let trim_f0_khz = trim_f0[trim_best] / 1k
   let trim_q = trim_quality[trim_best]
+  let trim_coil_gain = trim_gain[trim_best]
 end
 echo trim_code = $&trim_code
 echo trim_f0_khz = $&trim_f0_khz
 echo trim_q = $&trim_q
 echo trim_sweeps = $&trim_sweeps
+echo trim_coil_gain = $&trim_coil_gain
 alterparam search = 0
 alterparam code = $&trim_code
 reset

@@ -19,10 +19,7 @@ vmod modulation 0 dc 1
 
 .control
 if trim_ok = 1
-  save v(inp) v(inn)
-  ac lin 3 124k 126k
-  let coil_gain = mag(v(inp) - v(inn))
-  let emf_peak = 10m / coil_gain[1]
+  let emf_peak = 10m / trim_coil_gain
   alterparam emf = $&emf_peak
   reset
   save v(data) v(xrx.run) v(xrx.blank)

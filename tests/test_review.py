@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "runs"))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "benches"))
 import review  # noqa: E402
 import review_amplitude  # noqa: E402
 import review_offset  # noqa: E402

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Runs the design review's recorded runs through signoff sim and writes their figures and verdicts to runs/review.md."""
+import argparse
 import re
 import subprocess
 import sys
@@ -9,9 +10,34 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "runs/review.toml"
 # runs side by side, one core each
-WORKERS = 4
-# the threshold bench's lowest sample at tt (signoff sim of this version: sample 2, 3.16 mV at the coil)
-LOWEST = 2
+WORKERS = 2
+# the threshold bench's lowest sample at each corner, from its last run (sign-off run of bc8fb50); seeds run from 1,
+# so the samples up to it hold that part
+LOWEST = {"tt": 20, "slow": 3, "fast": 11}
+
+
+def pattern_rows():
+    rows = []
+    for corner, sample in LOWEST.items():
+        options = ["--samples", str(sample)]
+        rows.append(("R5", "pattern", corner, options, f"bit errors, samples 1 to {sample} and nominal", "bit_errors",
+                     lambda v: v == 0))
+        rows.append(("R5", "pattern", corner, options, f"worst pulse-width error, samples 1 to {sample} and nominal",
+                     "width_error_pct", lambda v: v <= 30))
+    return rows
+
+
+def burst_rows():
+    rows = []
+    for corner in ("slow", "fast"):
+        rows.append(("F4", "bursts", corner, [], "bit errors, the word, eight bits of carrier and eight of silence",
+                     "bit_errors", lambda v: v == 0))
+        rows.append(("F4", "bursts", corner, [], "worst pulse-width error of the word and the burst", "width_error_pct",
+                     lambda v: v <= 40))
+        rows.append(("F4", "bursts", corner, [], "fall of data after the eight-bit burst (one bit is 125 us)",
+                     "fall_delay_us", lambda v: v <= 125))
+    return rows
+
 
 # id, bench, corner, extra options, what it shows, figure, test
 RUNS = [
@@ -19,20 +45,10 @@ RUNS = [
     ("R2", "review_vcm", "tt", [], "gain from VDD ripple to BP at 125 kHz", "ripple_to_bp", lambda v: v < 0.1),
     ("R3", "review_offset", "tt", ["--schematic"], "data edges after blank, 6 mV on a D2 input, both signs",
      "edges_after_blank", lambda v: v == 0),
-    # seeds run from 1, so the samples up to LOWEST hold the threshold bench's lowest sample at tt
-    ("R5", "pattern", "tt", ["--samples", str(LOWEST)], f"bit errors, samples 1 to {LOWEST} and nominal", "bit_errors",
-     lambda v: v == 0),
-    ("R5", "pattern", "tt", ["--samples", str(LOWEST)], f"worst pulse-width error, samples 1 to {LOWEST} and nominal",
-     "width_error_pct", lambda v: v <= 40),
-    ("F4", "bursts", "tt", [], "bit errors, bursts of one to eight bits of carrier and of silence", "bit_errors",
-     lambda v: v == 0),
-    ("F4", "bursts", "tt", [], "latest fall of data after the carrier stops (one bit is 125 us)", "fall_delay_us",
-     lambda v: v <= 125),
-    ("F4", "bursts", "slow", [], "bit errors, bursts at slow", "bit_errors", lambda v: v == 0),
-    ("F4", "bursts", "slow", [], "latest fall of data after the carrier stops at slow", "fall_delay_us",
-     lambda v: v <= 125),
+    *pattern_rows(),
     ("R7", "review_amplitude", "slow", [], "largest f0 shift from 1 to 20 mV of carrier", "f0_shift_max_pct",
      lambda v: abs(v) <= 3),
+    *burst_rows(),
 ]
 
 
@@ -47,7 +63,7 @@ def figures(folder):
 def simulate(key):
     bench, corner, options = key
     out = ROOT / "build" / "review" / f"{bench}_{corner}"
-    cores = str(int(options[options.index("--samples") + 1]) + 1) if "--samples" in options else "1"
+    cores = "2" if "--samples" in options else "1"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", cores, *options]
     print(" ".join(command), flush=True)
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -56,12 +72,20 @@ def simulate(key):
 
 
 def main():
-    keys = list(dict.fromkeys((bench, corner, tuple(options)) for _, bench, corner, options, *_ in RUNS))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--only", nargs="+", metavar="ID", help="run these ids alone; the record is left as it is")
+    parser.add_argument("--corner", help="with --only, this corner alone")
+    arguments = parser.parse_args()
+    selected = [run for run in RUNS if not arguments.only or
+                (run[0] in arguments.only and (not arguments.corner or run[2] == arguments.corner))]
+    if not selected:
+        raise SystemExit("no review run matches")
+    keys = list(dict.fromkeys((bench, corner, tuple(options)) for _, bench, corner, options, *_ in selected))
     (ROOT / "build" / "review").mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         done = dict(zip(keys, pool.map(simulate, keys)))
     rows = []
-    for ident, bench, corner, options, what, figure, test in RUNS:
+    for ident, bench, corner, options, what, figure, test in selected:
         code, values = done[(bench, corner, tuple(options))]
         measured = values.get(figure, [])
         if code or not measured:
@@ -72,11 +96,12 @@ def main():
         rows.append((ident, bench, corner, " ".join(options), what, f"{figure} = {worst:g} (of {len(measured)})", verdict))
 
     lines = ["Design review runs", "==================", "",
-             f"Made by ``python3 benches/review.py``, which runs ``signoff sim {CONFIG}`` for each row. ",
+             f"Made by ``make review`` (runs/review.py), which runs ``signoff sim {CONFIG}`` for each row. ",
              "The --schematic runs simulate the filter core as schematic, the others as signoff gives it.", "",
              "| Id | Bench | Corner | Options | Run | Figure (worst) | Result |", "|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]
-    (ROOT / "runs" / "review.md").write_text("\n".join(lines) + "\n")
+    if not arguments.only:
+        (ROOT / "runs" / "review.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     sys.exit(1 if any(row[-1] != "pass" for row in rows) else 0)
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import bandpass  # noqa: E402
 from bandpass import ROOT, biquad  # noqa: E402
 

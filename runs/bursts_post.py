@@ -10,11 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import pulses, waveform  # noqa: E402
 from measure.biquad import MeasureError  # noqa: E402
 
-PATTERN = "111111110100000000111111100110000000111111000111000000111110000111100000"
+PATTERN = "10110010" "11111111" "00000000"
 START = 150e-6
 BIT = 125e-6
-# the transient ends at 9.2 ms, which leaves the last bit's centre room for a latency up to 112 us
-END = 9.19e-3
+# the transient ends at 3.3 ms, which leaves the last bit's centre room for a latency up to 112 us
+END = 3.29e-3
 
 
 def main():

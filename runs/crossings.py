@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Runs each block's shortest bench once at the crossings of the specification's ranges and records the results."""
+import argparse
 import re
 import subprocess
 import sys
@@ -34,8 +35,14 @@ def run(crossing, bench):
 
 
 def main():
-    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES]
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=sorted(corner for corner, *_ in CROSSINGS.values()),
+                        help="this crossing alone; the record is left as it is")
+    parser.add_argument("--bench", choices=sorted(BENCHES), help="this bench alone; the record is left as it is")
+    arguments = parser.parse_args()
+    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES
+            if arguments.corner in (None, CROSSINGS[crossing][0]) and arguments.bench in (None, bench)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
     lines = ["| crossing | bench | block | result | rows |", "|---|---|---|---|---|"]
     failures = 0
@@ -50,10 +57,13 @@ def main():
         shown = "; ".join(f"{name} {status}: {value}" for name, status, value in rows)
         lines.append(f"| {crossing} | {bench} | {BENCHES[bench]} | {result} | {shown.replace('|', '/')} |")
     netlists = sorted({netlist for *_, netlist, _ in results if netlist})
+    if arguments.corner or arguments.bench:
+        print("\n".join(lines))
+        sys.exit(1 if failures else 0)
     RECORD.parent.mkdir(exist_ok=True)
     corners = "\n".join(f"| {name} | {corner} | {process} | {passive} | {temp} | {vdd} |"
                         for name, (corner, process, passive, temp, vdd) in CROSSINGS.items())
-    RECORD.write_text("# Crossings\n\nWritten by `make crossings` (benches/crossings.py), which runs "
+    RECORD.write_text("# Crossings\n\nWritten by `make crossings` (runs/crossings.py), which runs "
                       "`signoff sim runs/crossings.toml BENCH --corner CORNER --samples 0` for each pair, in the nominal "
                       "sample. signoff gave: " + "; ".join(netlists or ["no netlist note"]) + ". Rows with their own supplies "
                       "(the bandpass rows at 2.7 V and 3.6 V) run at those supplies.\n\n"

@@ -1,0 +1,61 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# a parallel LC band-pass whose f0 follows the code as 110 kHz ((16 + code)/24)^0.75, at Q 5, driven so that the coil
+# gain v(inp, inn) is {gain}; code 12 gives 123.47 kHz and code 13 126.74 kHz, so 12 is the closest to 125 kHz
+DECK = """* trim search on a known band-pass
+.param search=1 code=8 gain={gain} centre={centre}
+.param f0={{centre*((16+code)/24)**0.75}}
+.param cval={{1/((2*pi*f0)**2*1m)}} rval={{5*2*pi*f0*1m}}
+vin inp 0 dc 0 ac {{gain}}
+rinn inn 0 1
+vcm vcm 0 0
+rs inp bp {{rval}}
+l1 bp 0 1m
+c1 bp 0 {{cval}}
+.control
+set trim_bp = "bp"
+set trim_vcm = "vcm"
+.endc
+.include "{search}"
+.end
+"""
+
+
+def search(tmp_path, gain=2.5, centre=110e3):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "search.sp"
+    deck.write_text(DECK.format(gain=gain, centre=centre, search=ROOT / "benches" / "trim_search.inc"))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = dict(re.findall(r"(?m)^(trim_\w+) = (\S+)\s*$", done.stdout))
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_search_finds_the_closest_code_and_its_coil_gain(tmp_path):
+    found = search(tmp_path)
+    assert found["trim_code"] == 12
+    assert found["trim_f0_khz"] == pytest.approx(110 * (28 / 24) ** 0.75, rel=2e-3)
+    assert found["trim_q"] == pytest.approx(5.0, rel=0.02)
+    assert found["trim_coil_gain"] == pytest.approx(2.5, rel=1e-6)
+    assert 2 <= found["trim_sweeps"] <= 4
+
+
+def test_search_from_above_steps_down(tmp_path):
+    found = search(tmp_path, gain=0.4, centre=150e3)
+    # 150 kHz ((16 + code)/24)^0.75 is nearest 125 kHz at code 3 (125.9 kHz) rather than 2 (120.9 kHz)
+    assert found["trim_code"] == 3
+    assert found["trim_coil_gain"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_search_without_a_band_fails(tmp_path):
+    found = search(tmp_path, centre=20e3)
+    assert found["trim_code"] == -1
+    assert found["trim_f0_khz"] == 0
+    assert found["trim_coil_gain"] == 0
