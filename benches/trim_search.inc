@@ -1,7 +1,8 @@
 * trim search at 27 C and 3.3 V by .ac of the band-pass response v(bp, vcm)/v(inp, inn)
 * f0 is the geometric mean of the -3 dB points. Code 8 is measured first; f0 follows the trim current
-* (16 + code)/23, which predicts the next code. The search then steps from the best code toward 125 kHz until
-* the neighbour on that side has been measured, so the code closest to 125 kHz is found with two to four sweeps.
+* (16 + code)/23 to the power 0.75 (codes 0 and 15 span 1.64 in f0 against 1.94 in current), which predicts the
+* next code. The search then steps from the best code toward 125 kHz until the neighbour on that side has been
+* measured, so the code closest to 125 kHz is found with two to four sweeps.
 * Each sweep also gives the coil gain v(inp, inn) at 125 kHz, which the benches use to set the carrier.
 .control
 * a sweep whose newton iteration fails falls back to ngspice's transient operating point. 80 us let bgood,
@@ -25,8 +26,8 @@ while trim_next >= 0
   reset
   option temp = 27
   save v($trim_bp) v($trim_vcm) v(inp) v(inn)
-  * every .ac solves its operating point from the start (gmin stepping), so the coil gain comes from this sweep.
-  * These limits put point 99 of the 201 at 125 kHz within 1e-6.
+  * the coil gain is read at point 99, which these limits put at 125 kHz within 1e-6. A separate .ac would
+  * solve another operating point from the start, as every .ac, op and tran does, at about 20 s each.
   ac dec 200 39981.6 399908.4
   set trim_plot = $curplot
   let trim_h = mag((v($trim_bp) - v($trim_vcm)) / (v(inp) - v(inn)))
@@ -100,7 +101,7 @@ while trim_next >= 0
     let trim_k = trim_k + 1
   end
   if trim_sweeps = 1
-    let trim_next = floor((16 + 8) * 125k / trim_f0[8] - 16 + 0.5)
+    let trim_next = floor((16 + 8) * exp(ln(125k / trim_f0[8]) * 4 / 3) - 16 + 0.5)
     if trim_next < 0
       let trim_next = 0
     end

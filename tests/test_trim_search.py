@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = """* trim search on a known band-pass
 .param search=1 code=8 gain={gain} centre={centre}
 .param f0={{centre*((16+code)/24)**0.75}}
-.param cval={{1/((2*pi*f0)**2*1m)}} rval={{5*2*pi*f0*1m}}
+.param twopi=6.283185307179586
+.param cval={{1/((twopi*f0)**2*1m)}} rval={{5*twopi*f0*1m}}
 vin inp 0 dc 0 ac {{gain}}
 rinn inn 0 1
 vcm vcm 0 0
@@ -44,7 +45,8 @@ def test_search_finds_the_closest_code_and_its_coil_gain(tmp_path):
     assert found["trim_f0_khz"] == pytest.approx(110 * (28 / 24) ** 0.75, rel=2e-3)
     assert found["trim_q"] == pytest.approx(5.0, rel=0.02)
     assert found["trim_coil_gain"] == pytest.approx(2.5, rel=1e-6)
-    assert 2 <= found["trim_sweeps"] <= 4
+    # code 8 predicts 12, and 12 is confirmed by 13
+    assert found["trim_sweeps"] == 3
 
 
 def test_search_from_above_steps_down(tmp_path):
