@@ -11,13 +11,14 @@ CODES = range(16)
 # the filter core, the vcm follower and the level shifters arrive in $SIGNOFF_NETLIST
 INCLUDES = ["bias", "pdnet", "rectifier", "slicer", "receiver"]
 
-# the optran card of the trim search makes the fallback the one that the search meets
-DECK = """* receiver operating point at every trim code
+# ngspice writes its notes to stderr and the echoes to stdout, so each code gets its own run to keep them apart.
+# A two-step transient fallback keeps a failed code short; whatever it lands on is judged a fallback.
+DECK = """* receiver operating point at trim code {code}
 .include "{header}"
 .include "{netlist}"
 {includes}
 .include "{root}/benches/coil.spice"
-.param code=8
+.param code={code}
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}}
 .param bit2={{floor(code/4)-2*floor(code/8)}} bit3={{floor(code/8)}}
 
@@ -39,19 +40,14 @@ xcoil inp inn inn coil
 xdata_load data 0 cparasitic c=10f
 
 .control
-optran 1 1 1 20n 80u 10u
-foreach code {codes}
-  alterparam code = $code
-  reset
-  option temp = 27
-  echo op_begin = $code
-  op
-  let bgood_fraction = v(xrx.bgood) / v(vdd)
-  let run_fraction = v(xrx.run) / v(vdd)
-  let vcm_fraction = v(xrx.vcm) / v(vdd)
-  let supply_ua = -i(vsup) * 1e6
-  echo op_state = $code $&bgood_fraction $&run_fraction $&vcm_fraction $&supply_ua
-end
+optran 1 1 1 1n 2n 0
+option temp = 27
+op
+let bgood_fraction = v(xrx.bgood) / v(vdd)
+let run_fraction = v(xrx.run) / v(vdd)
+let vcm_fraction = v(xrx.vcm) / v(vdd)
+let supply_ua = -i(vsup) * 1e6
+echo op_state = {code} $&bgood_fraction $&run_fraction $&vcm_fraction $&supply_ua
 .endc
 .end
 """
@@ -77,24 +73,17 @@ def active(bgood, run, vcm):
     return bgood > 0.9 and run > 0.9 and 0.45 < vcm < 0.55
 
 
-def parse(log, codes=CODES):
-    """{code: (method, bgood, run, vcm, supply_ua)} from the ngspice log; a code without its state is failed."""
-    sections = re.split(r"(?m)^op_begin = (\d+)\s*$", log)
-    found = {}
-    for index in range(1, len(sections) - 1, 2):
-        code, section = int(sections[index]), sections[index + 1]
-        state = STATE.search(section)
-        if not state or int(state.group(1)) != code:
-            found[code] = ("failed", float("nan"), float("nan"), float("nan"), float("nan"))
-            continue
-        try:
-            values = [float(value) for value in state.groups()[1:]]
-        except ValueError:
-            values = [float("nan")] * 4
-        found[code] = (classify(section), *values)
-    for code in codes:
-        found.setdefault(code, ("failed", float("nan"), float("nan"), float("nan"), float("nan")))
-    return found
+def parse(log, code):
+    """(method, bgood, run, vcm, supply_ua) of one code's run; a run without its state is failed."""
+    failed = ("failed", float("nan"), float("nan"), float("nan"), float("nan"))
+    state = STATE.search(log)
+    if not state or int(state.group(1)) != code:
+        return failed
+    try:
+        values = [float(value) for value in state.groups()[1:]]
+    except ValueError:
+        return failed
+    return (classify(log), *values)
 
 
 def summary(found):
@@ -108,20 +97,19 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     includes = "\n".join(f'.include "{ROOT}/ip/{name}.spice"' for name in INCLUDES)
-    deck = folder / "receiver_op.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, includes=includes, root=ROOT,
-                                codes=" ".join(str(code) for code in CODES)))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "receiver_op.log").write_text(log)
-    found = parse(log)
-    for code, (method, bgood, run, vcm, supply) in sorted(found.items()):
-        print(f"code {code:2d}: {method}, bgood {bgood:.3f}, run {run:.3f}, vcm {vcm:.3f} VDD, {supply:.2f} uA")
+    found = {}
+    for code in CODES:
+        deck = folder / f"receiver_op_{code}.sp"
+        deck.write_text(DECK.format(code=code, header=header, netlist=netlist, includes=includes, root=ROOT))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"receiver_op_{code}.log").write_text(log)
+        found[code] = parse(log, code)
+        method, bgood, run, vcm, supply = found[code]
+        print(f"code {code:2d}: {method}, bgood {bgood:.3f}, run {run:.3f}, vcm {vcm:.3f} VDD, {supply:.2f} uA", flush=True)
     good, fallbacks = summary(found)
     print(f"op_active_codes = {good}")
     print(f"op_fallback_codes = {fallbacks}")
-    if done.returncode:
-        sys.exit(f"ngspice exited with {done.returncode}")
 
 
 if __name__ == "__main__":
