@@ -12,7 +12,8 @@ CODES = range(16)
 INCLUDES = ["bias", "pdnet", "rectifier", "slicer", "receiver"]
 
 # ngspice writes its notes to stderr and the echoes to stdout, so each code gets its own run to keep them apart.
-# A two-step transient fallback keeps a failed code short; whatever it lands on is judged a fallback.
+# The fallback is the trim search's own, so a fallback lands where the search would, and is still judged one.
+# A two-step fallback took about 6 minutes a failed code at tt, against 2.5 to 3.5 for this one.
 DECK = """* receiver operating point at trim code {code}
 .include "{header}"
 .include "{netlist}"
@@ -40,7 +41,7 @@ xcoil inp inn inn coil
 xdata_load data 0 cparasitic c=10f
 
 .control
-optran 1 1 1 1n 2n 0
+optran 1 1 1 20n 80u 10u
 option temp = 27
 op
 let bgood_fraction = v(xrx.bgood) / v(vdd)
