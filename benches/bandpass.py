@@ -25,14 +25,15 @@ CIRCUIT = """
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}}
 .param bit2={{floor(code/4)-2*floor(code/8)}} bit3={{floor(code/8)}}
 
-vsup vdd 0 {{vsup}}
-vlogic vddd 0 {{vlogic}}
+* the ramps serve the power-up transient alone, every other analysis takes the dc values
+vsup vdd 0 dc {{vsup}} pwl(0 0 10u {{vsup}})
+vlogic vddd 0 dc {{vlogic}} pwl(0 0 10u {{vlogic}})
 vpd pd_source 0 0
 rpd pd_source pd_lv 10k
-vtrim0 trim_source0 0 {{bit0*vlogic}}
-vtrim1 trim_source1 0 {{bit1*vlogic}}
-vtrim2 trim_source2 0 {{bit2*vlogic}}
-vtrim3 trim_source3 0 {{bit3*vlogic}}
+vtrim0 trim_source0 0 dc {{bit0*vlogic}} pwl(0 0 10u {{bit0*vlogic}})
+vtrim1 trim_source1 0 dc {{bit1*vlogic}} pwl(0 0 10u {{bit1*vlogic}})
+vtrim2 trim_source2 0 dc {{bit2*vlogic}} pwl(0 0 10u {{bit2*vlogic}})
+vtrim3 trim_source3 0 dc {{bit3*vlogic}} pwl(0 0 10u {{bit3*vlogic}})
 rtrim0 trim_source0 trim_lv0 10k
 rtrim1 trim_source1 trim_lv1 10k
 rtrim2 trim_source2 trim_lv2 10k
@@ -89,9 +90,13 @@ end
 .endc
 """
 
+# ngspice's own transient fallback of 10 us left vcm and bgood low in a slow mismatch sample of the core, so a
+# failed newton falls back to the trim search's 80 us
+FALLBACK = "optran 1 1 1 20n 80u 10u\n"
+
 CORNER = """
 .control
-set wr_singlescale
+{fallback}set wr_singlescale
 set wr_vecnames
 foreach code {codes}
   alterparam search = 0
@@ -148,6 +153,16 @@ write continuation.raw
 .endc
 """
 
+POWER_UP = """
+.control
+set filetype = ascii
+alterparam search = 0
+reset
+tran 20n 80u 0 100n uic
+write power_up.raw
+.endc
+"""
+
 
 def last_point(path):
     """{node: volts} at the last point of an ascii raw file, inner nodes of the device models left out."""
@@ -164,19 +179,28 @@ def last_point(path):
 
 
 def continuation(folder, header, netlist, code, includes):
-    """.nodeset lines from a dc sweep of the supply up from 2.7 V to the corner's vdd.
+    """.nodeset lines from a dc sweep of the supply up from 2.7 V to the corner's vdd, or else from a power-up.
     newton from the bare netlist fails at ss, -40 C and 3.6 V, while the sweep from 2.7 V holds the solution
-    at every step, so the corner's operating point starts from the end of the sweep."""
+    at every step, so the corner's operating point starts from the end of the sweep. where newton misses the
+    sweep's first point too, ngspice's transient fallback leaves vcm and bgood low, so the nodes come from the
+    end of an 80 us power-up transient instead."""
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     start = min(2.7, vdd)
     steps = max(1, round((vdd - start) / 0.05))
     body = CONTINUATION.format(start=start, stop=vdd, step=(vdd - start) / steps if vdd > start else 0.1)
     try:
         ngspice(folder, "continuation", deck("supply continuation", header, netlist, body, code, includes))
+        if "Transient op" in (folder / "continuation.log").read_text():
+            raise SystemExit("the sweep's first point fell back to the transient operating point")
         found = last_point(folder / "continuation.raw")
     except SystemExit as error:
-        print(f"continuation: {error}; the corner's operating point starts from the netlist", file=sys.stderr)
-        return ""
+        print(f"continuation: {error}; the nodes come from a power-up transient", file=sys.stderr)
+        try:
+            ngspice(folder, "power_up", deck("power-up transient", header, netlist, POWER_UP, code, includes))
+            found = last_point(folder / "power_up.raw")
+        except SystemExit as error:
+            print(f"power-up: {error}; the corner's operating point starts from the netlist", file=sys.stderr)
+            return ""
     return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in found.items() if name != "0")
 
 
@@ -184,7 +208,7 @@ def responses(folder, header, netlist, codes, includes=INCLUDES):
     """{code: (frequency, bp, lp, hp)} from ac sweeps at the corner, each over v(inp) - v(inn)."""
     found = {}
     for code in codes:
-        body = continuation(folder, header, netlist, code, includes) + CORNER.format(codes=code)
+        body = continuation(folder, header, netlist, code, includes) + CORNER.format(codes=code, fallback=FALLBACK)
         ngspice(folder, f"corner_code{code}", deck("bandpass at the corner", header, netlist, body, code, includes))
         data = read(folder / f"corner_{code}", 9)
         found[code] = data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4], data[:, 5] + 1j * data[:, 6]

@@ -15,7 +15,7 @@ INCLUDES = ["bias", "pdnet", "levelshift", "vcmbuf"]
 # 66 times in every sign-off
 SWEEP = """
 .control
-set wr_singlescale
+{fallback}set wr_singlescale
 set wr_vecnames
 alterparam search = 0
 alterparam code = {code}
@@ -32,7 +32,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     code = bandpass.RESET_CODE
-    body = bandpass.continuation(folder, header, netlist, code, INCLUDES) + SWEEP.format(code=code)
+    body = bandpass.continuation(folder, header, netlist, code, INCLUDES) + SWEEP.format(code=code, fallback=bandpass.FALLBACK)
     bandpass.ngspice(folder, "band", bandpass.deck("core band-pass", header, netlist, body, code, INCLUDES))
     data = bandpass.read(folder / "band", 3)
     try:

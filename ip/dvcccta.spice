@@ -62,8 +62,8 @@ xm18b ocascode osink vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ about 0.5 ib2 for 
 xm19b ocascode ocascode vdd vdd sg13_hv_pmos w=0.3u l=30u ng=1 $ 0.4 v above the cascodes
 xm19 osource otailgate vdd vdd sg13_hv_pmos w=2.45u l=20u ng=1
 xm19c otailgate ocascode osource vdd sg13_hv_pmos w=2.45u l=2u ng=1
-xm20 ofeed otailgate vdd vdd sg13_hv_pmos w=3.55u l=20u ng=1 $ 3.55/2.45 raises gm1 to cover the loop excess phase
-xm20c otail ocascode ofeed vdd sg13_hv_pmos w=3.55u l=2u ng=1
+xm20 ofeed otailgate vdd vdd sg13_hv_pmos w=3.46u l=20u ng=1 $ 3.46/2.45 raises gm1 to cover the loop excess phase
+xm20c otail ocascode ofeed vdd sg13_hv_pmos w=3.46u l=2u ng=1
 xm18p ocopy pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ park switch
 xm19p ocascode pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
 xm19q osource pdb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 $ park switch
