@@ -163,3 +163,68 @@ benches and one whole sign-off run. The figures of the failing cases are from th
        keeps the comments beside them.
      - signoff's rebuilt check compares what ``make size`` writes with the committed netlists, and
        tests/test_sizes.py has a test that a changed target changes the netlist.
+
+Review of the drawn receiver
+----------------------------
+
+The receiver with its drawn and extracted filter core was reviewed from its netlists, benches, design notes,
+recorded runs and one whole .ci/run in a fresh clone, with a few single-corner simulations on copies of the
+sign-off decks. The figures of the failing cases are from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ss with bcs passives, -40 C and 2.7 V blank lasted 25.8 us after run against 38.5 to 39.5 us at the
+       sign-off corners, and an idle release showed a data pulse 29 us after blank, because the timer discharged
+       a precharged cmim through rppd to a trip near the NMOS threshold.
+     - serious
+     - Blank is a copy of the slicer's bias current ramping a cmim capacitor against the slicer's own reference
+       on rppd, so it follows the rc of the reference over the bias current and lengthens where the envelope
+       path is slow (ss, cold), whatever Vtn and VDD.
+     - make crossings at all four crossings, both wake releases (runs/crossings.md).
+   * - G2
+     - Q spread with a sigma of 0.46 over 20 extracted samples at fast (5.47 to 7.42 around 6.33), because gm1
+       reached BP through single-unit mirrors near weak inversion and was sized on schematic poles.
+     - moderate
+     - The X- and O-stage mirrors run in strong inversion and gm1 is sized on the extracted core. The nominal Q
+       at fast stays above its centre, because the excess phase grows with the untrimmed f0 (design notes).
+     - The project row core_q_mismatch of signoff/filter_core.toml: Q over 20 extracted samples at tt, slow
+       and fast, mean plus and minus three sigma within 4.5 to 7.5.
+   * - G3
+     - Six threshold samples stopped with 'timestep too small' at the same instants in every run. Sample 12
+       was traced to the start-up leaker's stack, which floated near 0 V in power-down and diverged at release.
+     - serious
+     - Every inner node is defined in power-down, the leaker first. The bgood delay and blank are current ramps
+       into cmim capacitors against biased comparators. pd and pdb release over about 1 us through starved
+       inverters, and the start-up injector is degenerated to about 4 uA. The consumers still park on pd and pdb,
+       because parking them until run broke the DC operating point (design notes).
+     - Every threshold sample at every corner and the startup bench at every corner give a value.
+   * - G4
+     - Sign-off took 84 to 115 minutes on 8 cores. The extracted core held 975 MOS instances, D2 and D3 carried
+       the rectifier's 26-unit copy, the pattern bench ran 3.3 ms and the skip-trim fault reran it at three
+       corners.
+     - serious
+     - The rectifier copy sits beside D1 alone, fingers and dummies stand where layout and matching need them
+       (461 MOS instances), the pattern bench runs the word and one bit (1.275 ms), the bursts are a recorded
+       run, the trim search reads the coil gain from its own sweeps, and the skip-trim fault aims at the wake
+       bench.
+     - ``make layout`` and .ci/run print the MOS count (budget 500), and .ci/run prints its time.
+   * - G5
+     - The operating-point bench printed ngspice's transient fallback as a second DC solution (bgood and run
+       low, VCM at 0.435 VDD at code 9).
+     - moderate
+     - runs/receiver_op.py runs each code in its own ngspice and counts a transient fallback as a failure.
+     - runs/receiver_op.md lists every code at tt, slow and fast.
+   * - G6
+     - The lowest-threshold part at slow (3.13 mV) stretched a lone '1' by 42%, past the 40% limit.
+     - serious
+     - The slicer's reference resistors are 20% longer, which moves the band to about 3.8 to 5.6 mV at the coil.
+     - The threshold row over 20 samples at every corner, and R5 (the pattern on the lowest-threshold sample at
+       tt, slow and fast) in runs/review.md.

@@ -67,7 +67,7 @@ xsw8 o2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xsw10 btail pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; at vss, so the pair conducts no current into its parked drains
 xsw11 bfold pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsw12 bout pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xsw13 elapsed pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xsw13 elapsed hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; held until run, because the timer sees ramp and ith both near vss while the bias starts
 
 * wire loads
 xwire_a a vss cparasitic c=5f
