@@ -25,15 +25,14 @@ CIRCUIT = """
 .param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}}
 .param bit2={{floor(code/4)-2*floor(code/8)}} bit3={{floor(code/8)}}
 
-* the ramps serve the power-up transient alone, every other analysis takes the dc values
-vsup vdd 0 dc {{vsup}} pwl(0 0 10u {{vsup}})
-vlogic vddd 0 dc {{vlogic}} pwl(0 0 10u {{vlogic}})
+vsup vdd 0 {{vsup}}
+vlogic vddd 0 {{vlogic}}
 vpd pd_source 0 0
 rpd pd_source pd_lv 10k
-vtrim0 trim_source0 0 dc {{bit0*vlogic}} pwl(0 0 10u {{bit0*vlogic}})
-vtrim1 trim_source1 0 dc {{bit1*vlogic}} pwl(0 0 10u {{bit1*vlogic}})
-vtrim2 trim_source2 0 dc {{bit2*vlogic}} pwl(0 0 10u {{bit2*vlogic}})
-vtrim3 trim_source3 0 dc {{bit3*vlogic}} pwl(0 0 10u {{bit3*vlogic}})
+vtrim0 trim_source0 0 {{bit0*vlogic}}
+vtrim1 trim_source1 0 {{bit1*vlogic}}
+vtrim2 trim_source2 0 {{bit2*vlogic}}
+vtrim3 trim_source3 0 {{bit3*vlogic}}
 rtrim0 trim_source0 trim_lv0 10k
 rtrim1 trim_source1 trim_lv1 10k
 rtrim2 trim_source2 trim_lv2 10k
@@ -178,6 +177,17 @@ def last_point(path):
             if name.startswith("v(") and "#" not in name and name != "v(v-sweep)"}
 
 
+def ramped(text):
+    """The circuit with its supplies and trim lines ramped up from zero over 10 us, for the power-up transient."""
+    for source in ("vsup vdd 0 {vsup}", "vlogic vddd 0 {vlogic}",
+                   *(f"vtrim{bit} trim_source{bit} 0 {{bit{bit}*vlogic}}" for bit in range(4))):
+        if text.count(source + "\n") != 1:
+            raise SystemExit(f"the source line '{source}' of the circuit was not found once")
+        name, plus, minus, value = source.split(" ")
+        text = text.replace(source + "\n", f"{name} {plus} {minus} pwl(0 0 10u {value})\n")
+    return text
+
+
 def continuation(folder, header, netlist, code, includes):
     """.nodeset lines from a dc sweep of the supply up from 2.7 V to the corner's vdd, or else from a power-up.
     newton from the bare netlist fails at ss, -40 C and 3.6 V, while the sweep from 2.7 V holds the solution
@@ -196,7 +206,7 @@ def continuation(folder, header, netlist, code, includes):
     except SystemExit as error:
         print(f"continuation: {error}; the nodes come from a power-up transient", file=sys.stderr)
         try:
-            ngspice(folder, "power_up", deck("power-up transient", header, netlist, POWER_UP, code, includes))
+            ngspice(folder, "power_up", ramped(deck("power-up transient", header, netlist, POWER_UP, code, includes)))
             found = last_point(folder / "power_up.raw")
         except SystemExit as error:
             print(f"power-up: {error}; the corner's operating point starts from the netlist", file=sys.stderr)

@@ -6,8 +6,8 @@ xrenv env vss vss rppd w=0.5u l=4966u b=0 ; 2.59 MOhm
 xcenv env vss cap_cmim w=51u l=51u ; 3.9 pF gives 10 us with the envelope resistor
 
 * threshold reference
-xrref ith hys vss rppd w=0.5u l=3323u b=0 ; 1.73 MOhm, centres the coil-referred threshold at 4.7 mV
-xrhys hys vss vss rppd w=0.5u l=369.2u b=0 ; tenth of the reference, shorted when tripped
+xrref ith hys vss rppd w=0.5u l=3433u b=0 ; 1.79 MOhm, centres the coil-referred threshold at 4.7 mV
+xrhys hys vss vss rppd w=0.5u l=381.4u b=0 ; tenth of the reference, shorted when tripped
 xmhys hys trip vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
 * bias from ibs

@@ -42,7 +42,7 @@ def main():
     arguments = parser.parse_args()
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES
             if arguments.corner in (None, CROSSINGS[crossing][0]) and arguments.bench in (None, bench)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
     lines = ["| crossing | bench | block | result | rows |", "|---|---|---|---|---|"]
     failures = 0

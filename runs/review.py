@@ -9,11 +9,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "runs/review.toml"
-# runs side by side, one core each
-WORKERS = 2
-# the threshold bench's lowest sample at each corner, from its last run (sign-off run of bc8fb50); seeds run from 1,
+# runs side by side
+WORKERS = 3
+# the threshold bench's lowest sample at each corner, from signoff sim runs of the threshold bench: tt (20 samples)
+# and slow (the first 13) with the slicer's reference 3.2% shorter, fast (the first 12) on these netlists. seeds run from 1,
 # so the samples up to it hold that part
-LOWEST = {"tt": 20, "slow": 3, "fast": 11}
+LOWEST = {"tt": 9, "slow": 9, "fast": 9}
 
 
 def pattern_rows():
@@ -63,7 +64,7 @@ def figures(folder):
 def simulate(key):
     bench, corner, options = key
     out = ROOT / "build" / "review" / f"{bench}_{corner}"
-    cores = "2" if "--samples" in options else "1"
+    cores = "3" if "--samples" in options else "1"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", cores, *options]
     print(" ".join(command), flush=True)
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

@@ -55,11 +55,17 @@ def renamed(text, subcircuit, new):
 
 
 def copies(folder, offset):
-    conveyor = renamed((ROOT / "ip" / "dvcccta.spice").read_text(), "dvcccta", "dvcccta_offset")
+    cells = (ROOT / "ip" / "dvcccta.spice").read_text()
+    conveyor = renamed(cells, "conveyor", "conveyor_offset")
     pair = re.compile(r"(?m)^(xm5 xleft) y1 (xtail .*)$")
     if len(pair.findall(conveyor)) != 1:
         raise SystemExit("the y1 device xm5 of the conveyor was not found exactly once")
     conveyor = pair.sub(rf"\1 y1_offset \2\nvoffset y1_offset y1 {offset}m", conveyor)
+    wrapper = renamed(cells, "dvcccta", "dvcccta_offset")
+    inner = re.compile(r"(?m)^(xcore .*) conveyor$")
+    if len(inner.findall(wrapper)) != 1:
+        raise SystemExit("the conveyor of the dvcccta wrapper was not found exactly once")
+    conveyor += inner.sub(r"\1 conveyor_offset", wrapper)
     core = renamed((ROOT / "ip" / "filter_core.spice").read_text(), "filter_core", "filter_core_offset")
     second = re.compile(r"(?m)^(xd2 .*) dvcccta$")
     if len(second.findall(core)) != 1:

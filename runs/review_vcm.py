@@ -15,7 +15,7 @@ FOLLOWER = re.compile(r"(?m)^(xbuffer middle_tap) vcm vcm (.*vcmbuf)$")
 
 SWEEP = """
 .control
-set wr_singlescale
+{fallback}set wr_singlescale
 set wr_vecnames
 alterparam search = 0
 alterparam code = {code}
@@ -57,7 +57,7 @@ def main():
     code = int(bandpass.printed((folder / "search.log").read_text(), "trim_code"))
     print(f"trim_code = {code}")
 
-    plain = bandpass.deck("review vcm plain", header, netlist, SWEEP.format(code=code, name="plain"), code)
+    plain = bandpass.deck("review vcm plain", header, netlist, SWEEP.format(fallback=bandpass.FALLBACK, code=code, name="plain"), code)
     if original not in plain:
         raise SystemExit("the bandpass circuit no longer includes ip/bias.spice")
     bandpass.ngspice(folder, "plain", plain)

@@ -42,3 +42,16 @@ def test_short_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         bandpass.last_point(tmp_path / "absent.raw")
+
+
+def test_power_up_ramps_every_source():
+    text = bandpass.ramped(bandpass.deck("power-up", "header", "netlist", bandpass.POWER_UP, 8))
+    ramps = [line for line in text.splitlines() if "pwl(0 0 10u" in line]
+    assert len(ramps) == 6
+    assert "vsup vdd 0 pwl(0 0 10u {vsup})" in ramps
+
+
+def test_power_up_without_a_supply_line_fails():
+    text = bandpass.deck("power-up", "header", "netlist", bandpass.POWER_UP, 8).replace("vsup vdd 0 {vsup}\n", "")
+    with pytest.raises(SystemExit):
+        bandpass.ramped(text)
