@@ -68,19 +68,23 @@ Metal4 in the top cell.
 
 | devices | arrangement |
 |---|---|
-| X pair (xm5, xm6) and O pair (xm21, xm22) | ABBA in a well of its own on the tail net, a dummy at each end |
-| X loads and copies (xm7 to xm16), O loads and copies (xm23 to xm34, with the 26-unit O+ copy) | unit rows in common centroid, a dummy at each end |
-| X cascodes (xm53 to xm56) and O cascodes (xm60 to xm64) | unit rows in common centroid beside their loads, with their bias diodes |
+| X pair (xm5, xm6) and O pair (xm21, xm22) | ABBA in a well of its own on the tail net, six fingers each, a dummy at each end |
+| X loads and copies (xm7 to xm16), O loads and copies (xm23 to xm34) | unit rows in common centroid, a dummy at each end |
+| X cascodes (xm53 to xm56) and O cascodes (xm60 to xm64) | unit rows beside their loads, with their bias diodes, no dummies |
 | PMOS mirrors (xm10 to xm15, xm26 to xm33) | unit rows in common centroid, a dummy at each end |
-| bias sinks, the stacks of xm1 with xm2 and of xm17 with xm18 | common centroid, a dummy at each end, their cascodes (xm1c, xm2c and xm17c, xm18c) in a second group |
-| tail sources xm3 with xm4 (4 and 17 units) and xm19 with xm20 (7 and 9 units, each half of the series pair in its own row) | common centroid, a dummy at each end, their cascodes in a row of their own |
+| bias sinks, xm1 with xm2 and xm17 with xm18 | common centroid, a dummy at each end, their cascodes in a unit row |
+| tail sources xm3 with xm4 and xm19 with xm20 (ratios set by width) | common centroid, a dummy at each end, their cascodes in a row of their own |
+| rectifier drive beside D1 (xm73 to xm78, the 24-unit O+ copy) | a cell of its own, its 24 units in common centroid |
 | C1 and C2 | four units each on one row, ABBAABBA, on the common bottom plate vcm |
 | common-mode resistors, inp and inn to vcm | two interleaved serpentines of 54 rppd strips of 88.9 um, a dummy strip at each end |
 
-Each conveyor is one cell, placed three times in the same orientation. Every NMOS row has a substrate tie along
-its track channel and every PMOS well its own tie, so every N+ area lies within 20 um of a tie. The core
-measures 947.1 um by 362.2 um (0.343 mm2). The rows of the 10 um long bias and tail devices set the width of
-each conveyor.
+Each conveyor is one cell, placed three times in the same orientation, and D1 hands its O-stage mirror gates
+down to the rectifier drive, so the O stage is drawn lowest in every conveyor. The tracks and columns of the mirror
+gates (xleft, xright, xup, oleft, oright, odown, oup) have a free slot beside them, because their wiring sets the
+mirror poles that lower 1/Q. Every NMOS row has a substrate tie along its track channel and every PMOS well its
+own tie, so every N+ area lies within 20 um of a tie. The core measures 910.3 um by 372.7 um (0.339 mm2,
+``make gds``). Magic extracts every finger and every dummy as a device, and the drawn core holds 461 MOS instances
+against a budget of 500 (``make layout`` and .ci/run print the count).
 
 `make gds` writes build/layout/filter_core.gds and measures LU.b and the wide-line spacings with
 layout/rules.py. `make layout` then runs `signoff run signoff/filter_core.toml`, which checks the core with the
@@ -131,7 +135,9 @@ stage and references need the filter ground. Its X stage is a weak-inversion PMO
 conveyed to X, Z and ZC; this holds as a conveyor only while X sits on vcm, which every instance does. The VCM
 follower is a cell of its own (vcmbuf), so that its loop can be opened in the stability bench. Every bias output
 sources its current from vdd into a diode of the consumer, except ith, which ends on the slicer's reference
-resistor. D1's O+ output carries 26 units of the O stage (about 43 uS) to the rectifier in every instance.
+resistor. D1's rectifier drive, a subcircuit of its own beside D1 fed from D1's O-stage mirror gates, carries 24
+units of the O+ stage (48.5 uS from BP to iop at 125 kHz at tt) to the rectifier, while D2 and D3 keep unit O
+stages.
 
 ## Use
 
@@ -170,11 +176,11 @@ runs `make test` and prints signoff/pending.
 | folder | contents |
 |---|---|
 | ip/ | one hand-written subcircuit a file: dvcccta, filter_core, bias, vcmbuf, rectifier, slicer, levelshift, pdnet, receiver; the widths of the devices in design/targets.toml are written by design/size.py |
-| benches/ | ngspice decks, the bandpass command, the coil model and the trim search |
+| benches/ | the sign-off benches: ngspice decks, the bandpass and core commands, the coil model and the trim search |
 | measure/ | f0, Q, pulse and threshold measurement code |
 | design/ | gm/ID tables and sizing |
-| layout/ | the gdstk script of the filter core, the LU.b and wide-line spacing measurement, the layout picture |
+| layout/ | the gdstk script of the filter core, the LU.b and wide-line spacing measurement, the MOS count, the layout picture |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
 | doc/ | design review, design notes and the layout picture |
-| runs/ | configurations of the crossings and the review runs, and their records |
+| runs/ | the recorded runs outside sign-off (crossings, design review runs, bursts, receiver operating point) with their scripts, configurations and records |
 | tests/ | pytest tests of the measurement code, sizes and rule measurement, and the planted faults |
