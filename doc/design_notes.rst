@@ -463,6 +463,24 @@ Threshold band moved up
    The lowest-threshold part at slow (3.13 mV) stretched a lone '1' by 42%. The slicer's reference resistors are
    20% longer (3323 um and 369.2 um), which centres the coil-referred threshold near 4.7 mV.
 
+Blank at release while ith rises
+   In slow mismatch samples 2, 5 and 6 of the threshold bench blank fell for about 1 us at 26 us, 16 us after the
+   pd release and before bgood, and data pulsed high in that window, so idle_toggles read 2 (signoff sim, slow,
+   20 samples). A saved copy of sample 2 shows ith and the blank timer's ramp both near VSS while the bias starts
+   (ith 0 V, ramp 0 V at 26 us), so the timer's comparator had no input difference and its output drifted, and
+   the slicer, with env and ith both at VSS, tripped at once. The timer's output node is now held low by hold, the
+   run gate's output, instead of pd, so blank stays high until run. No device was added, so every mismatch draw
+   is kept.
+
+Timestep collapse at a data edge
+   In the R5 run of the pattern bench at slow (runs/review.md) mismatch sample 1 stopped with 'timestep too small'
+   at 458.49 us, naming trim_lv0, the first free node of the matrix. The stop is at the first rising edge of data
+   in the third bit, 57 us after the carrier starts, and a copy of the deck with its own search reproduces it at
+   the same instant. In the last accepted steps the slicer's first stage o1 rises from 0.59 V to 0.86 V and o2
+   falls from 2.70 V to 2.59 V while the step shrinks to 57 ns, so the step that fails is the regenerative edge
+   of the comparator and its hysteresis switch. The diverging node of the failed Newton iterate was not traced.
+   This is open (signoff/pending).
+
 Layout
 ------
 

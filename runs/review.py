@@ -61,6 +61,21 @@ def figures(folder):
     return found
 
 
+def stopped(log):
+    """True where signoff sim reports a run that gave no value."""
+    return bool(re.search(r"gave no value|not measured|exited with", log))
+
+
+def recorded(key):
+    """The figures of an earlier run in build/review, and 1 where it ran incompletely or not at all."""
+    bench, corner, _ = key
+    out = ROOT / "build" / "review" / f"{bench}_{corner}"
+    log = out.parent / f"{bench}_{corner}.log"
+    if not log.exists() or not (out / "spec" / bench).exists():
+        return 1, {}
+    return int(stopped(log.read_text(errors="replace"))), figures(out / "spec" / bench)
+
+
 def simulate(key):
     bench, corner, options = key
     out = ROOT / "build" / "review" / f"{bench}_{corner}"
@@ -68,14 +83,18 @@ def simulate(key):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", cores, *options]
     print(" ".join(command), flush=True)
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out.parent / f"{bench}_{corner}.log").write_text(finished.stdout + finished.stderr)
-    return finished.returncode, figures(out / "spec" / bench) if (out / "spec" / bench).exists() else {}
+    log = finished.stdout + finished.stderr
+    (out.parent / f"{bench}_{corner}.log").write_text(log)
+    code = finished.returncode or int(stopped(log))
+    return code, figures(out / "spec" / bench) if (out / "spec" / bench).exists() else {}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--only", nargs="+", metavar="ID", help="run these ids alone; the record is left as it is")
     parser.add_argument("--corner", help="with --only, this corner alone")
+    parser.add_argument("--recorded", action="store_true",
+                        help="write the record from the runs already in build/review, without simulating")
     arguments = parser.parse_args()
     selected = [run for run in RUNS if not arguments.only or
                 (run[0] in arguments.only and (not arguments.corner or run[2] == arguments.corner))]
@@ -84,20 +103,23 @@ def main():
     keys = list(dict.fromkeys((bench, corner, tuple(options)) for _, bench, corner, options, *_ in selected))
     (ROOT / "build" / "review").mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        done = dict(zip(keys, pool.map(simulate, keys)))
+        done = dict(zip(keys, pool.map(recorded if arguments.recorded else simulate, keys)))
     rows = []
     for ident, bench, corner, options, what, figure, test in selected:
         code, values = done[(bench, corner, tuple(options))]
         measured = values.get(figure, [])
-        if code or not measured:
+        if not measured:
             rows.append((ident, bench, corner, " ".join(options), what, "not measured", "fail"))
             continue
         worst = max(measured, key=abs)
-        verdict = "pass" if all(test(value) for value in measured) else "fail"
-        rows.append((ident, bench, corner, " ".join(options), what, f"{figure} = {worst:g} (of {len(measured)})", verdict))
+        verdict = "pass" if all(test(value) for value in measured) and not code else "fail"
+        shown = f"{figure} = {worst:g} (of {len(measured)})" + ("; a run gave no value" if code else "")
+        rows.append((ident, bench, corner, " ".join(options), what, shown, verdict))
 
     lines = ["Design review runs", "==================", "",
-             f"Made by ``make review`` (runs/review.py), which runs ``signoff sim {CONFIG}`` for each row. ",
+             (f"Written by ``python3 runs/review.py --recorded`` from the runs of ``make review`` in build/review, "
+              f"which ran ``signoff sim {CONFIG}`` for each row. " if arguments.recorded else
+              f"Made by ``make review`` (runs/review.py), which runs ``signoff sim {CONFIG}`` for each row. "),
              "The --schematic runs simulate the filter core as schematic, the others as signoff gives it.", "",
              "| Id | Bench | Corner | Options | Run | Figure (worst) | Result |", "|---|---|---|---|---|---|---|"]
     lines += ["| " + " | ".join(row) + " |" for row in rows]

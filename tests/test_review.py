@@ -103,3 +103,8 @@ def test_crossing_rows_read_from_signoff_output():
     rows = crossings.ROW.findall(output)
     assert [name for name, _, _ in rows] == ["wake_time", "wake_glitches"]
     assert rows[1][1].startswith("missed")
+
+
+def test_a_run_without_value_counts_as_stopped():
+    assert review.stopped("row review_pattern, not measured: 1 of 10 runs gave no value")
+    assert not review.stopped("row review_pattern, met: 0 (at most 0) at slow")
