@@ -201,10 +201,12 @@ def continuation(folder, header, netlist, code, includes):
     try:
         ngspice(folder, "continuation", deck("supply continuation", header, netlist, body, code, includes))
         if "Transient op" in (folder / "continuation.log").read_text():
-            raise SystemExit("the sweep's first point fell back to the transient operating point")
+            raise SystemExit("its first point fell back to the transient operating point")
         found = last_point(folder / "continuation.raw")
-    except SystemExit as error:
-        print(f"continuation: {error}; the nodes come from a power-up transient", file=sys.stderr)
+    except SystemExit:
+        # the sweep's own messages stay in continuation.log, because the figures come from the power-up alone
+        print("continuation: the supply sweep gave no operating point (continuation.log); the nodes come from a "
+              "power-up transient", file=sys.stderr)
         try:
             ngspice(folder, "power_up", ramped(deck("power-up transient", header, netlist, POWER_UP, code, includes)))
             found = last_point(folder / "power_up.raw")
