@@ -387,6 +387,35 @@ Operating points restart from scratch
    80 us transient fallback dominates the searches that need it (107 s of 139 s for code 7 at tt), and the cure is
    in the circuit.
 
+No operating point at ff and 27 C
+   Every code of the receiver's plain operating point at fast (ff with bcs passives, 27 C and 3.3 V, the trim
+   search's conditions) failed dynamic gmin, true gmin and source stepping and took the 80 us transient
+   fallback (runs/receiver_op.md), so at fast every sweep of the search costs about two minutes. Hand runs of
+   code 8 narrowed it down: gmin 1e-12 in place of 1e-13, no rshunt, or both did not help. Without the slicer,
+   without the rectifier and slicer, or with the coil replaced by 100 Ohm to VCM the receiver still failed. At
+   125 C source stepping converged. The core bench's circuit (bias, pdnet, level shifters, VCM follower and the
+   core) failed in the same way at ff and 27 C, on the schematic core as on the extracted one, also with
+   nodesets of VCM, BP and LP at 1.65 V, while the same circuit with diode loads in place of the core converged
+   by dynamic gmin stepping in 4 s.
+
+   Cause, in the receiver: the filter's park switches on run (xm2, xm4 and xm6, PMOS from BP, LP and HP to
+   VCM). Run closes a loop from VCM through the window comparator, bgood and the run driver back into switches
+   that tie the filter's integrating nodes to VCM, and the stepping could not follow it. In the core bench's
+   circuit at ff and 27 C an ideal VCM for the core alone let dynamic gmin stepping converge, while ideal bias
+   currents into the core, an ideal pd into it, or nodesets of run, bgood and hold did not; with the X copies
+   (xm11, xm12 and xm54, which convey the X current into VCM) also left out, an ideal run line or the three
+   switches left out converged as well, but with the X copies in place neither did. At tt, Newton started from
+   every node of an 80 us power-up transient converged in one pass, and nodesets of any one block's nodes did
+   not.
+
+   Fix: the filter parks on pd alone, and run drives no switch. The whole receiver's operating point at the
+   search's conditions (27 C, 3.3 V, schematic core, hand decks from benches/receiver_drive.inc) then converged
+   by dynamic gmin stepping at fast for codes 0, 4, 8, 12 and 15 in 11 to 24 s each, and at tt and slow for codes
+   8 and 15; code 0 at tt and slow still fell back to the transient operating point, as it did before the
+   change. The core bench's own circuit at ff and 27 C still fails Newton and keeps its supply continuation.
+   Between release and bgood, BP and LP now follow VCM through their integrating capacitors instead of a
+   switch; the wake bench at tt on the extracted core gave 60.26 us and no glitch (signoff sim).
+
 Power-up for the core bench
    In slow mismatch sample 5 of the core bench Newton, gmin stepping and source stepping failed at the first point
    of the supply sweep, ngspice's own 10 us transient fallback left VCM and bgood near VSS, and the sweep's last
