@@ -45,7 +45,7 @@ xload_trim3 trim_lv3 0 cparasitic c=50f
 
 xpdnet pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 bgood vdd vddd 0 pd pdb trim0 trim1 trim2 trim3 run hold pdnet
 xbias trim0 trim1 trim2 trim3 vdd 0 pd pdb ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 ibr ibs ith vcm bgood bias
-xfilter inp inn vcm bp lp hp iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd 0 pd filter_core
+xfilter inp inn vcm bp lp hp iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd 0 pd run filter_core
 
 * differential drive through 100 Ohm each side, centred on vcm
 ein drive 0 vcm 0 1

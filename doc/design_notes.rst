@@ -391,30 +391,36 @@ No operating point at ff and 27 C
    Every code of the receiver's plain operating point at fast (ff with bcs passives, 27 C and 3.3 V, the trim
    search's conditions) failed dynamic gmin, true gmin and source stepping and took the 80 us transient
    fallback (runs/receiver_op.md), so at fast every sweep of the search costs about two minutes. Hand runs of
-   code 8 narrowed it down: gmin 1e-12 in place of 1e-13, no rshunt, or both did not help. Without the slicer,
-   without the rectifier and slicer, or with the coil replaced by 100 Ohm to VCM the receiver still failed. At
-   125 C source stepping converged. The core bench's circuit (bias, pdnet, level shifters, VCM follower and the
-   core) failed in the same way at ff and 27 C, on the schematic core as on the extracted one, also with
-   nodesets of VCM, BP and LP at 1.65 V, while the same circuit with diode loads in place of the core converged
-   by dynamic gmin stepping in 4 s.
+   code 8: gmin 1e-12 in place of 1e-13, no rshunt, or both did not help. Without the slicer, without the
+   rectifier and slicer, or with the coil replaced by 100 Ohm to VCM the receiver still failed. At 125 C source
+   stepping converged. The core bench's circuit (bias, pdnet, level shifters, VCM follower and the core) failed
+   in the same way at ff and 27 C, on the schematic core as on the extracted one, also with nodesets of VCM, BP
+   and LP at 1.65 V, while the same circuit with diode loads in place of the core converged by dynamic gmin
+   stepping in 4 s.
 
-   Cause, in the receiver: the filter's park switches on run (xm2, xm4 and xm6, PMOS from BP, LP and HP to
-   VCM). Run closes a loop from VCM through the window comparator, bgood and the run driver back into switches
-   that tie the filter's integrating nodes to VCM, and the stepping could not follow it. In the core bench's
-   circuit at ff and 27 C an ideal VCM for the core alone let dynamic gmin stepping converge, while ideal bias
-   currents into the core, an ideal pd into it, or nodesets of run, bgood and hold did not; with the X copies
-   (xm11, xm12 and xm54, which convey the X current into VCM) also left out, an ideal run line or the three
-   switches left out converged as well, but with the X copies in place neither did. At tt, Newton started from
-   every node of an 80 us power-up transient converged in one pass, and nodesets of any one block's nodes did
-   not.
+   Found in hand decks on the schematic: in the core bench's circuit an ideal VCM for the core alone let dynamic
+   gmin stepping converge, while ideal bias currents into the core, an ideal pd into it, or nodesets of run,
+   bgood and hold did not. At tt, Newton started from every node of an 80 us power-up transient converged in one
+   pass, and nodesets of any one block's nodes did not. In the whole receiver at the search's conditions, the
+   filter's park switches on run (xm2, xm4 and xm6, PMOS from BP, LP and HP to VCM) left out let dynamic gmin
+   stepping converge at fast for codes 0, 4, 8, 12 and 15 and at tt and slow for codes 8 and 15. Run closes a
+   loop from VCM through the window comparator, bgood and the run driver back into switches that tie the
+   filter's integrating nodes to VCM. NMOS park switches on hold in their place converged at fast for code 8
+   and failed for code 3.
 
-   Fix: the filter parks on pd alone, and run drives no switch. The whole receiver's operating point at the
-   search's conditions (27 C, 3.3 V, schematic core, hand decks from benches/receiver_drive.inc) then converged
-   by dynamic gmin stepping at fast for codes 0, 4, 8, 12 and 15 in 11 to 24 s each, and at tt and slow for codes
-   8 and 15; code 0 at tt and slow still fell back to the transient operating point, as it did before the
-   change. The core bench's own circuit at ff and 27 C still fails Newton and keeps its supply continuation.
-   Between release and bgood, BP and LP now follow VCM through their integrating capacitors instead of a
-   switch; the wake bench at tt on the extracted core gave 60.26 us and no glitch (signoff sim).
+   Tried and taken back: the filter parked on pd alone (commit e82cd73). runs/receiver_op.py on that netlist
+   gave dynamic gmin at every code of slow and fast and at 14 codes of tt (codes 11 and 13 on the transient
+   fallback), and the benches' trim search at fast took the fallback only at its first code, 8. The
+   filter_core configuration ended SIGNOFF PASS on it, and the wake bench at tt and fast and the supply bench
+   at fast met their rows (signoff sim, nominal part). But in the .ci/run of 59dad2a, stopped after the threshold
+   bench, 6 of 18 fast mismatch samples (6, 9, 10, 12, 18 and 20) counted two idle toggles: in sample 6
+   data rose 41.5 us after release and 9.5 us after blank ended, and fell 14 us later, with 0.014 mV at the coil,
+   so the envelope path had not settled when blank ended. Fast thresholds rose to 4.46 to 5.75 mV, above the
+   band's 5.6 mV, against 4.30 to 5.57 mV with the park on run; tt (4.25 to 5.37 mV) and slow (4.09 to 5.53 mV)
+   kept every sample in the band with no toggle. Parked until run, the filter starts from VCM once VCM is in its
+   window, and the blank timer starts with it; released with pd, it runs while VCM climbs, and at fast its
+   envelope path is still moving 30 us after blank ends. The park on run is back, so the fast search keeps its
+   fallbacks (signoff/pending, plain_operating_point and ci_time).
 
 Power-up for the core bench
    In slow mismatch sample 5 of the core bench Newton, gmin stepping and source stepping failed at the first point

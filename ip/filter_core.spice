@@ -1,4 +1,4 @@
-.subckt filter_core inp inn vcm bp lp hp iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd vss pd
+.subckt filter_core inp inn vcm bp lp hp iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd vss pd run
 
 * input and damping
 xd1 inp inn vcm bp hp vcm bp hp d1_oup d1_odown d1_ocas ib1_1 ib2_1 vcm vdd vss pd conveyor
@@ -40,7 +40,10 @@ xrn10 inn_9 vcm vss rppd w=0.5u l=480u b=0 $ 244k segment, 2.4m in all
 
 * park to vcm
 xm1 bp pd vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ parks while vcm sits at vss
+xm2 bp run vcm vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ parks while run is low
 xm3 lowpass pd vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ parks while vcm sits at vss
+xm4 lowpass run vcm vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ parks while run is low
 xm5 hp pd vcm vss sg13_hv_nmos w=1u l=0.45u ng=1 $ parks while vcm sits at vss
+xm6 hp run vcm vdd sg13_hv_pmos w=2u l=0.4u ng=1 $ parks while run is low
 
 .ends

@@ -17,15 +17,14 @@ xpdb_p pdb pd_latch vdd vdd sg13_hv_pmos w=0.6u l=10u ng=1
 xpdb_n pdb pd_latch vss vss sg13_hv_nmos w=0.3u l=10u ng=1
 xpdb_c pdb vss cap_cmim w=25.8u l=25.8u $ 1 pf
 
-* hold until run
+* run, and hold until run
 * hold resets the slicer's blank timer. it is taken ahead of the run driver, because one more slow stage in the
 * chain from bgood made the plain operating point of the receiver fail
 xpr1 hold pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xpr2 hold bgood vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xnr1 hold pdb nr vss sg13_hv_nmos w=1u l=0.45u ng=1
 xnr2 nr bgood vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-* run marks the end of the release for the benches and drives no switch: parked on run, the filter kept
-* newton from the operating point at ff and 27 c
+* run unparks the filter over about half a microsecond, not in a few ns
 xpr3 run hold vdd vdd sg13_hv_pmos w=0.6u l=10u ng=1 $ starved, 1 to 3 ua into xcrun
 xnr3 run hold vss vss sg13_hv_nmos w=0.3u l=10u ng=1 $ starved, parks within 1 us
 xcrun run vss cap_cmim w=25.8u l=25.8u $ 1 pf

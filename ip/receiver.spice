@@ -1,14 +1,14 @@
 .subckt receiver inp inn pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 data vdd vddd vss
 
 * release sequence and level shifters
-* pd and pdb release every block, and hold starts the blank timer once the bias is good
+* pd and pdb release every block, and hold starts the blank timer once run rises
 xpdnet pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 bgood vdd vddd vss pd pdb trim0 trim1 trim2 trim3 run hold pdnet
 
 * bias, trim and vcm
 xbias trim0 trim1 trim2 trim3 vdd vss pd pdb ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 ibr ibs ith vcm bgood bias
 
 * filter, with its test outputs returned to vcm
-xfilter inp inn vcm bp vcm vcm iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd vss pd filter_core
+xfilter inp inn vcm bp vcm vcm iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd vss pd run filter_core
 
 * rectifier and slicer
 xrectifier iop env ibr vcm vdd vss pd rectifier

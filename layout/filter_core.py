@@ -55,6 +55,7 @@ DRIVE_ROWS = [
 ]
 PARK_ROWS = [
     ("nmos", "vss", [("plain", "xm1 xm3 xm5")]),
+    ("pmos", "vdd", [("plain", "xm2 xm4 xm6")]),
 ]
 CLEARANCE = {METAL3: 0.5, METAL5: 2.5, TOPMETAL1: 4.0}
 CONVEYORS = ["xd1", "xd2", "xd3"]
