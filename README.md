@@ -18,43 +18,53 @@ node and sequences the release.
 ## Results
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
-schematic, in ngspice with the kit's models. The figures below come from the `signoff run signoff/hoist_wake.toml`
-of .ci/run in a fresh clone of commit 4b0eb88, in the nominal sample without mismatch unless a row says otherwise.
-Every row below is met. That run ended SIGNOFF FAIL because the startup bench at slow stopped with 'timestep too
-small' 659.8 us into its supply ramp and gave no value. The next commit runs that bench at 0.2 us steps, and
-`signoff sim signoff/hoist_wake.toml startup --corner tt,slow,fast` on it gave the startup row below; .ci/run was
-not run on it. Rows that are not met, and parts not built yet, stand in `signoff/pending`. In the same .ci/run
-both planted faults of the receiver (skip_trim_search and short_zero_resistor) were caught, the filter core's
-configuration ended SIGNOFF PASS, the tests passed (132), and the whole of .ci/run took 6869 s on 8 cores.
+schematic, in ngspice with the kit's models. The figures below come from the `signoff run` of both configurations
+in the .ci/run of commit 0cf2492 in a fresh clone, in the nominal sample without mismatch unless a row says
+otherwise. Rows that are not met, and parts not built yet, stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | trim code found at 27 C, 3.3 V | | 7 | 12 | 3 | bandpass |
-| f0 after trim, 2.7 V / 3.6 V | 115 to 135 kHz | 122.5 / 122.7 | 123.3 / 123.5 | 123.0 / 123.3 | bandpass |
-| Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.82 / 5.81 | 5.55 / 5.55 | 6.33 / 6.33 | bandpass |
-| rejection at 250 kHz, 2.7 V / 3.6 V | 14 dB | 19.4 / 19.3 | 19.0 / 18.9 | 19.9 / 19.8 | bandpass |
-| f0 at code 0 / code 15, 27 C, 3.3 V | reach 125 kHz | 86.4 / 165.1 | 71.1 / 136.8 | 106.4 / 203.3 | bandpass |
+| f0 after trim, 2.7 V / 3.6 V (kHz) | 115 to 135 | 123.6 / 123.8 | 124.8 / 125.0 | 123.7 / 124.0 | bandpass |
+| Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.83 / 5.80 | 5.52 / 5.50 | 6.56 / 6.52 | bandpass |
+| rejection at 250 kHz, 2.7 V / 3.6 V (dB) | 14 | 19.3 / 19.2 | 19.1 / 19.0 | 19.8 / 19.7 | bandpass |
+| f0 at code 0 / code 15, 27 C, 3.3 V (kHz) | reach 125 | 86.3 / 165.6 | 71.4 / 137.2 | 106.4 / 203.8 | bandpass |
 | pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
-| largest pulse-width error | 40 % | 23.9 % | 23.7 % | 23.3 % | pattern |
-| trim code of the pattern, wake and supply benches | | 7 | 12 | 3 | pattern, wake, supply |
-| wake time after release, carrier present | 100 us | 71.3 | 85.0 | 63.4 | wake |
+| largest pulse-width error | 40 % | 7.4 % | 8.3 % | 6.6 % | pattern |
+| wake time after release, carrier present (us) | 100 | 63.8 | 77.5 | 52.8 | wake |
 | slicer edges after an idle release | 0 | 0 | 0 | 0 | wake |
-| active supply current | 80 uA | 27.2 | | 35.6 | supply |
-| power-down current | 0.5 uA | 0.012 | | 0.047 | supply |
-| smallest phase margin (VCM follower, rectifier input loop and servo) | 45 deg | 49.7 | 50.5 | 48.9 | stability |
-| bias settling after release, ramp or dip (signoff sim of 666ab72) | 20 us | 6.4 | 9.2 | 4.9 | startup |
+| run after release / blank after run (us) | | 19.7 / 25.8 | 23.6 / 38.4 | 15.0 / 16.9 | wake |
+| active supply current (uA) | 80 | 24.3 | | | supply |
+| power-down current (uA) | 0.5 | | | 0.035 | supply |
+| smallest phase margin (VCM follower, rectifier input loop and servo, deg) | 45 | 49.7 | 50.5 | 48.9 | stability |
+| VCM output impedance at 125 kHz (Ohm) | | 87 | 126 | 65 | stability |
+| bias settling after release, ramp or dip (us) | 20 | 7.0 | 10.1 | 5.1 | startup |
 
 f0, Q and rejection at the corner are measured on the filter with its bias, and the code is searched on the whole
-receiver with its coil. The trim law is (16 + code)/23. gm R of D2's X pair (gmr bench) is not part of the
-sign-off run, and was last measured before the last bias changes.
+receiver with its coil. The trim law is (16 + code)/23. gm R of D2's X pair (gmr bench) has no row and is not run
+by sign-off.
 
-The threshold bench of the same run (20 mismatch samples at each corner) read 3.24 to 4.45 mV at the coil at tt
-(18 samples), 3.13 to 4.76 mV at slow (16) and 3.57 to 4.48 mV at fast (19), with no idle toggle, and its trim
-search chose codes 6 to 9, 11 to 14 and 2 to 4. Five samples stopped with 'timestep too small' (typical 12 and
-15, slow 5, 18 and 20) and two passed the bench's 15-minute limit (slow 9, fast 16), so the threshold and
-idle_toggles rows stay in signoff/pending. The crossings (runs/crossings.md) and the design review's recorded runs
-(runs/review.md) were made on commit 3376f7a, before the trim law and run driver of 71b1114, and were not
-repeated.
+The threshold bench of the same run (20 mismatch samples at each corner, filter core extracted) gave a value in
+every sample, with no idle toggle and no stop:
+
+| corner | coil-referred threshold at 125 kHz (mV) | trim codes chosen | idle toggles |
+|---|---|---|---|
+| tt | 4.08 to 5.37 | 7 and 8 | 0 in every sample |
+| slow | 3.93 to 5.37 | 12 and 13 | 0 in every sample |
+| fast | 4.30 to 5.57 | 2 to 4 | 0 in every sample |
+
+The specification's limit is 2 to 6 mV, and every sample lies in the plan's band of 3.8 to 5.6 mV. In the same
+run the three planted faults of the receiver (skip_trim_search on the wake bench, short_zero_resistor on the
+stability bench, startup_injector_phase on the startup bench) were caught, and the tests passed (161). The whole
+of .ci/run took 4353 s (72.6 minutes) on 8 cores (signoff/pending, ci_time).
+
+The recorded runs outside sign-off are in runs/, made on the netlists of commit 2c983c6, whose circuits are those
+of 0cf2492: the crossings of process, passives, temperature and supply (runs/crossings.md, every row met at all
+four, the wake bench's idle release included), the design review's runs (runs/review.md: R2, R3, R7 and the bursts
+at slow and fast passed; R5, the pattern on samples 1 to 9 and the nominal part, passed at tt and fast, and failed
+at slow because sample 1 stopped with 'timestep too small' at 458.49 us, the other slow parts within 23.6 %;
+sample 9 is the lowest-threshold sample at every corner in the .ci/run of 0cf2492) and the receiver's operating
+point at every trim code (runs/receiver_op.md).
 
 ## Layout of the filter core
 
@@ -92,31 +102,34 @@ kit's KLayout deck on one thread, extracts it in Magic (capacitance only), compa
 the extracted core in benches/core.py, fed by the bias as schematic. The receiver benches of
 signoff/hoist_wake.toml also simulate the extracted core, so the core carries no estimated wire loads.
 
-`signoff run signoff/filter_core.toml` in the .ci/run of commit 4b0eb88 (fresh clone) ended SIGNOFF PASS, and
-the figures below are from that run, each at the corner's own temperature and at the supply named, in the
-nominal sample without mismatch.
+`signoff run signoff/filter_core.toml` in the .ci/run of commit 0cf2492 (fresh clone) ended SIGNOFF PASS, and the
+figures below are from that run, each at the corner's own temperature and at the supply named.
 
 | check or row | limit | result |
 |---|---|---|
 | DRC, kit's KLayout deck on one thread | 0 errors | 0 |
 | LVS, Magic extraction and netgen | match | match |
 | LU.b and wide-line spacing, layout/rules.py | 0 violations | 0 |
+| MOS instances in the extraction, layout/count.py | 500 | 461 |
 | planted fault tail_via_missing (tests/faults/) | caught | caught by LVS |
-| core area | | 342,998 um2 |
+| core area | | 339,240 um2 |
 
-| core_q, extracted core at code 8 | tt | slow | fast |
+| core_q, extracted core at code 8, nominal sample | tt | slow | fast |
 |---|---|---|---|
-| Q at 2.7 V | 5.82 | 5.55 | 6.33 |
-| Q at 3.6 V | 5.81 | 5.55 | 6.33 |
-| f0 at 2.7 V / 3.6 V (kHz) | 127.7 / 127.9 | 106.1 / 106.3 | 154.7 / 155.1 |
-| peak gain at 2.7 V / 3.6 V | 0.877 / 0.877 | 0.878 / 0.878 | 0.901 / 0.903 |
+| Q at 2.7 V / 3.6 V | 5.84 / 5.81 | 5.52 / 5.50 | 6.56 / 6.52 |
+| f0 at 2.7 V / 3.6 V (kHz) | 128.9 / 129.1 | 107.3 / 107.5 | 155.9 / 156.3 |
+| peak gain at 2.7 V / 3.6 V | 0.902 / 0.898 | 0.893 / 0.890 | 0.959 / 0.956 |
 
-The limit of core_q is 4 to 8. Before the trim law (16 + code)/23, the same bench on the schematic (`signoff sim
-signoff/filter_core.toml core --corner tt --schematic`) gave Q of 5.26, f0 of 129.5 and 129.8 kHz and a peak gain of 0.795 at 2.7 V and
-3.6 V against 5.81, 126.5 and 126.7 kHz and 0.876 on the extracted core, so the drawn core raised Q and peak
-gain by 10% and lowered f0 by 2%. On the core before the bias
-rebuild, most of the rise came from about 30 fF of wiring on each X-stage mirror node (xleft, xright, xup),
-which the sizing of gm1 does not yet include (doc/design_notes.rst).
+| core_q_mismatch, 20 samples at the corner's supply | tt | slow | fast |
+|---|---|---|---|
+| Q mean / sigma | 5.748 / 0.253 | 5.440 / 0.282 | 6.467 / 0.238 |
+| mean minus and plus three sigma (limit 4.5 to 7.5) | 4.99 to 6.51 | 4.59 to 6.29 | 5.75 to 7.18 |
+| lowest and highest sample | 5.05 to 6.13 | 4.67 to 5.89 | 5.81 to 6.80 |
+
+The limits of core_q are the specification's 4 to 8, and core_q_mismatch is the project's row for the spread over
+mismatch. The nominal Q rises from slow to fast with the untrimmed f0 (107 to 156 kHz), because the loop's excess
+phase grows with f0 over the mirror poles, so at fast it lies 0.8 above the plan's centre of 5.5 (signoff/pending,
+q_centre).
 
 ## Ports
 
