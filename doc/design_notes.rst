@@ -414,13 +414,13 @@ No operating point at ff and 27 C
    filter_core configuration ended SIGNOFF PASS on it, and the wake bench at tt and fast and the supply bench
    at fast met their rows (signoff sim, nominal part). But in the .ci/run of 59dad2a, stopped after the threshold
    bench, 6 of 18 fast mismatch samples (6, 9, 10, 12, 18 and 20) counted two idle toggles: in sample 6
-   data rose 41.5 us after release and 9.5 us after blank ended, and fell 14 us later, with 0.014 mV at the coil,
+   data rose 41.5 us after release and 9.4 us after blank ended, and fell 14 us later, with 0.014 mV at the coil,
    so the envelope path had not settled when blank ended. Fast thresholds rose to 4.46 to 5.75 mV, above the
    band's 5.6 mV, against 4.30 to 5.57 mV with the park on run; tt (4.25 to 5.37 mV) and slow (4.09 to 5.53 mV)
    kept every sample in the band with no toggle. Parked until run, the filter starts from VCM once VCM is in its
-   window, and the blank timer starts with it; released with pd, it runs while VCM climbs, and at fast its
-   envelope path is still moving 30 us after blank ends. The park on run is back, so the fast search keeps its
-   fallbacks (signoff/pending, plain_operating_point and ci_time).
+   window, and the blank timer starts with it; released with pd, it runs while VCM climbs. Which node of the
+   envelope path settles last at fast was not recorded in these runs. The park on run is back, so the fast search
+   keeps its fallbacks (signoff/pending, plain_operating_point and ci_time).
 
 Power-up for the core bench
    In slow mismatch sample 5 of the core bench Newton, gmin stepping and source stepping failed at the first point
