@@ -69,7 +69,7 @@ xloadt ith ith 0 0 sg13_hv_nmos w=2u l=4u
 # them choose the same code; the rectifier, slicer and receiver netlists are included beside the cells
 RECEIVER = ["bias", "pdnet", "rectifier", "slicer", "receiver"]
 SEARCH = """
-.param release_run=10u
+.param release_run=10u park_again=1
 .include "{root}/benches/coil.spice"
 .include "{root}/benches/receiver_drive.inc"
 vmod modulation 0 0

@@ -1,4 +1,5 @@
-* supplies, power-down release and trim lines; the deck gives release_run
+* supplies, power-down release and trim lines; the deck gives release_run, and park_again after it for a
+* second power-down of 20 us (a time beyond the run leaves it out)
 .param search=1 code=8 emf=0 tone=0
 .param idle={(1-search)*vlogic}
 .param vsup={search*3.3+(1-search)*vdd}
@@ -8,7 +9,9 @@
 
 vsup vdd 0 {vsup}
 vlogic vddd 0 {vlogic}
-vpd pd_source 0 pwl(0 {idle} {release_run} {idle} {release_run+100n} 0)
+vpd pd_source 0 pwl(0 {idle} {release_run} {idle} {release_run+100n} 0
++ {release_run+park_again} 0 {release_run+park_again+100n} {idle}
++ {release_run+park_again+20u} {idle} {release_run+park_again+20.1u} 0)
 rpd pd_source pd_lv 10k
 vtrim0 trim_source0 0 {bit0*vlogic}
 vtrim1 trim_source1 0 {bit1*vlogic}

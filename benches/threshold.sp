@@ -9,7 +9,7 @@
 .include ../ip/pdnet.spice
 .include ../ip/receiver.spice
 .include coil.spice
-.param release_run=10u
+.param release_run=10u park_again=1
 .include receiver_drive.inc
 
 * carrier envelope at the coil in mV

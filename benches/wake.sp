@@ -1,4 +1,5 @@
-* hoist-wake wake: power-down release with the carrier present, then with the input idle
+* hoist-wake wake: power-down release with the carrier present, then with the input idle, each followed by
+* a 20 us power-down and a second release
 .include ../ip/dvcccta.spice
 .include ../ip/filter_core.spice
 .include ../ip/bias.spice
@@ -9,7 +10,7 @@
 .include ../ip/pdnet.spice
 .include ../ip/receiver.spice
 .include coil.spice
-.param release_run=250u
+.param release_run=250u park_again=230u
 .include receiver_drive.inc
 
 * carrier on from the start, so the coil has rung up by the release at 250 us
@@ -23,13 +24,13 @@ if trim_ok = 1
   alterparam emf = $&emf_peak
   reset
   save v(data) v(xrx.run) v(xrx.blank)
-  tran 0.1u 480u 0 0.1u
+  tran 0.1u 730u 0 0.1u
   wrdata wake_carrier.txt v(data) v(xrx.run) v(xrx.blank)
 
   alterparam emf = 0
   reset
   save v(data)
-  tran 0.1u 450u 0 0.1u
+  tran 0.1u 670u 0 0.1u
   wrdata wake_idle.txt v(data)
 end
 if trim_ok = 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake time and idle glitches from the wake bench's two releases."""
+"""Wake time and idle glitches from the wake bench's releases, each run released twice."""
 import os
 import sys
 from pathlib import Path
@@ -9,12 +9,19 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import pulses, waveform  # noqa: E402
 from measure.biquad import MeasureError  # noqa: E402
-from measure.wake import wake  # noqa: E402
+from measure.wake import park, wake  # noqa: E402
 
 RELEASE = 250e-6
+PARK = 480e-6
+RELEASE_AGAIN = 500e-6
 BIT = 125e-6
-IDLE_END = 449e-6
-CARRIER_END = 479e-6
+IDLE_END = 669e-6
+CARRIER_END = 729e-6
+
+
+def window(run, begin, end):
+    inside = (run[:, 0] >= begin) & (run[:, 0] <= end)
+    return run[inside, 0], run[inside, 1]
 
 
 def main():
@@ -24,26 +31,37 @@ def main():
     idle = waveform.load(folder, "wake_idle.txt", 1, IDLE_END)
 
     time = carrier[:, 0]
+    middle = (PARK + RELEASE_AGAIN) / 2
     try:
-        found = wake((time, carrier[:, 1]), (idle[:, 0], idle[:, 1]), logic / 2, RELEASE, BIT, CARRIER_END)
+        first = wake(window(carrier, 0, PARK), window(idle, 0, PARK), logic / 2, RELEASE, BIT, PARK)
+        second = wake(window(carrier, middle, CARRIER_END), window(idle, middle, IDLE_END), logic / 2,
+                      RELEASE_AGAIN, BIT, CARRIER_END)
+        parked = park(time, carrier[:, 1], logic / 2, PARK, RELEASE_AGAIN)
         run, _, _ = pulses.edges(time, carrier[:, 3], supply / 2)
         _, blank, _ = pulses.edges(time, carrier[:, 5], supply / 2)
     except MeasureError as error:
         sys.exit(f"wake waveforms: {error}")
-    print(f"wake_us = {(found.time - RELEASE) * 1e6:.2f}" if found.valid else "wake_us = 1000")
-    if found.valid:
-        print(f"wake_hold_us = {found.hold * 1e6:.2f}")
-        if found.hold < BIT:
-            print("data was held high only to the end of the carrier run, less than one bit")
-    print(f"carrier_glitches = {found.carrier_glitches}")
-    run = [moment for moment in run if moment > RELEASE]
-    blank = [moment for moment in blank if moment > RELEASE]
-    if run:
-        print(f"run_us = {(run[0] - RELEASE) * 1e6:.2f}")
-    if run and blank:
-        print(f"blank_after_run_us = {(blank[0] - run[0]) * 1e6:.2f}")
 
-    print(f"idle_glitches = {found.idle_edges}")
+    for name, found, release in (("first", first, RELEASE), ("second", second, RELEASE_AGAIN)):
+        print(f"wake_{name}_us = {(found.time - release) * 1e6:.2f}" if found.valid else f"wake_{name}_us = 1000")
+        if found.valid and found.hold < BIT:
+            print(f"{name} release: data was held high only to the end of the carrier run, less than one bit")
+        print(f"carrier_glitches_{name} = {found.carrier_glitches}")
+        print(f"idle_glitches_{name} = {found.idle_edges}")
+        risen = [moment for moment in run if release < moment < release + 200e-6]
+        ended = [moment for moment in blank if release < moment < release + 200e-6]
+        if risen:
+            print(f"run_{name}_us = {(risen[0] - release) * 1e6:.2f}")
+        if risen and ended:
+            print(f"blank_after_run_{name}_us = {(ended[0] - risen[0]) * 1e6:.2f}")
+    print(f"park_data_low_us = {parked * 1e6:.2f}" if numpy.isfinite(parked) else "park_data_low_us = 1000")
+
+    both = (first, second)
+    if all(found.valid for found in both):
+        print(f"wake_us = {max(first.time - RELEASE, second.time - RELEASE_AGAIN) * 1e6:.2f}")
+    else:
+        print("wake_us = 1000")
+    print(f"idle_glitches = {max(found.idle_edges for found in both)}")
 
 
 if __name__ == "__main__":

@@ -55,3 +55,15 @@ def wake(carrier, idle, level, release, bit, carrier_end):
             return Wake(rise, hold, glitches, idle_edges)
         glitches += 1
     return Wake(float("nan"), 0.0, glitches, idle_edges)
+
+
+def park(time, data, level, start, end):
+    """Delay from start until data falls below level for the last time before end; nan if data is high at end."""
+    time, data = numpy.asarray(time, dtype=float), numpy.asarray(data, dtype=float)
+    if len(time) < 2 or not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the run does not span the power-down from {start * 1e6:.1f} to {end * 1e6:.1f} us")
+    _, falling, _ = edges(time, data, level)
+    if _level_at(time, data, end) > level:
+        return float("nan")
+    falls = [moment for moment in falling if start < moment <= end]
+    return max(falls) - start if falls else 0.0

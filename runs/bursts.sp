@@ -9,7 +9,7 @@
 .include ../ip/pdnet.spice
 .include ../ip/receiver.spice
 .include ../benches/coil.spice
-.param release_run=10u
+.param release_run=10u park_again=1
 .include ../benches/receiver_drive.inc
 
 * from 150 us, 125 us a bit, 10110010 11111111 00000000

@@ -18,7 +18,7 @@ DECK = """* idle release with {offset} mV on a D2 input
 .include "{netlist}"
 {includes}
 .include "{copies}"
-.param release_run=250u
+.param release_run=250u park_again=1
 .include "{root}/benches/drive.inc"
 xrx inp inn pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 data vdd vddd 0 receiver_offset
 xcoil inp inn emf_top coil

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from measure.biquad import MeasureError
-from measure.wake import wake
+from measure.wake import park, wake
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "wake"
@@ -97,18 +97,74 @@ def figures(done):
     return dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
 
 
+def test_park_delay_is_the_last_fall():
+    time, data = waveform((300e-6, 481.5e-6), stop=520e-6)
+    assert park(time, data, LEVEL, 480e-6, 500e-6) == pytest.approx(1.5e-6, abs=0.1e-6)
+
+
+def test_park_of_data_already_low_is_zero():
+    time, data = waveform(stop=520e-6)
+    assert park(time, data, LEVEL, 480e-6, 500e-6) == 0
+
+
+def test_park_with_data_rising_again_counts_the_second_fall():
+    time, data = waveform((300e-6, 481e-6), (485e-6, 490e-6), stop=520e-6)
+    assert park(time, data, LEVEL, 480e-6, 500e-6) == pytest.approx(10e-6, abs=0.2e-6)
+
+
+def test_park_with_data_high_at_release_is_nan():
+    time, data = waveform((300e-6, 1.0), stop=520e-6)
+    assert numpy.isnan(park(time, data, LEVEL, 480e-6, 500e-6))
+
+
+def test_park_outside_the_run_fails():
+    time, data = waveform(stop=490e-6)
+    with pytest.raises(MeasureError):
+        park(time, data, LEVEL, 480e-6, 500e-6)
+
+
 def test_post_clean_case():
     done = post(CASES / "clean")
     assert done.returncode == 0, done.stderr
     assert float(figures(done)["wake_us"]) == pytest.approx(70.0, abs=0.5)
+    assert float(figures(done)["wake_second_us"]) == pytest.approx(65.0, abs=0.5)
+    assert float(figures(done)["park_data_low_us"]) == pytest.approx(1.0, abs=0.1)
+    assert float(figures(done)["blank_after_run_first_us"]) == pytest.approx(35.0, abs=0.5)
+    assert float(figures(done)["run_second_us"]) == pytest.approx(20.0, abs=0.5)
     assert figures(done)["idle_glitches"] == "0"
+
+
+def test_post_takes_the_later_second_release():
+    done = post(CASES / "second_late")
+    assert done.returncode == 0, done.stderr
+    assert float(figures(done)["wake_us"]) == pytest.approx(140.0, abs=0.5)
+
+
+def test_post_slow_park():
+    done = post(CASES / "slow_park")
+    assert done.returncode == 0, done.stderr
+    assert float(figures(done)["park_data_low_us"]) == pytest.approx(5.0, abs=0.1)
+
+
+def test_post_data_held_through_power_down_fails():
+    done = post(CASES / "held")
+    assert done.returncode == 0, done.stderr
+    assert float(figures(done)["park_data_low_us"]) == 1000
+    assert float(figures(done)["wake_us"]) == 1000
+
+
+def test_post_idle_glitch_after_the_second_release_fails():
+    done = post(CASES / "idle_second")
+    assert done.returncode == 0, done.stderr
+    assert figures(done)["idle_glitches"] == "2"
+    assert float(figures(done)["wake_us"]) == 1000
 
 
 def test_post_glitch_case():
     done = post(CASES / "glitch")
     assert done.returncode == 0, done.stderr
     assert float(figures(done)["wake_us"]) == pytest.approx(80.0, abs=0.5)
-    assert figures(done)["carrier_glitches"] == "1"
+    assert figures(done)["carrier_glitches_first"] == "1"
 
 
 def test_post_stuck_case_fails():
