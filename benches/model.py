@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import bandpass  # noqa: E402
-from measure import biquad, fit  # noqa: E402
+from measure import biquad, fit, noise, pulses  # noqa: E402
 
 # the reset code, so that the model and the extracted core are compared at the same bias without a trim search
 CODE = bandpass.RESET_CODE
@@ -26,6 +26,19 @@ ENVELOPE_STEP = 1e-9
 SEGMENT = 40e-6
 AMPLITUDES = (0.0, 100e-9, 300e-9)
 MEAN_OVER = 16e-6
+
+# the stretch figure at tt: the word at 3 mV peak on the model, with the extracted core's noise from .noise
+WORD = "10110010"
+WORD_START = 150e-6
+BIT = 125e-6
+STRETCH_PEAK = 3e-3
+PATTERN_STEP = 0.1e-6
+PATTERN_END = 1.275e-3
+NOISE_SEED = 1
+NOISE_BAND = (60e3, 260e3)
+BOLTZMANN = 1.380649e-23
+RESISTOR_CURRENT = 1e-6
+EXTRACTED_INCLUDES = ["bias", "pdnet"]
 
 # the schematic core is renamed, because $SIGNOFF_NETLIST already holds the extracted filter_core
 SUFFIX = "_schematic"
@@ -134,6 +147,61 @@ wrdata extracted real(v(bp) / vin) imag(v(bp) / vin)
 .endc
 """
 
+NOISE = """
+.control
+{fallback}alterparam search = 0
+alterparam code = {code}
+reset
+alter vin_p acmag = 1
+alter vin_n acmag = 0
+noise v(bp, vcm) vin_p dec 20 1k 5meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise inoise_spectrum
+.endc
+"""
+
+RESISTOR_NOISE = """* rppd noise
+.include "{header}"
+xsegment top 0 0 rppd w=0.5u l=480u b=0
+isource 0 top dc 1u ac 1
+.control
+noise v(top) isource dec 10 100k 200k
+setplot noise1
+let resistor_density = onoise_spectrum[0]
+echo resistor_density = $&resistor_density
+op
+let resistor_voltage = v(top)
+echo resistor_voltage = $&resistor_voltage
+.endc
+.end
+"""
+
+PATTERN = """* hoist_wake model, the word with the filter noise
+.include "{root}/benches/coil.spice"
+.param emf={emf}
+vddd vddd 0 {vddd}
+xcoil coil inn emf_top coil
+bemf emf_top inn v = {{emf}} * sin(2 * pi * {carrier} * time) * v(modulation)
+vmodulation modulation 0 pwl(0 0 150u 0 151u 1 275u 1 276u 0 400u 0 401u 1 650u 1 651u 0 900u 0 901u 1 1025u 1 1026u 0)
+vnoise inp coil pwl(
+{points}
++ )
+nmodel inp inn data vddd 0 hoist_wake_fitted
+cdata_load data 0 10f
+.model hoist_wake_fitted hoist_wake {card}
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+save v(data) v(coil) v(inn)
+tran 0.1u {end} 0 0.1u
+wrdata pattern v(data) v(coil) v(inn)
+.endc
+.end
+"""
+
 MODEL = """* hoist_wake model at the corner
 .include "{root}/benches/coil.spice"
 .param emf={emf}
@@ -152,7 +220,7 @@ set wr_vecnames
 save v(inp) v(inn) v(nmodel#bp)
 ac dec 500 60k 260k
 let vin = v(inp) - v(inn)
-wrdata model_ac real(v(nmodel#bp) / vin) imag(v(nmodel#bp) / vin)
+wrdata model_ac real(v(nmodel#bp) / vin) imag(v(nmodel#bp) / vin) real(vin) imag(vin)
 .endc
 .end
 """
@@ -252,13 +320,70 @@ def block_figures(folder, header, netlist):
 
 
 def extracted_f0(folder, header, netlist):
-    includes = ["bias", "pdnet"]
-    body = bandpass.continuation(folder, header, netlist, CODE, includes) + EXTRACTED.format(
-        fallback=bandpass.FALLBACK, code=CODE)
+    """f0 of the extracted core at the corner, and the .nodeset lines of its operating point."""
+    nodes = bandpass.continuation(folder, header, netlist, CODE, EXTRACTED_INCLUDES)
+    body = nodes + EXTRACTED.format(fallback=bandpass.FALLBACK, code=CODE)
     bandpass.ngspice(folder, "extracted", bandpass.deck("extracted core at the corner", header, netlist, body, CODE,
-                                                        includes))
+                                                        EXTRACTED_INCLUDES))
     data = bandpass.read(folder / "extracted", 3)
-    return biquad.bandpass(data[:, 0], complex_columns(data, 1))[0]
+    return biquad.bandpass(data[:, 0], complex_columns(data, 1))[0], nodes
+
+
+def resistor_noise(folder, header):
+    """Noise of one rppd segment over 4kTR, because .noise is trusted only where the poly resistors make noise."""
+    bandpass.ngspice(folder, "resistor_noise", RESISTOR_NOISE.format(header=header))
+    log = (folder / "resistor_noise.log").read_text()
+    density, voltage = bandpass.printed(log, "resistor_density"), bandpass.printed(log, "resistor_voltage")
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    return density**2 / (4 * BOLTZMANN * (temp + 273.15) * voltage / RESISTOR_CURRENT)
+
+
+def filter_noise(folder, header, netlist, nodes):
+    """(frequency, density in V^2/Hz) of the extracted core's noise at bp, referred to its differential input."""
+    body = nodes + NOISE.format(fallback=bandpass.FALLBACK, code=CODE)
+    bandpass.ngspice(folder, "noise", bandpass.deck("extracted core noise", header, netlist, body, CODE,
+                                                    EXTRACTED_INCLUDES))
+    data = bandpass.read(folder / "noise", 2)
+    if not numpy.all(numpy.isfinite(data[:, 1])) or numpy.any(data[:, 1] <= 0):
+        raise fit.FitError(".noise gave a density that is negative or not a number, as a fully-on hv switch does")
+    return data[:, 0], data[:, 1] ** 2
+
+
+def pattern(folder, osdi, figures, coil_gain, frequency, density, peak):
+    """(bit errors, width error in percent, latency, coil peak) of the word on the model with the filter noise."""
+    count = round(PATTERN_END / PATTERN_STEP) + 1
+    samples = noise.shaped(frequency, density, PATTERN_STEP, count, NOISE_SEED)
+    ratio = noise.band_ratio(samples, PATTERN_STEP, frequency, density, *NOISE_BAND)
+    print(f"noise_band_ratio = {ratio:.3f}")
+    if abs(ratio - 1) > 0.2:
+        raise fit.FitError(f"the noise waveform holds {ratio:.2f} of the .noise density in its band")
+    points = "\n".join(f"+ {index * PATTERN_STEP:.7g} {value:.5g}" for index, value in enumerate(samples))
+    text = PATTERN.format(root=ROOT, emf=peak / coil_gain, vddd=os.environ.get("SIGNOFF_VDDD", "1.2"),
+                          carrier=CARRIER, card=card(figures), osdi=osdi, points=points, end=PATTERN_END)
+    bandpass.ngspice(folder, "pattern", text)
+    data = bandpass.read(folder / "pattern", 4)
+    time, coil = data[:, 0], data[:, 2] - data[:, 3]
+    window = (time >= 550e-6) & (time <= 650e-6)
+    logic = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    errors, width, latency = pulses.decode(time, data[:, 1], logic / 2, WORD, WORD_START, BIT)
+    return errors, width, latency, float(numpy.max(coil[window]))
+
+
+def stretch(folder, header, netlist, nodes, osdi, figures, coil_gain):
+    print("filter noise: an estimate from .noise of the extracted core at the corner, fed to the model as a seeded "
+          "waveform, because ngspice devices make no noise in a transient")
+    ratio = resistor_noise(folder, header)
+    print(f"resistor_noise_ratio = {ratio:.3f}")
+    if abs(ratio - 1) > 0.2:
+        raise fit.FitError(f"an rppd segment makes {ratio:.2f} of its thermal noise in .noise")
+    frequency, density = filter_noise(folder, header, netlist, nodes)
+    print(f"noise_input_nv_rthz = {numpy.sqrt(noise.density_at(frequency, density, [CARRIER])[0]) * 1e9:.4g}")
+    errors, width, latency, coil = pattern(folder, osdi, figures, coil_gain, frequency, density, STRETCH_PEAK)
+    print(f"coil_peak_3mv = {coil * 1e3:.4g}")
+    if numpy.isfinite(latency):
+        print(f"latency_3mv_us = {latency * 1e6:.2f}")
+    print(f"width_error_3mv_pct = {width:.2f}")
+    print(f"bit_errors_3mv = {errors}")
 
 
 def compile_model(folder):
@@ -280,8 +405,9 @@ def model_f0(folder, osdi, figures):
     text = MODEL.format(root=ROOT, emf=0, vddd=os.environ.get("SIGNOFF_VDDD", "1.2"), carrier=CARRIER,
                         card=card(figures), osdi=osdi)
     bandpass.ngspice(folder, "model_ac", text)
-    data = bandpass.read(folder / "model_ac", 3)
-    return biquad.bandpass(data[:, 0], complex_columns(data, 1))[0]
+    data = bandpass.read(folder / "model_ac", 5)
+    coil_gain = biquad.gain_at(data[:, 0], complex_columns(data, 3), CARRIER)
+    return biquad.bandpass(data[:, 0], complex_columns(data, 1))[0], coil_gain
 
 
 UNITS = {"filter_f0": ("filter_f0_khz", 1e-3), "filter_q": ("filter_q", 1), "filter_gain": ("filter_gain", 1),
@@ -293,9 +419,16 @@ UNITS = {"filter_f0": ("filter_f0_khz", 1e-3), "filter_q": ("filter_q", 1), "fil
          "slicer_rise": ("slicer_rise_mv", 1e3), "slicer_fall": ("slicer_fall_mv", 1e3)}
 
 
+def failed(stretched):
+    print("f0_error_pct = 100")
+    if stretched:
+        print(f"bit_errors_3mv = {len(WORD)}")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    stretched = os.environ.get("SIGNOFF_CORNER") == "tt"
     print(f"trim_code = {CODE}")
     try:
         figures = block_figures(folder, header, netlist)
@@ -303,19 +436,32 @@ def main():
         for name, value in figures.items():
             label, scale = UNITS[name]
             print(f"{label} = {value * scale:.6g}")
-        reference = extracted_f0(folder, header, netlist)
+        reference, nodes = extracted_f0(folder, header, netlist)
         print(f"extracted_f0_khz = {reference / 1e3:.6g}")
-        found = model_f0(folder, compile_model(folder), figures)
+        osdi = compile_model(folder)
+        found, coil_gain = model_f0(folder, osdi, figures)
         print(f"model_f0_khz = {found / 1e3:.6g}")
     except SystemExit as error:
         print(f"model: {error}", file=sys.stderr)
-        print("f0_error_pct = 100")
+        failed(stretched)
         sys.exit(1)
     except (biquad.MeasureError, fit.FitError) as error:
         print(f"model: the fit failed: {error}", file=sys.stderr)
-        print("f0_error_pct = 100")
+        failed(stretched)
         return
     print(f"f0_error_pct = {100 * abs(found / reference - 1):.3f}")
+    if not stretched:
+        return
+
+    try:
+        stretch(folder, header, netlist, nodes, osdi, figures, coil_gain)
+    except SystemExit as error:
+        print(f"model: {error}", file=sys.stderr)
+        print(f"bit_errors_3mv = {len(WORD)}")
+        sys.exit(1)
+    except (biquad.MeasureError, fit.FitError, noise.NoiseError) as error:
+        print(f"model: the pattern on the model gave no figure: {error}", file=sys.stderr)
+        print(f"bit_errors_3mv = {len(WORD)}")
 
 
 if __name__ == "__main__":
