@@ -48,7 +48,12 @@ layout-image: $(CORE_GDS)
 review:
 	$(PYTHON) runs/review.py
 
-model logic datasheet:
+model: $(CORE_GDS)
+	signoff sim signoff/hoist_wake.toml model --corner $(CORNER) --out build/model/fit -j 1
+	openvaf model/hoist_wake.va -o build/model/hoist_wake.osdi
+	cp build/model/fit/spec/model/$(CORNER)/hoist_wake_fitted.model build/model/hoist_wake_$(CORNER).model
+
+logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

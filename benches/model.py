@@ -294,11 +294,12 @@ def block_figures(folder, header, netlist):
     data = bandpass.read(folder / "filter", 7)
     frequency = data[:, 0]
     centre, quality, peak = biquad.bandpass(frequency, complex_columns(data, 1))
+    print(f"filter_iop_gain_us = {biquad.gain_at(frequency, complex_columns(data, 3), CARRIER) * 1e6:.6g}")
     figures = {
         "filter_f0": centre,
         "filter_q": quality,
         "filter_gain": peak,
-        "filter_iop_gain": biquad.gain_at(frequency, complex_columns(data, 3), CARRIER),
+        "iop_transconductance": biquad.gain_at(frequency, complex_columns(data, 3) / complex_columns(data, 1), CARRIER),
     }
     figures["input_resistance"], figures["input_capacitance"] = fit.input_load(frequency, complex_columns(data, 5),
                                                                                CARRIER)
@@ -349,23 +350,22 @@ def filter_noise(folder, header, netlist, nodes):
     return data[:, 0], data[:, 1] ** 2
 
 
-def pattern(folder, osdi, figures, coil_gain, frequency, density, peak):
-    """(bit errors, width error in percent, latency, coil peak) of the word on the model with the filter noise."""
-    count = round(PATTERN_END / PATTERN_STEP) + 1
-    samples = noise.shaped(frequency, density, PATTERN_STEP, count, NOISE_SEED)
-    ratio = noise.band_ratio(samples, PATTERN_STEP, frequency, density, *NOISE_BAND)
-    print(f"noise_band_ratio = {ratio:.3f}")
-    if abs(ratio - 1) > 0.2:
-        raise fit.FitError(f"the noise waveform holds {ratio:.2f} of the .noise density in its band")
+def pattern(folder, osdi, figures, coil_gain, peak, samples):
+    """(time, data, coil voltage) of the word on the model at peak volts at the coil, with samples at PATTERN_STEP
+    in series with its input."""
     points = "\n".join(f"+ {index * PATTERN_STEP:.7g} {value:.5g}" for index, value in enumerate(samples))
     text = PATTERN.format(root=ROOT, emf=peak / coil_gain, vddd=os.environ.get("SIGNOFF_VDDD", "1.2"),
                           carrier=CARRIER, card=card(figures), osdi=osdi, points=points, end=PATTERN_END)
     bandpass.ngspice(folder, "pattern", text)
     data = bandpass.read(folder / "pattern", 4)
-    time, coil = data[:, 0], data[:, 2] - data[:, 3]
-    window = (time >= 550e-6) & (time <= 650e-6)
+    return data[:, 0], data[:, 1], data[:, 2] - data[:, 3]
+
+
+def decode(time, data, coil):
+    """(bit errors, width error in percent, latency, coil peak) of the word."""
     logic = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    errors, width, latency = pulses.decode(time, data[:, 1], logic / 2, WORD, WORD_START, BIT)
+    errors, width, latency = pulses.decode(time, data, logic / 2, WORD, WORD_START, BIT)
+    window = (time >= 550e-6) & (time <= 650e-6)
     return errors, width, latency, float(numpy.max(coil[window]))
 
 
@@ -378,7 +378,13 @@ def stretch(folder, header, netlist, nodes, osdi, figures, coil_gain):
         raise fit.FitError(f"an rppd segment makes {ratio:.2f} of its thermal noise in .noise")
     frequency, density = filter_noise(folder, header, netlist, nodes)
     print(f"noise_input_nv_rthz = {numpy.sqrt(noise.density_at(frequency, density, [CARRIER])[0]) * 1e9:.4g}")
-    errors, width, latency, coil = pattern(folder, osdi, figures, coil_gain, frequency, density, STRETCH_PEAK)
+    count = round(PATTERN_END / PATTERN_STEP) + 1
+    samples = noise.shaped(frequency, density, PATTERN_STEP, count, NOISE_SEED)
+    ratio = noise.band_ratio(samples, PATTERN_STEP, frequency, density, *NOISE_BAND)
+    print(f"noise_band_ratio = {ratio:.3f}")
+    if abs(ratio - 1) > 0.2:
+        raise fit.FitError(f"the noise waveform holds {ratio:.2f} of the .noise density in its band")
+    errors, width, latency, coil = decode(*pattern(folder, osdi, figures, coil_gain, STRETCH_PEAK, samples))
     print(f"coil_peak_3mv = {coil * 1e3:.4g}")
     if numpy.isfinite(latency):
         print(f"latency_3mv_us = {latency * 1e6:.2f}")
@@ -411,7 +417,7 @@ def model_f0(folder, osdi, figures):
 
 
 UNITS = {"filter_f0": ("filter_f0_khz", 1e-3), "filter_q": ("filter_q", 1), "filter_gain": ("filter_gain", 1),
-         "filter_iop_gain": ("filter_iop_gain_us", 1e6), "filter_limit": ("filter_limit_mv", 1e3),
+         "iop_transconductance": ("iop_transconductance_us", 1e6), "filter_limit": ("filter_limit_mv", 1e3),
          "input_resistance": ("input_resistance_mohm", 1e-6), "input_capacitance": ("input_capacitance_pf", 1e12),
          "rectifier_gain": ("rectifier_gain", 1), "rectifier_offset": ("rectifier_offset_na", 1e9),
          "rectifier_smoothing": ("rectifier_smoothing_na", 1e9),
@@ -438,6 +444,7 @@ def main():
             print(f"{label} = {value * scale:.6g}")
         reference, nodes = extracted_f0(folder, header, netlist)
         print(f"extracted_f0_khz = {reference / 1e3:.6g}")
+        (folder / "hoist_wake_fitted.model").write_text(f".model hoist_wake_fitted hoist_wake {card(figures)}\n")
         osdi = compile_model(folder)
         found, coil_gain = model_f0(folder, osdi, figures)
         print(f"model_f0_khz = {found / 1e3:.6g}")

@@ -10,7 +10,7 @@ module hoist_wake(inp, inn, data, vddd, vss);
     parameter real filter_f0 = 130.57e3 from (0:inf);
     parameter real filter_q = 4.691 from (0:inf);
     parameter real filter_gain = 0.7263 from (0:inf);
-    parameter real filter_iop_gain = 35.99e-6 from (0:inf);
+    parameter real iop_transconductance = 53.58e-6 from (0:inf);
     parameter real filter_limit = 67.25e-3 from (0:inf);
     parameter real input_resistance = 2.394e6 from (0:inf);
     parameter real input_capacitance = 0.1579e-12 from [0:inf);
@@ -23,9 +23,8 @@ module hoist_wake(inp, inn, data, vddd, vss);
     parameter real slicer_fall = 0.3185 from (0:inf);
     parameter real slicer_tau = 0.2e-6 from (0:inf);
     parameter real output_resistance = 1e3 from (0:inf);
-    parameter real carrier = 125e3 from (0:inf);
 
-    real w0, detuning, iop_per_bp, iop, rectified, threshold, sharpness;
+    real w0, iop, rectified, threshold, sharpness;
 
     analog function real limited;
         input v, scale;
@@ -45,10 +44,8 @@ module hoist_wake(inp, inn, data, vddd, vss);
                       + limited(V(bp, vss), filter_limit) / filter_q + limited(V(lp, vss), filter_limit);
         I(lp, vss) <+ ddt(V(lp, vss)) / w0 - limited(V(bp, vss), filter_limit);
 
-        // o+ current, scaled so that its gain from the coil at the carrier is filter_iop_gain
-        detuning = carrier / filter_f0 - filter_f0 / carrier;
-        iop_per_bp = filter_iop_gain * sqrt(1 + filter_q * filter_q * detuning * detuning) / filter_gain;
-        iop = iop_per_bp * V(bp, vss);
+        // o+ copy of the damping current
+        iop = iop_transconductance * limited(V(bp, vss), filter_limit);
 
         // smooth full-wave rectifier
         rectified = rectifier_gain * (sqrt(iop * iop + rectifier_smoothing * rectifier_smoothing)
