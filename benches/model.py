@@ -154,7 +154,9 @@ alterparam code = {code}
 reset
 alter vin_p acmag = 1
 alter vin_n acmag = 0
-noise v(bp, vcm) vin_p dec 20 1k 5meg
+noise v(bp, vcm) vin_p dec 20 1k 5meg 1
+setplot noise2
+print all > contributions.txt
 setplot noise1
 set wr_singlescale
 set wr_vecnames
@@ -347,6 +349,10 @@ def filter_noise(folder, header, netlist, nodes):
     data = bandpass.read(folder / "noise", 2)
     if not numpy.all(numpy.isfinite(data[:, 1])) or numpy.any(data[:, 1] <= 0):
         raise fit.FitError(".noise gave a density that is negative or not a number, as a fully-on hv switch does")
+    contributions = noise.contributions((folder / "contributions.txt").read_text(errors="replace"))
+    negative = [name for name, value in contributions.items() if not value >= 0]
+    if not contributions or negative:
+        raise fit.FitError(f".noise gave no device contributions or negative ones ({', '.join(negative[:3])})")
     return data[:, 0], data[:, 1] ** 2
 
 

@@ -58,3 +58,16 @@ def band_ratio(samples, step, frequency, density, low, high):
     if numpy.any(target <= 0):
         raise NoiseError("the band reaches outside the spectrum")
     return float(numpy.mean(periodogram[inside]) / numpy.mean(target))
+
+
+def contributions(text):
+    """{name: integrated noise} from ngspice's print of the noise summary plot; a garbled value reads as nan."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith(("onoise_total", "inoise_total")):
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                found[words[0]] = float("nan")
+    return found

@@ -53,3 +53,17 @@ def test_a_negative_or_missing_density_fails():
         noise.shaped(frequency[:10], density, STEP, COUNT, seed=1)
     with pytest.raises(noise.NoiseError):
         noise.band_ratio(numpy.ones(COUNT), STEP, frequency[:40], density[:40], 50e3, 2e6)
+
+
+def test_contributions_read_every_device_and_keep_a_negative_one():
+    text = """onoise_total = 1.2e-05
+onoise_total_r.xfilter.x22.r1 = 1.71e-08
+onoise_total_n.xpdnet.xsw.nsg13_hv_nmos = -3.1e-09
+inoise_total = 7.3e-03
+"""
+    found = noise.contributions(text)
+    assert found["onoise_total_r.xfilter.x22.r1"] == pytest.approx(1.71e-08)
+    assert found["onoise_total_n.xpdnet.xsw.nsg13_hv_nmos"] < 0
+    assert len(found) == 4
+    assert numpy.isnan(noise.contributions("onoise_total = garbled\n")["onoise_total"])
+    assert noise.contributions("") == {}
