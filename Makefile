@@ -5,6 +5,7 @@ TEMP ?=
 VDD ?=
 SIZED ?= ip
 CORE_GDS = build/layout/filter_core.gds
+RUN ?= build
 
 sim_conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
@@ -48,9 +49,12 @@ layout-image: $(CORE_GDS)
 review:
 	$(PYTHON) runs/review.py
 
-model logic datasheet:
+model logic:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --build $(RUN)
 
 clean:
 	rm -rf build
