@@ -171,11 +171,10 @@ def read_record(path):
     rows = [line for line in text.splitlines() if line.startswith("| ") and not line.startswith("| process")]
     for line in rows:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != 6 or cells[0] not in CORNERS:
+        if len(cells) < 6 or cells[0] not in CORNERS:
             continue
         try:
-            process, code, temp, vdd, f0, quality = cells[0], int(cells[1]), float(cells[2]), float(cells[3]), \
-                float(cells[4]), float(cells[5])
+            process, code, temp, vdd, f0, quality = cells[0], int(cells[1]), *map(float, cells[2:6])
         except ValueError:
             raise RunError(f"{path}: the row '{line}' holds a cell that is no number") from None
         found[(process, code, temp, vdd)] = (f0, quality)
@@ -291,8 +290,8 @@ class Sheet:
             return "extracted core"
         return "schematic"
 
-    def figure(self, bench, name, corner, unit=""):
-        """The figure as printed at one corner, its supplies or samples joined; not run where none printed it."""
+    def figure(self, bench, name, corner):
+        """The figure as printed at one corner, its supplies or samples joined, or None where no run printed it."""
         found = []
         for folder in self.folders(bench, corner):
             values = read_figures(folder).get(name)
@@ -481,7 +480,7 @@ class Sheet:
             out.append([process, code, number(reference), number(min(f0)), number(max(f0)), f"{temp_span:.2f}",
                         f"{supply_span:.2f}"])
         return table(["Process", "Code", "f0 at 27 C, 3.3 V (kHz)", "Lowest (kHz)", "Highest (kHz)",
-                      "Spread over -40 to 125 C (%)", "Spread over 2.7 to 3.6 V at 27 C (%)"], out), record
+                      "Spread over -40 to 125 C, 2.7 and 3.6 V (%)", "Spread over 2.7 to 3.6 V at 27 C (%)"], out), record
 
     def source(self):
         root = self.build.resolve().parent
@@ -503,7 +502,7 @@ class Sheet:
         finished = datetime.fromtimestamp((self.receiver / "report.json").stat().st_mtime, timezone.utc)
         core = json.loads((self.core / "report.json").read_text()).get("verdict") if (self.core / "report.json").exists() \
             else NOT_RUN
-        return (f"the {kind} of commit {commit or 'unknown'}, finished {finished:%Y-%m-%d %H:%M} UTC: "
+        return (f"the {kind} of commit {commit or 'unknown'}, which finished at {finished:%Y-%m-%d %H:%M} UTC and ran "
                 f"`signoff run signoff/hoist_wake.toml` (verdict {report.get('verdict')}) and "
                 f"`signoff run signoff/filter_core.toml` (verdict {core})"), commit
 

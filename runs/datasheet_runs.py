@@ -56,7 +56,9 @@ def drift_rows(corner):
         f0, quality = printed(folder, f"f0_{label}_khz"), printed(folder, f"q_{label}")
         if not f0 or not quality:
             raise SystemExit(f"f0_drift at {corner} printed no f0 at {temp} C and {vdd} V")
-        rows.append((corner, int(code[-1]), temp, vdd, f0[-1], quality[-1]))
+        point = folder / f"point_{temp:g}C_{vdd:g}V"
+        start = "power-up transient" if (point / "power_up.raw").exists() else "supply sweep"
+        rows.append((corner, int(code[-1]), temp, vdd, f0[-1], quality[-1], start))
     return rows
 
 
@@ -128,11 +130,12 @@ def main():
         "runs/f0_drift.py searches the trim code on the whole receiver at 27 C and 3.3 V, as the bandpass bench does, "
         "and then measures the band-pass response of the filter with its bias at each temperature and supply with "
         "that code held. The MOS, rppd and cmim corners are those of the corner named, and only temperature and "
-        "supply change.",
+        "supply change. Where the supply sweep of the bandpass bench gives no operating point, the nodes of the "
+        "ac analysis come from the end of an 80 us power-up transient, as in the bandpass bench.",
         "",
-        "| process | code | temperature (C) | VDD (V) | f0 (kHz) | Q |",
-        "|---|---|---|---|---|---|",
-        *(f"| {p} | {c} | {t:g} | {v:g} | {f:.3f} | {q:.3f} |" for p, c, t, v, f, q in rows),
+        "| process | code | temperature (C) | VDD (V) | f0 (kHz) | Q | operating point from |",
+        "|---|---|---|---|---|---|---|",
+        *(f"| {p} | {c} | {t:g} | {v:g} | {f:.3f} | {q:.3f} | {o} |" for p, c, t, v, f, q, o in rows),
         "",
         f"f0 lies between {min(f0):.1f} and {max(f0):.1f} kHz at every point, "
         + ("inside the specification's 115 to 135 kHz." if inside else "outside the specification's 115 to 135 kHz."),

@@ -30,8 +30,8 @@ release.
 | Slicer | envelope node with a 10 us time constant, continuous-time comparator against ith with 10% hysteresis, blank timer, output shifted to VDDD |
 | Power-down network | level shifters for pd and trim, run once bgood is high, park switches |
 
-The filter core is the drawn block. Every figure of the receiver in this datasheet is simulated with the core as
-extracted from its layout and the other blocks as schematics.
+The filter core is the drawn block. Every bench that contains the filter simulates the core as extracted from its
+layout, with the other blocks as schematics.
 
 ## Pins
 
@@ -88,9 +88,10 @@ sample, with the number of samples.
 
 ### Detection threshold over mismatch
 
-The threshold is found by a ramped 125 kHz current into the rectifier and slicer through the O+ stage's output
-impedance, and referred to the coil through the filter gain at the same corner. Each sample chooses its own trim
-code. After blank the whole chain is held idle for 100 us and the slicer edges are counted.
+The threshold is measured on the whole receiver with its coil, and each sample searches its own trim code. After
+blank the input is held idle for at least 100 us while slicer edges are counted. The carrier at the coil then rises
+by 0.02 mV a microsecond until data rises, and the threshold is the carrier's peak at the coil at that moment, taken
+back by the delay of the filter and the envelope.
 
 {{ threshold }}
 
@@ -105,10 +106,10 @@ corner chose, at 2.7 V (solid) and 3.6 V (dashed). The grey lines mark 125 kHz a
 
 ## Trim
 
-The code scales every bias current of the filter and the threshold current by (16 + code)/23, so code 8 gives the
-nominal currents. f0 follows the current with the exponent given below, which is taken from the responses at codes
-0 and 15 at 27 C and 3.3 V. Because ith moves with the filter currents, the coil-referred threshold does not
-depend on the code.
+The code sets the trim mirrors of the bias to (16 + code)/23 of its core current, from 0.70 at code 0 to 1.35 at
+code 15, and every filter current and ith follow. f0 follows the current with the exponent given below, which is
+taken from the responses at codes 0 and 15 at 27 C and 3.3 V. Because ith moves with the filter currents, the
+coil-referred threshold does not depend on the code. The reset code is 8.
 
 {{ trim }}
 
@@ -145,7 +146,7 @@ present, data rises at the first valid envelope after blank.
 
 {{ timing }}
 
-The startup bench drives the bias block alone, and the wake bench the whole receiver with its coil, both at the
+The startup bench drives the bias block with its VCM follower, and the wake bench the whole receiver with its coil, both at the
 corner's own supply and temperature.
 
 ## Pattern reception
