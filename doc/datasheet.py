@@ -42,7 +42,7 @@ ROWS = {
     "active_current": ("Active supply current", "VDD and VDDD"),
     "powerdown_current": ("Power-down current", "VDD and VDDD"),
     "stability": ("Smallest phase margin", "VCM follower and rectifier loops"),
-    "startup": ("Bias settling to 10%", "release, supply ramp, supply dip"),
+    "startup": ("Bias settling within 10%", "release, supply ramp, supply dip"),
     "model_f0": ("Model f0 against the extracted core", "same corner and code"),
     "model_pattern_3mv": ("Pattern bit errors on the model at 3 mV", "filter noise from .noise"),
     "logic_bench": ("Failed checks of the correlator bench", "self-checking bench"),
@@ -51,7 +51,7 @@ ROWS = {
     "flow_setup_slack": ("Worst setup slack", "slow and fast, 5% derate"),
     "flow_hold_slack": ("Worst hold slack", "slow and fast, 5% derate"),
     "core_q": ("Core quality factor at code 8", "core alone, 2.7 V and 3.6 V"),
-    "core_q_mismatch": ("Core quality factor, mean and 3 sigma", "core alone, 20 mismatch samples"),
+    "core_q_mismatch": ("Core quality factor, mean minus and plus 3 sigma", "core alone, 20 mismatch samples"),
 }
 MODEL_ROWS = ("model_f0", "model_pattern_3mv")
 LOGIC_ROWS = ("logic_bench", "logic_reset", "flow_violations", "flow_setup_slack", "flow_hold_slack")
@@ -248,9 +248,10 @@ class Sheet:
             self.lack("the filter core's run (signoff/filter_core.toml)")
         self.specs = {}
         for name in ("hoist_wake", "filter_core"):
-            with open(ROOT / "signoff" / f"{name}.limits.toml", "rb") as file:
-                for spec in tomllib.load(file).get("spec", []):
-                    self.specs[spec["name"]] = spec | {"config": name}
+            for path in (f"{name}.limits.toml", f"{name}.toml"):
+                with open(ROOT / "signoff" / path, "rb") as file:
+                    for spec in tomllib.load(file).get("spec", []):
+                        self.specs[spec["name"]] = spec | {"config": name}
 
     def lack(self, what):
         if what not in self.missing:
@@ -344,8 +345,8 @@ class Sheet:
             return NOT_RUN
         numbers = [v.value for v in values]
         if values[0].sample is not None:
-            spread = number(min(numbers)) if min(numbers) == max(numbers) else f"{number(min(numbers))} to {number(max(numbers))}"
-            return f"{spread} ({len(numbers)})"
+            low, high = number(min(numbers)), number(max(numbers))
+            return f"{low if low == high else f'{low} to {high}'} ({len(numbers)})"
         if values[0].statistic:
             return " to ".join(number(value) for value in numbers)
         if len(set(numbers)) == 1:
@@ -385,7 +386,7 @@ class Sheet:
             codes = sorted({int(read_figures(folder).get("trim_code", [-1])[-1])
                             for folder in self.folders("threshold", corner)} - {-1})
             if not values:
-                out.append([corner, NOT_RUN, NOT_RUN, NOT_RUN, NOT_RUN, NOT_RUN, NOT_RUN])
+                out.append([corner] + [NOT_RUN] * 7)
                 continue
             sigma = statistics.stdev(values) if len(values) > 1 else 0.0
             out.append([corner, len(values), number(min(values)), number(statistics.fmean(values)),

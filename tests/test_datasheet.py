@@ -38,7 +38,7 @@ def test_known_values_give_their_cells():
     assert cells(text, "Detection threshold at the coil, peak")[2:5] == ["3.25", "5", "5.75"]
 
     # one-sided rows: typical is the worst tt value, whichever order the values come in
-    assert cells(text, "Bias settling to 10%")[2:5] == ["0", "6", "9"]
+    assert cells(text, "Bias settling within 10%")[2:5] == ["0", "6", "9"]
     assert cells(text, "Smallest phase margin")[2:5] == ["47.5", "52", "55"]
 
     assert cells(text, "Model f0 against the extracted core")[2:5] == ["not run"] * 3

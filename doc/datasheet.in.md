@@ -24,7 +24,7 @@ release.
 
 | Block | Function |
 |---|---|
-| Filter core | KHN biquad, D1 input and damping, D2 second integrator, D3 loop feedback; C1 on BP and C2 on LP, both to VCM; 24-unit copy of D1's damping current to the rectifier (iop) |
+| Filter core | KHN biquad of D1 (input and damping), D2 (second integrator) and D3 (loop feedback), with C1 from BP and C2 from LP to VCM, and a 24-unit copy of D1's damping current to the rectifier (iop) |
 | Bias | beta multiplier on rppd with its pair in weak inversion, continuous start-up, flat threshold current ith, 4-bit trim mirrors, VCM divider and follower, bgood |
 | Rectifier | current-mode full-wave rectifier with a servo that removes DC below about 20 kHz |
 | Slicer | envelope node with a 10 us time constant, continuous-time comparator against ith with 10% hysteresis, blank timer, output shifted to VDDD |
@@ -61,7 +61,7 @@ The trim inputs are static. The code is applied before pd_lv is released and is 
 The coil is 2.4 mH with 94.2 Ohm in series and 675 pF across its terminals, a Q of 20 at 125 kHz. The carrier is
 given as the steady-state peak voltage across the coil terminals. The test pattern is 10110010 at 8 kbit/s.
 
-The corners of every characteristic are these. Mismatch runs use 20 fixed-seed samples at each corner.
+Every characteristic is taken at these corners. Mismatch runs use 20 fixed-seed samples at each corner.
 
 {{ corners }}
 

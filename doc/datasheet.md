@@ -25,7 +25,7 @@ release.
 
 | Block | Function |
 |---|---|
-| Filter core | KHN biquad, D1 input and damping, D2 second integrator, D3 loop feedback; C1 on BP and C2 on LP, both to VCM; 24-unit copy of D1's damping current to the rectifier (iop) |
+| Filter core | KHN biquad of D1 (input and damping), D2 (second integrator) and D3 (loop feedback), with C1 from BP and C2 from LP to VCM, and a 24-unit copy of D1's damping current to the rectifier (iop) |
 | Bias | beta multiplier on rppd with its pair in weak inversion, continuous start-up, flat threshold current ith, 4-bit trim mirrors, VCM divider and follower, bgood |
 | Rectifier | current-mode full-wave rectifier with a servo that removes DC below about 20 kHz |
 | Slicer | envelope node with a 10 us time constant, continuous-time comparator against ith with 10% hysteresis, blank timer, output shifted to VDDD |
@@ -62,7 +62,7 @@ The trim inputs are static. The code is applied before pd_lv is released and is 
 The coil is 2.4 mH with 94.2 Ohm in series and 675 pF across its terminals, a Q of 20 at 125 kHz. The carrier is
 given as the steady-state peak voltage across the coil terminals. The test pattern is 10110010 at 8 kbit/s.
 
-The corners of every characteristic are these. Mismatch runs use 20 fixed-seed samples at each corner.
+Every characteristic is taken at these corners. Mismatch runs use 20 fixed-seed samples at each corner.
 
 | Corner | MOS | rppd and cmim | VDD (V) | VDDD (V) | Temperature (C) |
 |---|---|---|---|---|---|
@@ -95,8 +95,9 @@ window and as its worst value for a row with one bound.
 | Active supply current | VDD and VDDD | 24.31 | 24.31 | 24.31 | max 80 | uA | extracted core | met |
 | Power-down current | VDD and VDDD | 0.035 |  | 0.035 | max 0.5 | uA | extracted core | met |
 | Smallest phase margin | VCM follower and rectifier loops | 48.89 | 49.72 | 50.53 | min 45 | deg | schematic | met |
-| Bias settling to 10% | release, supply ramp, supply dip | 0 | 6.971 | 10.13 | max 20 | us | schematic | met |
+| Bias settling within 10% | release, supply ramp, supply dip | 0 | 6.971 | 10.13 | max 20 | us | schematic | met |
 | Core quality factor at code 8 | core alone, 2.7 V and 3.6 V | 5.5 | 5.824 | 6.562 | 4 to 8 |  | extracted core | met |
+| Core quality factor, mean minus and plus 3 sigma | core alone, 20 mismatch samples | 4.595 | 5.748 | 7.182 | 4.5 to 7.5 |  | extracted core | met |
 
 The specification sets the active current at tt and the power-down current at fast, 3.6 V and 125 C, so those
 rows have one corner. Quality factor rows are taken at the reset code 8, untrimmed. The core rows come from the
@@ -124,8 +125,9 @@ sample, with the number of samples.
 | Active supply current | 24.31 |  |  | max 80 | uA | supply |
 | Power-down current |  |  | 0.035 | max 0.5 | uA | supply |
 | Smallest phase margin | 49.72 | 50.53 | 48.89 | min 45 | deg | stability |
-| Bias settling to 10% | 6.971 / 0 / 2.303 | 10.13 / 0 / 3.218 | 5.086 / 0 / 0.472 | max 20 | us | startup |
+| Bias settling within 10% | 6.971 / 0 / 2.303 | 10.13 / 0 / 3.218 | 5.086 / 0 / 0.472 | max 20 | us | startup |
 | Core quality factor at code 8 | 5.838 / 5.809 | 5.523 / 5.5 | 6.562 / 6.523 | 4 to 8 |  | core |
+| Core quality factor, mean minus and plus 3 sigma | 4.989 to 6.507 | 4.595 to 6.285 | 5.751 to 7.182 | 4.5 to 7.5 |  | core |
 | Trim code found at 27 C, 3.3 V | 7 | 12 | 3 |  |  | bandpass |
 | f0 at that code, 27 C, 3.3 V | 123.6 | 124.1 | 126.1 |  | kHz | bandpass |
 | Q after trim | 5.775 / 5.748 | 5.705 / 5.679 | 6.082 / 6.054 |  |  | bandpass |
