@@ -5,6 +5,7 @@ TEMP ?=
 VDD ?=
 SIZED ?= ip
 CORE_GDS = build/layout/filter_core.gds
+RUN ?= build
 
 sim_conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
@@ -53,9 +54,12 @@ model: $(CORE_GDS)
 	openvaf model/hoist_wake.va -o build/model/hoist_wake.osdi
 	cp build/model/fit/spec/model/$(CORNER)/hoist_wake_fitted.model build/model/hoist_wake_$(CORNER).model
 
-logic datasheet:
+logic:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --build $(RUN)
 
 clean:
 	rm -rf build
