@@ -1,7 +1,7 @@
 * trim search at 27 C and 3.3 V by .ac of the band-pass response v(bp, vcm)/v(inp, inn)
-* f0 is the geometric mean of the -3 dB points. Code 8 is measured first; f0 follows the trim current
-* (16 + code)/23 to the power 0.75 (codes 0 and 15 span 1.64 in f0 against 1.94 in current), which predicts the
-* next code. The search then steps from the best code toward 125 kHz until the neighbour on that side has been
+* f0 is the geometric mean of the -3 dB points. Code 8 is measured first. f0 follows the trim current
+* (16 + code)/23 almost in proportion (codes 0 and 15 span 1.92 in f0 against 1.94 in current at every corner,
+* extracted core), which predicts the next code. The search then steps from the best code toward 125 kHz until the neighbour on that side has been
 * measured, so the code closest to 125 kHz is found with two to four sweeps.
 * Each sweep also gives the coil gain v(inp, inn) at 125 kHz, which the benches use to set the carrier.
 .control
@@ -101,7 +101,7 @@ while trim_next >= 0
     let trim_k = trim_k + 1
   end
   if trim_sweeps = 1
-    let trim_next = floor((16 + 8) * exp(ln(125k / trim_f0[8]) * 4 / 3) - 16 + 0.5)
+    let trim_next = floor((16 + 8) * 125k / trim_f0[8] - 16 + 0.5)
     if trim_next < 0
       let trim_next = 0
     end

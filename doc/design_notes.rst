@@ -554,3 +554,49 @@ Latch-up rule at the pairs
 Metal1 notch at narrow dummies
    Below a width of about 0.6 um the dummy's strip tie and its strip route left a 0.04 um gap on Metal1 (M1.b).
    The strip box now starts at the lower of the two.
+
+Model
+-----
+
+Slicer trips by a DC sweep
+   A falling DC sweep of the current into the envelope node lost its operating point after the first step, wrote
+   zeros and took 95 s, and a transient after the DC sweeps then failed every operating-point method (model bench
+   at tt, schematic). The cause inside ngspice was not traced. The model bench runs its transient first and sweeps
+   the falling trip upward with a separate drain current.
+
+Model threshold 9% high
+   With the O+ gain taken as coil to iop at 125 kHz, the model at code 8 (130.6 kHz, so 0.925 of its peak gain at
+   the carrier) was compared with transistors at their trimmed code, and its coil-referred threshold read 5.20 mV
+   against the threshold bench's median of 4.77 mV at tt. The model's parameter is the transconductance from BP to
+   iop instead, so f0 can be set alone, and with f0 at the trimmed 123.59 kHz the model reads 4.88 mV
+   (runs/model_check.md).
+
+Schematic core Q below the drawn core's
+   The schematic core gives Q 4.69 and peak gain 0.73 at tt and code 8, the extracted core 5.84 and 0.90, because
+   the wire loads left the schematic when the core was drawn (Q of the extracted core above the schematic's). The
+   model takes Q and gain from the schematic, so its pulses are about 6% shorter and its latency about 6 us shorter
+   than the transistors' (runs/model_check.md). f0 agrees within 1.5% at every corner, inside the model_f0 row.
+   Not changed.
+
+Pattern at 3 mV on the model
+   The model gives 8 bit errors at 3 mV peak at tt with the extracted core's input noise (0.90 uV/sqrt(Hz) at
+   125 kHz, mostly flicker noise of the small conveyor NMOS, an estimate from .noise). The cause is the
+   threshold, not the noise: the coil-referred threshold lies at about 4.7 mV, in the middle of the plan's band of
+   3.8 to 5.6 mV, so a 3 mV carrier never trips the slicer. The stretch row stays unmet (signoff/pending).
+
+Datasheet runs
+--------------
+
+No operating point at 85 C
+   In the recorded f0 sweep over temperature (runs/datasheet.toml, tt and slow, codes 7 and 12) the filter with
+   its bias found no DC solution at 85 C at 2.7 V and 3.6 V. Gmin and source stepping failed, and the transient
+   operating point stopped with 'timestep too small' at pd_lv. The bandpass bench's fallback then took the nodes
+   from its 80 us power-up transient, about 4.5 minutes a point. The -40, 0, 27 and 125 C points converged by the
+   supply sweep. The cause is not traced, and the record marks which points used the fallback.
+
+Trim prediction from the wrong law
+   The trim search predicted its second code with f0 following the trim current to the power 0.75, while on the
+   extracted core codes 0 and 15 span 1.92 in f0 against 1.94 in current at every corner (exponent 0.985). The
+   search still found the nearest code, because it steps one code at a time after the prediction, but it took four
+   sweeps at slow and fast where three do, and at fast each sweep costs an 80 us transient fallback. The
+   prediction now takes f0 in proportion to the current.
