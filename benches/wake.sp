@@ -1,5 +1,6 @@
 * hoist-wake wake: power-down release with the carrier present, then with the input idle, each followed by
-* a 20 us power-down and a second release
+* a 20 us power-down and a second release. The carrier run is parked again with data high, the idle run
+* 30 us after its release, inside the release sequence.
 .include ../ip/dvcccta.spice
 .include ../ip/filter_core.spice
 .include ../ip/bias.spice
@@ -28,9 +29,10 @@ if trim_ok = 1
   wrdata wake_carrier.txt v(data) v(xrx.run) v(xrx.blank)
 
   alterparam emf = 0
+  alterparam park_again = 30u
   reset
   save v(data)
-  tran 0.1u 670u 0 0.1u
+  tran 0.1u 470u 0 0.1u
   wrdata wake_idle.txt v(data)
 end
 if trim_ok = 0

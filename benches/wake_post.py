@@ -15,7 +15,9 @@ RELEASE = 250e-6
 PARK = 480e-6
 RELEASE_AGAIN = 500e-6
 BIT = 125e-6
-IDLE_END = 669e-6
+IDLE_PARK = 280e-6
+IDLE_RELEASE_AGAIN = 300e-6
+IDLE_END = 469e-6
 CARRIER_END = 729e-6
 
 
@@ -31,12 +33,13 @@ def main():
     idle = waveform.load(folder, "wake_idle.txt", 1, IDLE_END)
 
     time = carrier[:, 0]
-    middle = (PARK + RELEASE_AGAIN) / 2
     try:
-        first = wake(window(carrier, 0, PARK), window(idle, 0, PARK), logic / 2, RELEASE, BIT, PARK)
-        second = wake(window(carrier, middle, CARRIER_END), window(idle, middle, IDLE_END), logic / 2,
-                      RELEASE_AGAIN, BIT, CARRIER_END)
-        parked = park(time, carrier[:, 1], logic / 2, PARK, RELEASE_AGAIN)
+        first = wake(window(carrier, 0, PARK), window(idle, 0, IDLE_PARK), logic / 2, RELEASE, BIT, PARK)
+        second = wake(window(carrier, (PARK + RELEASE_AGAIN) / 2, CARRIER_END),
+                      window(idle, (IDLE_PARK + IDLE_RELEASE_AGAIN) / 2, IDLE_END), logic / 2, RELEASE_AGAIN, BIT,
+                      CARRIER_END, IDLE_RELEASE_AGAIN)
+        parks = [park(time, carrier[:, 1], logic / 2, PARK, RELEASE_AGAIN),
+                 park(idle[:, 0], idle[:, 1], logic / 2, IDLE_PARK, IDLE_RELEASE_AGAIN)]
         run, _, _ = pulses.edges(time, carrier[:, 3], supply / 2)
         _, blank, _ = pulses.edges(time, carrier[:, 5], supply / 2)
     except MeasureError as error:
@@ -54,7 +57,10 @@ def main():
             print(f"run_{name}_us = {(risen[0] - release) * 1e6:.2f}")
         if risen and ended:
             print(f"blank_after_run_{name}_us = {(ended[0] - risen[0]) * 1e6:.2f}")
-    print(f"park_data_low_us = {parked * 1e6:.2f}" if numpy.isfinite(parked) else "park_data_low_us = 1000")
+    if all(numpy.isfinite(parks)):
+        print(f"park_data_low_us = {max(parks) * 1e6:.2f}")
+    else:
+        print("park_data_low_us = 1000")
 
     both = (first, second)
     if all(found.valid for found in both):

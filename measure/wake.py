@@ -23,25 +23,26 @@ def _level_at(time, data, moment):
     return float(numpy.interp(moment, time, data))
 
 
-def wake(carrier, idle, level, release, bit, carrier_end):
+def wake(carrier, idle, level, release, bit, carrier_end, idle_release=None):
     """The first rising edge after release from which data stays high for one bit while the carrier is present.
 
     carrier and idle are (time, data) pairs of the two releases. The hold is one bit, or up to carrier_end or the
     end of the run where that comes sooner. Shorter pulses before the wake edge are counted as carrier glitches.
     Every edge of the idle release after release counts, and data already high at release counts as one edge in
-    either run. time is nan when no edge holds.
+    either run. The idle run may be released at its own idle_release. time is nan when no edge holds.
     """
+    idle_release = release if idle_release is None else idle_release
     carrier_time, carrier_data = (numpy.asarray(part, dtype=float) for part in carrier)
     idle_time, idle_data = (numpy.asarray(part, dtype=float) for part in idle)
-    for name, time in (("carrier", carrier_time), ("idle", idle_time)):
-        if len(time) < 2 or not time[0] <= release < time[-1]:
-            raise MeasureError(f"the {name} run does not span the release at {release * 1e6:.1f} us")
+    for name, time, moment in (("carrier", carrier_time, release), ("idle", idle_time, idle_release)):
+        if len(time) < 2 or not time[0] <= moment < time[-1]:
+            raise MeasureError(f"the {name} run does not span the release at {moment * 1e6:.1f} us")
     if not bit > 0 or not carrier_end > release:
         raise MeasureError("the bit time and the carrier window must be positive")
 
     rising, falling, _ = edges(idle_time, idle_data, level)
-    idle_edges = sum(moment > release for moment in rising + falling)
-    idle_edges += int(_level_at(idle_time, idle_data, release) > level)
+    idle_edges = sum(moment > idle_release for moment in rising + falling)
+    idle_edges += int(_level_at(idle_time, idle_data, idle_release) > level)
 
     rising, falling, _ = edges(carrier_time, carrier_data, level)
     end = min(carrier_end, float(carrier_time[-1]))

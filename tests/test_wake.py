@@ -157,7 +157,20 @@ def test_post_idle_glitch_after_the_second_release_fails():
     done = post(CASES / "idle_second")
     assert done.returncode == 0, done.stderr
     assert figures(done)["idle_glitches"] == "2"
+    assert figures(done)["idle_glitches_first"] == "0"
     assert float(figures(done)["wake_us"]) == 1000
+
+
+def test_post_idle_data_held_through_power_down_fails():
+    done = post(CASES / "idle_held")
+    assert done.returncode == 0, done.stderr
+    assert float(figures(done)["park_data_low_us"]) == 1000
+
+
+def test_post_idle_pulse_while_parked_is_a_late_park():
+    done = post(CASES / "idle_in_park")
+    assert done.returncode == 0, done.stderr
+    assert float(figures(done)["park_data_low_us"]) == pytest.approx(10.0, abs=0.1)
 
 
 def test_post_glitch_case():

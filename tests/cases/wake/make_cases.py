@@ -25,7 +25,7 @@ def write(name, carrier_pulses, idle_pulses):
     blank = SUPPLY - level(numpy.rint(time * 1e6), [(315, 485), (550, 1000)], SUPPLY)
     columns = [time, level(numpy.rint(time * 1e6), carrier_pulses, LOGIC), time, run, time, blank]
     numpy.savetxt(folder / "wake_carrier.txt", numpy.column_stack(columns), fmt="%.6e", header=HEADER)
-    idle = numpy.arange(0, 671) * 1e-6
+    idle = numpy.arange(0, 471) * 1e-6
     numpy.savetxt(folder / "wake_idle.txt", numpy.column_stack([idle, level(numpy.rint(idle * 1e6), idle_pulses, LOGIC)]),
                   fmt="%.6e", header=HEADER)
 
@@ -36,7 +36,9 @@ write("stuck", [(320, 481), (565, 1000)], [(320, 1000)])
 write("second_late", [(320, 481), (640, 1000)], [])
 write("slow_park", [(320, 485), (565, 1000)], [])
 write("held", [(320, 1000)], [])
-write("idle_second", [(320, 481), (565, 1000)], [(560, 570)])
+write("idle_second", [(320, 481), (565, 1000)], [(360, 370)])
+write("idle_held", [(320, 481), (565, 1000)], [(270, 1000)])
+write("idle_in_park", [(320, 481), (565, 1000)], [(285, 290)])
 (HERE / "garbled").mkdir(exist_ok=True)
 (HERE / "garbled" / "wake_carrier.txt").write_text("time data\n0 0 0 0 0 0\nrun stopped: timestep too small\n")
 (HERE / "garbled" / "wake_idle.txt").write_text("0 0\n1e-6 0\n")
