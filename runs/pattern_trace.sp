@@ -9,7 +9,7 @@
 .include ../ip/pdnet.spice
 .include ../ip/receiver.spice
 .include ../benches/coil.spice
-.param release_run=10u
+.param release_run=10u park_again=1
 .include ../benches/receiver_drive.inc
 
 * release at 10 us, then 10110010 from 150 us, 125 us a bit, 1 us edges
