@@ -48,7 +48,11 @@ layout-image: $(CORE_GDS)
 review:
 	$(PYTHON) runs/review.py
 
-model logic datasheet:
+logic:
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/flow.py
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 
