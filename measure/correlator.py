@@ -12,6 +12,7 @@ LEAD = 2
 TAIL = 3
 EDGE = 1e-6
 CLEAR_CLOCKS = 3
+UNDEFINED = 0.2e-6
 
 
 @dataclasses.dataclass(frozen=True)
@@ -91,15 +92,22 @@ def judge(time, wake, data, level, cases, pattern):
 
     A case whose word holds the pattern must raise wake exactly once, no earlier than the eighth bit of the
     pattern as it reaches data and no later than one bit after the pattern's end, and hold it until clear. Every
-    other case must leave wake low. wake must be low as each case starts and once clear has acted.
+    other case must leave wake low. wake must be low as each case starts and once clear has acted, and it must
+    not rest between its levels, where the bench puts an unknown.
     """
     time = numpy.asarray(time, dtype=float)
     wake_rises, wake_falls, _ = pulses.edges(time, wake, level)
     data_rises, _, _ = pulses.edges(time, data, level)
     if not cases or time[-1] < cases[-1].clear + (CLEAR_CLOCKS + 2) * CLOCK:
         raise MeasureError("the run ends before the last case is cleared")
+    wake = numpy.asarray(wake, dtype=float)
+    between = (wake > 0.4 * level) & (wake < 1.6 * level)
     failures, delays = [], []
     for case in cases:
+        inside = (time >= case.start - LEAD * BIT) & (time < case.clear + BIT)
+        undefined = float(numpy.sum(numpy.diff(time)[between[:-1] & inside[:-1]]))
+        if undefined > UNDEFINED:
+            failures.append(f"{case.name}: wake between levels for {undefined * 1e6:.2f} us, so it was unknown")
         if _level_at(time, wake, case.start, level):
             failures.append(f"{case.name}: wake high as the case starts")
             continue

@@ -84,6 +84,15 @@ def test_each_fault_is_named(cases, fault, words):
     assert any(words in failure for failure in failures)
 
 
+def test_an_unknown_wake_fails(cases):
+    time, wake, data = run(cases)
+    idle = next(case for case in cases if case.name == "idle")
+    wake[(time > idle.start) & (time < idle.start + 2 * CLOCK)] = 0.6
+    failures, _ = correlator.judge(time, wake, data, LEVEL, cases, PATTERN)
+    assert len(failures) == 1
+    assert "unknown" in failures[0]
+
+
 @pytest.mark.parametrize("wake_at", [6.5, 9.3])
 def test_wake_before_the_eighth_bit_or_late_fails(cases, wake_at):
     failures, _ = correlator.judge(*run(cases, wake_at=wake_at), LEVEL, cases, PATTERN)
