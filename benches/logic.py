@@ -17,6 +17,7 @@ from measure.biquad import MeasureError  # noqa: E402
 PATTERN = "10110010"
 FIRST_SLOT = 5e-6 + 16 * correlator.CLOCK
 STRETCH = 0.4
+TRIALS = [-0.5, -0.2, 0.0, 0.3, 0.6]
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 
@@ -72,16 +73,23 @@ def main():
     for name in ("coil.spice", "logic_model.inc", "logic_drive.sp", "logic.sp"):
         shutil.copy(ROOT / "benches" / name, folder)
 
-    # the coil's drive for 10 mV, and the model's own stretch of a lone one, from the word at nominal bursts
-    alone = correlator.Case("nominal", PATTERN, 0.0, 2 * correlator.BIT, 12 * correlator.BIT)
-    (folder / "drive.inc").write_text(f".csparam stop={alone.clear:.9g}\n"
-                                      + pwl("vmodulation", "modulation", correlator.modulation([alone]), 1))
+    # the coil's drive for 10 mV, and the burst extensions that make the lone ones 40% wide and narrow at data,
+    # interpolated between trial bursts, because the model's own stretch depends on the burst's length
+    trials = [correlator.Case(f"trial {extension}", PATTERN, extension, (2 + 14 * n) * correlator.BIT,
+                              (12 + 14 * n) * correlator.BIT) for n, extension in enumerate(TRIALS)]
+    (folder / "drive.inc").write_text(f".csparam stop={trials[-1].clear:.9g}\n"
+                                      + pwl("vmodulation", "modulation", correlator.modulation(trials), 1))
     drive = dict(FIGURE.findall(ngspice(folder, "logic_drive.sp")))
     try:
-        emf, stretch = float(drive["emf_peak"]), float(drive["first_width"]) / correlator.BIT - 1
-    except (KeyError, ValueError):
-        fail("the drive deck printed no emf_peak or first_width")
-    widths = {"nominal": 0.0, "wide": STRETCH - stretch, "narrow": -STRETCH - stretch}
+        emf = float(drive["emf_peak"])
+        table = numpy.loadtxt(folder / "drive.txt")
+        lone = [numpy.mean(correlator.width_errors(table[:, 0], table[:, 1], 0.6, case)[::2]) / 100 for case in trials]
+    except (KeyError, ValueError, OSError, IndexError, MeasureError) as error:
+        fail(f"the drive deck gave no emf_peak or pulse widths: {error}")
+    if not all(numpy.diff(lone) > 0) or not lone[0] < -STRETCH < STRETCH < lone[-1]:
+        fail(f"the trial bursts do not bracket 40% at data: {lone}")
+    widths = {"nominal": 0.0, "wide": float(numpy.interp(STRETCH, lone, TRIALS)),
+              "narrow": float(numpy.interp(-STRETCH, lone, TRIALS))}
 
     cases = correlator.plan(PATTERN, FIRST_SLOT, widths)
     carrier = next(case for case in cases if case.name == "carrier held")
@@ -113,7 +121,7 @@ def main():
         print(f"failed: {failure}")
     print(f"cases = {len(cases)}")
     print(f"coil_peak_mv = {coil}")
-    print(f"model_stretch_pct = {100 * stretch:.1f}")
+    print(f"model_stretch_pct = {100 * lone[TRIALS.index(0.0)]:.1f}")
     for name, extension in widths.items():
         print(f"burst_{name}_extension_pct = {100 * extension:.1f}")
         if errors[name]:

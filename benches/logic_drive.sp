@@ -1,4 +1,4 @@
-* hoist-wake drive of the correlator bench: the coil's gain into the receiver model, and the model's own stretch
+* hoist-wake drive of the correlator bench: the coil's gain into the receiver model, and the word's pulse widths
 .control
 pre_osdi hoist_wake.osdi
 .endc
@@ -23,9 +23,6 @@ alterparam emf = $&emf_peak
 reset
 save v(data)
 tran 0.1u $&stop 0 0.1u
-meas tran first_rise when v(data) = 0.6 rise = 1
-meas tran first_fall when v(data) = 0.6 fall = 1
-let first_width = first_fall - first_rise
-echo first_width = $&first_width
+wrdata drive.txt v(data)
 .endc
 .end
