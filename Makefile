@@ -55,8 +55,8 @@ model: $(CORE_GDS)
 	cp build/model/fit/spec/model/$(CORNER)/hoist_wake_fitted.model build/model/hoist_wake_$(CORNER).model
 
 logic:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/flow.py
 
 datasheet:
 	$(PYTHON) doc/datasheet.py --build $(RUN)
