@@ -37,8 +37,8 @@ ROWS = {
     "pulse_width": ("Largest pulse-width error", "10 mV peak at the coil"),
     "threshold": ("Detection threshold at the coil, peak", "125 kHz, 20 mismatch samples"),
     "idle_toggles": ("Toggles with the input idle", "20 mismatch samples"),
-    "wake_time": ("Wake-up time after release", "carrier present"),
-    "wake_glitches": ("Data edges after an idle release", "input idle"),
+    "wake_time": ("Wake-up time after release", "carrier present, worse of two releases"),
+    "wake_glitches": ("Data edges after an idle release", "input idle, worse of two releases"),
     "active_current": ("Active supply current", "VDD and VDDD"),
     "powerdown_current": ("Power-down current", "VDD and VDDD"),
     "stability": ("Smallest phase margin", "VCM follower and rectifier loops"),
@@ -398,9 +398,12 @@ class Sheet:
     def timing(self):
         lines = [("Bias settled after release", "startup", "settle_us", 0),
                  ("bgood after release", "startup", "bgood_us", None),
-                 ("run after release", "wake", "run_us", None),
-                 ("blank ends after run", "wake", "blank_after_run_us", None),
-                 ("First data edge after release, carrier present", "wake", "wake_us", None),
+                 ("run after release", "wake", "run_first_us", None),
+                 ("blank ends after run", "wake", "blank_after_run_first_us", None),
+                 ("First data edge after release, carrier present", "wake", "wake_first_us", None),
+                 ("First data edge after a second release following 20 us of power-down", "wake", "wake_second_us",
+                  None),
+                 ("data low after pd is asserted", "wake", "park_data_low_us", None),
                  ("Bias settled after a 1 ms supply ramp passes 90%", "startup", "settle_us", 1),
                  ("Bias settled after a dip to 1.5 V", "startup", "settle_us", 2)]
         out = []

@@ -144,6 +144,12 @@ held until blank ends, which is timed by a copy of the slicer's bias current ram
 reference from the flat current, so blank lengthens where the envelope path is slow. With the carrier already
 present, data rises at the first valid envelope after blank.
 
+Asserting pd_lv at any moment parks every block again through the same starved drivers, and data falls within
+a fraction of a microsecond. A release after a short power-down follows the same sequence as the first. The wake
+bench releases each of its runs twice: the carrier run is parked again for 20 us while data is high, and the idle
+run for 20 us while its release sequence is still under way, 30 us after the first release. The wake-up time and
+the glitch count of the characteristics are the worse of the two releases.
+
 {{ timing }}
 
 The startup bench drives the bias block with its VCM follower, and the wake bench the whole receiver with its coil, both at the
