@@ -600,3 +600,39 @@ Trim prediction from the wrong law
    search still found the nearest code, because it steps one code at a time after the prediction, but it took four
    sweeps at slow and fast where three do, and at fast each sweep costs an 80 us transient fallback. The
    prediction now takes f0 in proportion to the current.
+
+Correlator
+----------
+
+Reset test blind to an unreset history
+   The compare was written as ``if (received == pattern) wake <= 1``, which takes an unknown compare as false, so a
+   history left without reset still gave 0 unknown outputs in the reset test. wake and clear are now written as
+   logic of the compare, and an unreset history gives 81 unknowns and an unreset wake 85 in the same test.
+
+Random loop cut short by its seed
+   ``$urandom(i)`` takes the loop index as its seed and rewrites it, so the reset test's random-data loop ended
+   after 205 checks instead of 603. The test draws with ``$random(seed)`` from a seed variable of its own.
+
+One Icarus run for each ngspice session
+   d_cosim with Icarus runs its simulation once for each ngspice session. After an .ac, the transient printed
+   "VVP simulation has already run and can not be reused" and a port mismatch. The coil gain and the trial bursts
+   run in a deck of their own without the correlator (benches/logic_drive.sp), and the logic bench counts both
+   messages as errors.
+
+Bridge delays and the time step
+   With the bridges' default delays of 1 ns the transient stepped at about 5 ns on average (615,000 points and 46 s
+   for 3 ms). With 10 ns delays it takes 43,000 points and 2.7 s.
+
+Clock root over the fanout limit
+   With ``CTS_BUF_DISTANCE = 100`` the clock root buffer drove 16 leaves, one violation of the Liberty fanout limit
+   of 8. With 50 the tree gains a level and the flow reports no violation.
+
+Burst widths from the model's nominal stretch
+   Wide and narrow bursts set from the model's stretch at the nominal width came out 42 to 45% wide and 44 to 47%
+   narrow, because the envelope's stretch grows with burst length. The bench interpolates between five trial
+   bursts instead.
+
+First logic fault too weak
+   A slip that decided each bit from its first, middle and last samples failed 1 of the bench's 41 cases at 40%
+   widths. The planted fault compares the pattern in reversed bit order instead, which every pattern case
+   catches.

@@ -77,8 +77,9 @@ shows it. Where a figure is quoted it names the run that made it.
      - serious
      - The correlator keeps the last 64 samples, decides each bit from the middle samples of its eight, and
        compares at every clock.
-     - Not built yet. Its bench must run all eight start phases with pulses 40% wide and 40% narrow
-       (signoff/pending).
+     - The logic bench (row logic_bench) runs the word at all eight start phases with lone pulses 40% wide and
+       40% narrow through the coil and the Verilog-A model, and must not wake on a flipped bit, a shifted word,
+       idle or a held carrier.
 
 Review of the first receiver
 ----------------------------

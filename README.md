@@ -5,7 +5,9 @@ and cap_cmim capacitors. It runs from 2.7 V to 3.6 V over -40 C to 125 C. The vo
 filtered by a current-mode KHN bandpass biquad made of three differential-voltage current-controlled conveyor
 transconductance amplifiers (DVCCCTA), rectified in current mode and sliced by a continuous-time comparator with
 hysteresis. A constant-gm bias on rppd with a 4-bit trim sets every current, and a power-down network parks every
-node and sequences the release.
+node and sequences the release. A SystemVerilog correlator on sg13g2_stdcell, clocked at 64 kHz, raises wake when
+the sliced data carries the 8-bit wake word, and a Verilog-A model of the receiver, fitted from block benches at
+each corner, drives the correlator's testbench. The datasheet is doc/datasheet.md.
 
 ```
  coil --inp/inn--> FILTER CORE --iop--> RECTIFIER --|i|--> SLICER --data--> correlator (VDDD)
@@ -143,6 +145,21 @@ q_centre).
 | vddd | supply | 1.08 to 1.32 V | logic supply of the level shifters and the data driver |
 | vss | supply | 0 V | ground |
 
+The correlator (rtl/correlator.sv) runs from VDDD:
+
+| port | direction | width | function |
+|---|---|---|---|
+| clock | in | 1 | 64 kHz sample clock, rising edge |
+| reset_n | in | 1 | asynchronous reset, low asserted; clears the synchroniser, the 64-sample history and wake. Release it away from a rising clock edge. |
+| data | in | 1 | the receiver's data, asynchronous, through a two-stage synchroniser |
+| pattern[7:0] | in | 8 | wake word, pattern[7] sent first (10110010 is 8'hB2); change it only in reset or while clear is high |
+| clear | in | 1 | synchronous, high asserted; empties the history and drops wake at the next rising edge |
+| wake | out | 1 | set at the first clock where the last eight decided bits equal pattern, held until clear or reset |
+
+The last 64 samples are kept, and each bit is the majority of samples 3, 4 and 5 of its eight. The word is
+compared at every clock, so the bit boundaries are found without a counter aligned to reset. The pattern 8'h00
+matches idle and 8'hFF a held carrier.
+
 The blocks keep the ports of the architecture with these changes. The conveyor has a vcm port, because its O
 stage and references need the filter ground. Its X stage is a weak-inversion PMOS pair whose output current is
 conveyed to X, Z and ZC; this holds as a conveyor only while X sits on vcm, which every instance does. The VCM
@@ -154,8 +171,9 @@ stages.
 
 ## Use
 
-The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45, the IHP SG13G2 kit
-under `$PDK_ROOT` and Python 3 with numpy, pytest, gdstk and klayout. Only a `signoff run` whose last line reads `SIGNOFF PASS` is
+The project needs the sign-off tool `signoff`, installed on the machine, as well as ngspice 45 with d_cosim, the IHP
+SG13G2 kit under `$PDK_ROOT`, OpenVAF, Icarus Verilog, Yosys, OpenROAD with its flow under `$FLOW_HOME`, KLayout,
+Magic, netgen and Python 3 with numpy, matplotlib, pytest, gdstk and klayout. Only a `signoff run` whose last line reads `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Run the receiver at the typical corner (the pattern bench, 10110010 at 8 kbit/s from 10 mV at the coil):
@@ -179,21 +197,28 @@ Other targets:
 | `make layout-image` | redraws doc/filter_core_layout.png from the GDS |
 | `make crossings` | runs the shortest bench of each block at the four crossings of runs/crossings.toml into runs/crossings.md |
 | `make review` | runs the design review's recorded runs of runs/review.toml into runs/review.md |
-| `make model`, `make logic`, `make datasheet` | not built yet (see signoff/pending) |
+| `make model` | fits the Verilog-A model at `CORNER` with the model bench and compiles it with OpenVAF into build/model |
+| `make logic` | runs the correlator's testbench with the model and its reset test in Icarus, then the OpenROAD flow |
+| `make datasheet` | regenerates doc/datasheet.md and its plots from the sign-off run in build/ (`RUN=DIR` names another build tree); it needs a finished `signoff run` of both configurations |
 
-`.ci/run` installs what it needs, builds the tables and sizes, draws the filter core (`make gds`), runs `signoff run` on every configuration in signoff/,
-runs `make test` and prints signoff/pending.
+`.ci/run` installs what it needs and checks for the tools that the benches call (ngspice, OpenVAF, Icarus, Yosys,
+OpenROAD with the flow under `$FLOW_HOME`, KLayout, Magic, netgen), builds the tables and sizes, draws the filter
+core (`make gds`), compiles the model, runs `signoff run` on every configuration in signoff/, regenerates the
+datasheet from that run, runs `make test` and prints signoff/pending and its time.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | ip/ | one hand-written subcircuit a file: dvcccta, filter_core, bias, vcmbuf, rectifier, slicer, levelshift, pdnet, receiver; the widths of the devices in design/targets.toml are written by design/size.py |
-| benches/ | the sign-off benches: ngspice decks, the bandpass and core commands, the coil model and the trim search |
-| measure/ | f0, Q, pulse and threshold measurement code |
+| benches/ | the sign-off benches: ngspice decks, the bandpass, core, model, logic and flow commands, the coil model and the trim search |
+| model/ | the Verilog-A model of the receiver |
+| rtl/, tb/ | the correlator and its reset test |
+| flow/ | the OpenROAD flow script of the correlator, its configuration and constraints |
+| measure/ | f0, Q, pulse, threshold, wake, model fit, noise, correlator and flow measurement code |
 | design/ | gm/ID tables and sizing |
 | layout/ | the gdstk script of the filter core, the LU.b and wide-line spacing measurement, the MOS count, the layout picture |
 | signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet (generated by doc/datasheet.py from doc/datasheet.in.md), its plots, design review, design notes and the layout picture |
 | runs/ | the recorded runs outside sign-off (crossings, design review runs, bursts, receiver operating point) with their scripts, configurations and records |
 | tests/ | pytest tests of the measurement code, sizes and rule measurement, and the planted faults |
