@@ -18,15 +18,8 @@ CODES = range(16)
 # the filter core, the vcm follower and the level shifters arrive in $SIGNOFF_NETLIST
 INCLUDES = ["bias", "pdnet"]
 
-CIRCUIT = """
-.param search=1 code={code}
-.param vsup={{search*3.3+(1-search)*vdd}}
-.param vlogic={{search*1.2+(1-search)*vddd}}
-.param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}}
-.param bit2={{floor(code/4)-2*floor(code/8)}} bit3={{floor(code/8)}}
-
-vsup vdd 0 {{vsup}}
-vlogic vddd 0 {{vlogic}}
+# pd held low and the trim pins driven from the code, through the pins' source resistance and load
+DRIVE = """
 vpd pd_source 0 0
 rpd pd_source pd_lv 10k
 vtrim0 trim_source0 0 {{bit0*vlogic}}
@@ -45,7 +38,18 @@ xload_trim3 trim_lv3 0 cparasitic c=50f
 
 xpdnet pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 bgood vdd vddd 0 pd pdb trim0 trim1 trim2 trim3 run hold pdnet
 xbias trim0 trim1 trim2 trim3 vdd 0 pd pdb ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 ibr ibs ith vcm bgood bias
-xfilter inp inn vcm bp lp hp iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd 0 pd run filter_core
+"""
+
+CIRCUIT = """
+.param search=1 code={code}
+.param vsup={{search*3.3+(1-search)*vdd}}
+.param vlogic={{search*1.2+(1-search)*vddd}}
+.param bit0={{code-2*floor(code/2)}} bit1={{floor(code/2)-2*floor(code/4)}}
+.param bit2={{floor(code/4)-2*floor(code/8)}} bit3={{floor(code/8)}}
+
+vsup vdd 0 {{vsup}}
+vlogic vddd 0 {{vlogic}}
+""" + DRIVE + """xfilter inp inn vcm bp lp hp iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd 0 pd run filter_core
 
 * differential drive through 100 Ohm each side, centred on vcm
 ein drive 0 vcm 0 1

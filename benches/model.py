@@ -52,25 +52,7 @@ BLOCKS = """
 
 vsup vdd 0 {{vsup}}
 vlogic vddd 0 {{vlogic}}
-vpd pd_source 0 0
-rpd pd_source pd_lv 10k
-vtrim0 trim_source0 0 {{bit0*vlogic}}
-vtrim1 trim_source1 0 {{bit1*vlogic}}
-vtrim2 trim_source2 0 {{bit2*vlogic}}
-vtrim3 trim_source3 0 {{bit3*vlogic}}
-rtrim0 trim_source0 trim_lv0 10k
-rtrim1 trim_source1 trim_lv1 10k
-rtrim2 trim_source2 trim_lv2 10k
-rtrim3 trim_source3 trim_lv3 10k
-xload_pd pd_lv 0 cparasitic c=50f
-xload_trim0 trim_lv0 0 cparasitic c=50f
-xload_trim1 trim_lv1 0 cparasitic c=50f
-xload_trim2 trim_lv2 0 cparasitic c=50f
-xload_trim3 trim_lv3 0 cparasitic c=50f
-
-xpdnet pd_lv trim_lv0 trim_lv1 trim_lv2 trim_lv3 bgood vdd vddd 0 pd pdb trim0 trim1 trim2 trim3 run hold pdnet
-xbias trim0 trim1 trim2 trim3 vdd 0 pd pdb ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 ibr ibs ith vcm bgood bias
-xfilter inp inn vcm bp vcm vcm iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd 0 pd run filter_core{suffix}
+""" + bandpass.DRIVE + """xfilter inp inn vcm bp vcm vcm iop ib1_1 ib1_2 ib1_3 ib2_1 ib2_2 ib2_3 vdd 0 pd run filter_core{suffix}
 xrectifier rin rout ibr vcm vdd 0 pd rectifier
 xslicer env ith ibs hold blank data vdd vddd 0 pd slicer
 
