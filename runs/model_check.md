@@ -1,6 +1,6 @@
 # Model against transistors
 
-Written by `python3 runs/model_check.py /work/ci/build/signoff/hoist_wake/spec`. The model is model/hoist_wake.va, compiled with OpenVAF and driven through the bench coil, once with its defaults (the model bench at tt and trim code 8, f0 130.57 kHz) and once with f0 set to the transistors' trimmed 123.59 kHz (code 7), because the trim moves f0 and leaves Q, gain and the coil-referred threshold. The transistor figures are from the sign-off run of 3102f5a (extracted filter core, the spec folder of its .ci/run).
+Written by `python3 runs/model_check.py build/signoff/hoist_wake/spec`, run on the build tree of the .ci/run of 3102f5a in a fresh clone. The model is model/hoist_wake.va, compiled with OpenVAF and driven through the bench coil, once with its defaults (the model bench at tt and trim code 8, f0 130.57 kHz) and once with f0 set to the transistors' trimmed 123.59 kHz (code 7), because the trim moves f0 and leaves Q, gain and the coil-referred threshold. The transistor figures are from the sign-off run of 3102f5a (extracted filter core, the spec folder of its .ci/run).
 
 ## Pattern 10110010 at 8 kbit/s, 10 mV peak at the coil, tt
 
