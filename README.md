@@ -21,8 +21,8 @@ each corner, drives the correlator's testbench. The datasheet is doc/datasheet.m
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
 schematic, in ngspice with the kit's models. The figures below come from the `signoff run` of both configurations
-in the .ci/run of commit 0cf2492 in a fresh clone, in the nominal sample without mismatch unless a row says
-otherwise. Rows that are not met, and parts not built yet, stand in `signoff/pending`.
+in the .ci/run of commit d9692dd in a fresh clone, which ended SIGNOFF PASS on both, in the nominal sample without
+mismatch unless a row says otherwise. Items still open stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -33,14 +33,17 @@ otherwise. Rows that are not met, and parts not built yet, stand in `signoff/pen
 | f0 at code 0 / code 15, 27 C, 3.3 V (kHz) | reach 125 | 86.3 / 165.6 | 71.4 / 137.2 | 106.4 / 203.8 | bandpass |
 | pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
 | largest pulse-width error | 40 % | 7.4 % | 8.3 % | 6.6 % | pattern |
-| wake time after release, carrier present (us) | 100 | 63.8 | 77.5 | 52.8 | wake |
-| slicer edges after an idle release | 0 | 0 | 0 | 0 | wake |
+| wake time after release, carrier present, first / second release (us) | 100 | 63.8 / 61.5 | 77.5 / 74.6 | 52.8 / 50.4 | wake |
+| slicer edges after an idle release, both releases | 0 | 0 | 0 | 0 | wake |
 | run after release / blank after run (us) | | 19.7 / 25.8 | 23.6 / 38.4 | 15.0 / 16.9 | wake |
+| data low after pd is asserted (us) | | 0.17 | 0.25 | 0.15 | wake |
 | active supply current (uA) | 80 | 24.3 | | | supply |
 | power-down current (uA) | 0.5 | | | 0.035 | supply |
 | smallest phase margin (VCM follower, rectifier input loop and servo, deg) | 45 | 49.7 | 50.5 | 48.9 | stability |
 | VCM output impedance at 125 kHz (Ohm) | | 87 | 126 | 65 | stability |
 | bias settling after release, ramp or dip (us) | 20 | 7.0 | 10.1 | 5.1 | startup |
+| model f0 against the extracted core at code 8 (%) | 3 | 1.18 | 0.98 | 1.42 | model |
+| pattern at 3 mV on the model, bit errors (stretch) | 0 | 8 | | | model |
 
 f0, Q and rejection at the corner are measured on the filter with its bias, and the code is searched on the whole
 receiver with its coil. The trim law is (16 + code)/23. gm R of D2's X pair (gmr bench) has no row and is not run
@@ -55,18 +58,39 @@ every sample, with no idle toggle and no stop:
 | slow | 3.93 to 5.37 | 12 and 13 | 0 in every sample |
 | fast | 4.30 to 5.57 | 2 to 4 | 0 in every sample |
 
-The specification's limit is 2 to 6 mV, and every sample lies in the plan's band of 3.8 to 5.6 mV. In the same
-run the three planted faults of the receiver (skip_trim_search on the wake bench, short_zero_resistor on the
-stability bench, startup_injector_phase on the startup bench) were caught, and the tests passed (161). The whole
-of .ci/run took 4353 s (72.6 minutes) on 8 cores (signoff/pending, ci_time).
+The specification's limit is 2 to 6 mV, and every sample lies in the plan's band of 3.8 to 5.6 mV.
+
+The wake bench releases each run twice: the carrier run again after 20 us of power-down while data is high, the
+idle run after 20 us of power-down that starts 30 us into its first release. The wake time and the idle edges are
+the worse of the two releases.
+
+The model and correlator rows of the same run:
+
+| figure | limit | result | bench |
+|---|---|---|---|
+| failed checks of the correlator testbench (41 cases: the word at eight start phases at nominal, 40% wide and 40% narrow lone pulses; eight flipped bits, seven rotations, idle, a held carrier) | 0 | 0 | logic |
+| wake after the word reaches data (bits) | | 7.77 to 8.27 | logic |
+| unknown outputs after reset in Icarus (603 checked clocks) | 0 | 0 | logic |
+| routing, DRC, antenna, slew, capacitance and fanout violations after the flow | 0 | 0 | flow |
+| worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | 0 | 12499 / 0.123 | flow |
+
+The correlator testbench drives the coil and the Verilog-A model at its typical parameters. The flow places and
+routes 226 standard cells, 64 of them flip-flops, on a 138 um square die. In the same run the five planted faults
+(skip_trim_search on the wake bench, short_zero_resistor on the stability bench, startup_injector_phase on the
+startup bench, schematic_cap_edited on the model bench, correlator_bit_order on the logic bench) and the layout
+fault of the core (tail_via_missing) were caught, the datasheet was generated from the run, and the tests passed
+(226). The whole of .ci/run took 4883 s (81.4 minutes) on 8 cores, with one other simulation running beside it on
+the machine for about 30 minutes (signoff/pending, ci_time).
 
 The recorded runs outside sign-off are in runs/, made on the netlists of commit 2c983c6, whose circuits are those
-of 0cf2492: the crossings of process, passives, temperature and supply (runs/crossings.md, every row met at all
+of d9692dd: the crossings of process, passives, temperature and supply (runs/crossings.md, every row met at all
 four, the wake bench's idle release included), the design review's runs (runs/review.md: R2, R3, R7 and the bursts
 at slow and fast passed; R5, the pattern on samples 1 to 9 and the nominal part, passed at tt and fast, and failed
 at slow because sample 1 stopped with 'timestep too small' at 458.49 us, the other slow parts within 23.6 %;
-sample 9 is the lowest-threshold sample at every corner in the .ci/run of 0cf2492) and the receiver's operating
-point at every trim code (runs/receiver_op.md).
+sample 9 is the lowest-threshold sample at every corner in the .ci/run of d9692dd; a signoff sim of the pattern
+bench at slow on the same circuits stopped sample 1 again at 458.49 us) and the receiver's operating point at every
+trim code (runs/receiver_op.md). The model against the transistors at tt is in runs/model_check.md, and the f0
+sweep over temperature and supply and the pattern trace of the datasheet in runs/datasheet_runs.md.
 
 ## Layout of the filter core
 
@@ -104,7 +128,7 @@ kit's KLayout deck on one thread, extracts it in Magic (capacitance only), compa
 the extracted core in benches/core.py, fed by the bias as schematic. The receiver benches of
 signoff/hoist_wake.toml also simulate the extracted core, so the core carries no estimated wire loads.
 
-`signoff run signoff/filter_core.toml` in the .ci/run of commit 0cf2492 (fresh clone) ended SIGNOFF PASS, and the
+`signoff run signoff/filter_core.toml` in the .ci/run of commit d9692dd (fresh clone) ended SIGNOFF PASS, and the
 figures below are from that run, each at the corner's own temperature and at the supply named.
 
 | check or row | limit | result |
