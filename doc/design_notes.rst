@@ -422,6 +422,19 @@ No operating point at ff and 27 C
    envelope path settles last at fast was not recorded in these runs. The park on run is back, so the fast search
    keeps its fallbacks (signoff/pending, plain_operating_point and ci_time).
 
+   Tried and not landed: the park released by run or, at the latest, by a timer from pd (branch park, commit
+   e6016d9, parkrelease placed last in the receiver so that every other mismatch draw keeps its order). A trickle
+   PMOS of 0.5/400 um charges 5 pF once pd falls, and an inverter on the ramp ends the wait 45 to 105 us after
+   release (hand runs of the block at five crossings), while run comes 15 to 24 us after release, so in a
+   transient the filter still waits for run and at DC the park closes no loop through VCM and bgood. Hand
+   operating points at 27 C and 3.3 V converged by dynamic gmin stepping at tt codes 7 and 8, slow codes 12 and
+   13 and fast codes 2, 4, 5, 6, 8 and 9, and failed at fast codes 0, 1 and 3. In its .ci/run (4156 s on 8
+   cores) every row was met, the 60 threshold samples gave the same values as with the park on run alone, and the
+   fast threshold samples took 29 transient fallbacks against 60. But the fault skip_trim_search was not judged:
+   its wake bench at slow, at code 8, stopped with 'timestep too small' at 480.19 us, 0.19 us after pd was
+   asserted for the second release, and signoff counts a run without a value as an error. The stop is not traced,
+   so the timer stays off main until it is.
+
 Power-up for the core bench
    In slow mismatch sample 5 of the core bench Newton, gmin stepping and source stepping failed at the first point
    of the supply sweep, ngspice's own 10 us transient fallback left VCM and bgood near VSS, and the sweep's last
