@@ -432,8 +432,10 @@ No operating point at ff and 27 C
    cores) every row was met, the 60 threshold samples gave the same values as with the park on run alone, and the
    fast threshold samples took 29 transient fallbacks against 60. But the fault skip_trim_search was not judged:
    its wake bench at slow, at code 8, stopped with 'timestep too small' at 480.19 us, 0.19 us after pd was
-   asserted for the second release, and signoff counts a run without a value as an error. The stop is not traced,
-   so the timer stays off main until it is.
+   asserted for the second release, and signoff counts a run without a value as an error. A copy of its deck
+   stopped at the same instant. At the last accepted point pd had risen to 0.16 V and the timer's nodes were
+   quiet (ramp 2.55 V, elapsed and the filter's release at VDD), so the diverging node lies elsewhere. It is not
+   traced, so the timer stays off main until it is.
 
 Power-up for the core bench
    In slow mismatch sample 5 of the core bench Newton, gmin stepping and source stepping failed at the first point
