@@ -434,8 +434,10 @@ No operating point at ff and 27 C
    its wake bench at slow, at code 8, stopped with 'timestep too small' at 480.19 us, 0.19 us after pd was
    asserted for the second release, and signoff counts a run without a value as an error. A copy of its deck
    stopped at the same instant. At the last accepted point pd had risen to 0.16 V and the timer's nodes were
-   quiet (ramp 2.55 V, elapsed and the filter's release at VDD), so the diverging node lies elsewhere. It is not
-   traced, so the timer stays off main until it is.
+   quiet (ramp 2.55 V, elapsed and the filter's release at VDD). Over the last three accepted points the slope
+   changed most on the bias's start-up injector node (inject, from -0.08 to -0.46 V/us) and on the leaker stack
+   (leak1 to leak5) and the bias cascode nodes, as pdb fell at 6.5 V/us into the park switches of the bias. The
+   failed Newton iterate was not traced, so the timer stays off main until it is.
 
 Power-up for the core bench
    In slow mismatch sample 5 of the core bench Newton, gmin stepping and source stepping failed at the first point
