@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import bandpass  # noqa: E402
+import core  # noqa: E402
 from measure import biquad, fit, noise, pulses  # noqa: E402
 
 # the reset code, so that the model and the extracted core are compared at the same bias without a trim search
@@ -112,20 +113,6 @@ wrdata rising v(env) v(data)
 alter ienvelope dc = {stop}
 dc idrain 0 {stop} {step}
 wrdata falling v(env) v(data)
-.endc
-"""
-
-EXTRACTED = """
-.control
-{fallback}set wr_singlescale
-set wr_vecnames
-alterparam search = 0
-alterparam code = {code}
-reset
-save v(bp) v(inp) v(inn)
-ac dec 500 60k 260k
-let vin = v(inp) - v(inn)
-wrdata extracted real(v(bp) / vin) imag(v(bp) / vin)
 .endc
 """
 
@@ -307,10 +294,10 @@ def block_figures(folder, header, netlist):
 def extracted_f0(folder, header, netlist):
     """f0 of the extracted core at the corner, and the .nodeset lines of its operating point."""
     nodes = bandpass.continuation(folder, header, netlist, CODE, EXTRACTED_INCLUDES)
-    body = nodes + EXTRACTED.format(fallback=bandpass.FALLBACK, code=CODE)
-    bandpass.ngspice(folder, "extracted", bandpass.deck("extracted core at the corner", header, netlist, body, CODE,
+    body = nodes + core.SWEEP.format(fallback=bandpass.FALLBACK, code=CODE)
+    bandpass.ngspice(folder, "band", bandpass.deck("extracted core at the corner", header, netlist, body, CODE,
                                                         EXTRACTED_INCLUDES))
-    data = bandpass.read(folder / "extracted", 3)
+    data = bandpass.read(folder / "band", 3)
     return biquad.bandpass(data[:, 0], complex_columns(data, 1))[0], nodes
 
 
