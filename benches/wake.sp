@@ -11,11 +11,14 @@
 .include ../ip/pdnet.spice
 .include ../ip/receiver.spice
 .include coil.spice
-.param release_run=250u park_again=230u
+.param release_run=58u park_again=230u
 .include receiver_drive.inc
 
-* carrier on from the start, so the coil has rung up by the release at 250 us
-vmod modulation 0 dc 1
+* carrier rung up over the first 20 us
+* the induced voltage leads the coil envelope a(t) by the tank's 51 us time constant (e = a + 51u da/dt). The
+* release at 58 us falls a quarter period after a carrier zero crossing, as a release at 250 us would.
+.param ringup=20u tank=51u
+vmod modulation 0 pwl(0 0 1u {tank/ringup} {ringup} {1+tank/ringup} {ringup+1u} 1)
 
 .include trim_search.inc
 
@@ -25,14 +28,15 @@ if trim_ok = 1
   alterparam emf = $&emf_peak
   reset
   save v(data) v(xrx.run) v(xrx.blank)
-  tran 0.1u 730u 0 0.1u
+  tran 0.1u 538u 0 0.1u
   wrdata wake_carrier.txt v(data) v(xrx.run) v(xrx.blank)
 
   alterparam emf = 0
+  alterparam release_run = 10u
   alterparam park_again = 30u
   reset
   save v(data)
-  tran 0.1u 470u 0 0.1u
+  tran 0.1u 230u 0 0.1u
   wrdata wake_idle.txt v(data)
 end
 if trim_ok = 0

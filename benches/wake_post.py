@@ -11,14 +11,15 @@ from measure import pulses, waveform  # noqa: E402
 from measure.biquad import MeasureError  # noqa: E402
 from measure.wake import park, wake  # noqa: E402
 
-RELEASE = 250e-6
-PARK = 480e-6
-RELEASE_AGAIN = 500e-6
+RELEASE = 58e-6
+PARK = 288e-6
+RELEASE_AGAIN = 308e-6
 BIT = 125e-6
-IDLE_PARK = 280e-6
-IDLE_RELEASE_AGAIN = 300e-6
-IDLE_END = 469e-6
-CARRIER_END = 729e-6
+IDLE_RELEASE = 10e-6
+IDLE_PARK = 40e-6
+IDLE_RELEASE_AGAIN = 60e-6
+IDLE_END = 229e-6
+CARRIER_END = 537e-6
 
 
 def window(run, begin, end):
@@ -34,7 +35,7 @@ def main():
 
     time = carrier[:, 0]
     try:
-        first = wake(window(carrier, 0, PARK), window(idle, 0, IDLE_PARK), logic / 2, RELEASE, BIT, PARK)
+        first = wake(window(carrier, 0, PARK), window(idle, 0, IDLE_PARK), logic / 2, RELEASE, BIT, PARK, IDLE_RELEASE)
         second = wake(window(carrier, (PARK + RELEASE_AGAIN) / 2, CARRIER_END),
                       window(idle, (IDLE_PARK + IDLE_RELEASE_AGAIN) / 2, IDLE_END), logic / 2, RELEASE_AGAIN, BIT,
                       CARRIER_END, IDLE_RELEASE_AGAIN)

@@ -453,6 +453,17 @@ Pattern bench of the word alone
    (signoff sim on bc8fb50). It now runs the word and ends one bit after it, at 1.275 ms (612 s at tt on the same
    core), with the same 0 bit errors, 23.88% and 55.77 us. The bursts went to a recorded run (runs/bursts.sp).
 
+Wake bench held in power-down
+   The wake bench kept its carrier run in power-down for 250 us, five time constants of the coil, so that the
+   coil had rung up by the release, and its idle run waited as long with nothing to ring up. Both runs took
+   1200 us at the 0.1 us step, 15300 time points at tt. The carrier now rings up in 20 us with the induced
+   voltage leading the envelope, as in the threshold bench, and is released at 58 us. The coil alone reached
+   99.7% of its amplitude by then, against 99.3% at 250 us. A release at 60 us, a quarter period later in the
+   carrier's phase than a release at 250 us, moved the first wake edge at tt from 63.82 to 67.03 us, so the
+   release was put at the same phase as at 250 us, and the first wake at tt read 63.78 us and the second 61.46
+   us, as before (signoff sim, nominal part). The idle run is released at 10 us. The two
+   runs now take 768 us, 11000 time points.
+
 Rectifier
 ---------
 

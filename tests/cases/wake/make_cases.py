@@ -20,25 +20,25 @@ def level(time, pulses, high):
 def write(name, carrier_pulses, idle_pulses):
     folder = HERE / name
     folder.mkdir(exist_ok=True)
-    time = numpy.arange(0, 731) * 1e-6
-    run = level(numpy.rint(time * 1e6), [(280, 485), (520, 1000)], SUPPLY)
-    blank = SUPPLY - level(numpy.rint(time * 1e6), [(315, 485), (550, 1000)], SUPPLY)
+    time = numpy.arange(0, 539) * 1e-6
+    run = level(numpy.rint(time * 1e6), [(88, 293), (328, 1000)], SUPPLY)
+    blank = SUPPLY - level(numpy.rint(time * 1e6), [(123, 293), (358, 1000)], SUPPLY)
     columns = [time, level(numpy.rint(time * 1e6), carrier_pulses, LOGIC), time, run, time, blank]
     numpy.savetxt(folder / "wake_carrier.txt", numpy.column_stack(columns), fmt="%.6e", header=HEADER)
-    idle = numpy.arange(0, 471) * 1e-6
+    idle = numpy.arange(0, 231) * 1e-6
     numpy.savetxt(folder / "wake_idle.txt", numpy.column_stack([idle, level(numpy.rint(idle * 1e6), idle_pulses, LOGIC)]),
                   fmt="%.6e", header=HEADER)
 
 
-write("clean", [(320, 481), (565, 1000)], [])
-write("glitch", [(300, 304), (330, 481), (560, 1000)], [])
-write("stuck", [(320, 481), (565, 1000)], [(320, 1000)])
-write("second_late", [(320, 481), (640, 1000)], [])
-write("slow_park", [(320, 485), (565, 1000)], [])
-write("held", [(320, 1000)], [])
-write("idle_second", [(320, 481), (565, 1000)], [(360, 370)])
-write("idle_held", [(320, 481), (565, 1000)], [(270, 1000)])
-write("idle_in_park", [(320, 481), (565, 1000)], [(285, 290)])
+write("clean", [(128, 289), (373, 1000)], [])
+write("glitch", [(108, 112), (138, 289), (368, 1000)], [])
+write("stuck", [(128, 289), (373, 1000)], [(80, 1000)])
+write("second_late", [(128, 289), (448, 1000)], [])
+write("slow_park", [(128, 293), (373, 1000)], [])
+write("held", [(128, 1000)], [])
+write("idle_second", [(128, 289), (373, 1000)], [(120, 130)])
+write("idle_held", [(128, 289), (373, 1000)], [(30, 1000)])
+write("idle_in_park", [(128, 289), (373, 1000)], [(45, 50)])
 (HERE / "garbled").mkdir(exist_ok=True)
 (HERE / "garbled" / "wake_carrier.txt").write_text("time data\n0 0 0 0 0 0\nrun stopped: timestep too small\n")
 (HERE / "garbled" / "wake_idle.txt").write_text("0 0\n1e-6 0\n")
