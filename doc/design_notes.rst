@@ -513,6 +513,14 @@ Threshold bench run time
    under carrier, with the coil ramped at 20 mV/ms from 1.5 mV. Twenty typical samples took 13.3 minutes on two
    cores (signoff sim, about 1.3 minutes a sample), the nominal part at fast 1.4 minutes and at slow 2.6 minutes.
 
+Solver settings of the transients
+   KLU in place of the default sparse solver, set before the transient of the threshold bench, left the nominal
+   part at tt unchanged (trip at 399.78 us, 4.737 mV) and shortened a 100 us transient of the receiver by about
+   13% (hand runs). KLU with reltol 1e-3 for the transient alone cut its Newton iterations by 37%, but slow
+   mismatch sample 3 then stopped with 'timestep too small' at 24.08 us, 14 us after the release, while the same
+   three samples ran through with the project's settings (signoff sim, slow, samples 1 to 3: 4.712 to 4.747 mV).
+   The transients keep the settings of signoff/hoist_wake.toml.
+
 Blank timer on the bias current
    The blank timer discharged a precharged cmim through rppd to a trip near the NMOS threshold, so it was shortest
    at ss with bcs passives, -40 C and 2.7 V, where the envelope path settles slowest. A 50 nA copy of ibs now ramps
