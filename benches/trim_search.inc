@@ -1,8 +1,10 @@
 * trim search at 27 C and 3.3 V by .ac of the band-pass response v(bp, vcm)/v(inp, inn)
 * f0 is the geometric mean of the -3 dB points. Code 8 is measured first. f0 follows the trim current
 * (16 + code)/23 almost in proportion (codes 0 and 15 span 1.92 in f0 against 1.94 in current at every corner,
-* extracted core), which predicts the next code. The search then steps from the best code toward 125 kHz until the neighbour on that side has been
-* measured, so the code closest to 125 kHz is found with two to four sweeps.
+* extracted core), which predicts the next code. The search then steps from the best code toward 125 kHz until the
+* neighbour on that side has been measured, or until the law, with its exponent taken from the two nearest
+* measured codes, puts that neighbour at least 1.25 kHz further from 125 kHz than the best code. One code step is
+* about 5 kHz there, so the code closest to 125 kHz is found with two to four sweeps.
 * Each sweep also gives the coil gain v(inp, inn) at 125 kHz, which the benches use to set the carrier.
 .control
 * a sweep whose newton iteration fails falls back to ngspice's transient operating point. 80 us let bgood,
@@ -118,6 +120,22 @@ while trim_next >= 0
       let trim_next = -1
     else
       if trim_f0[trim_next] > 0
+        let trim_next = -1
+      end
+    end
+    if trim_next >= 0
+      let trim_exponent = 1
+      let trim_apart = 16
+      let trim_k = 0
+      while trim_k < 16
+        if trim_f0[trim_k] > 0 and trim_k <> trim_best and abs(trim_k - trim_best) < trim_apart
+          let trim_apart = abs(trim_k - trim_best)
+          let trim_exponent = ln(trim_f0[trim_best] / trim_f0[trim_k]) / ln((16 + trim_best) / (16 + trim_k))
+        end
+        let trim_k = trim_k + 1
+      end
+      let trim_guess = trim_f0[trim_best] * exp(trim_exponent * ln((16 + trim_next) / (16 + trim_best)))
+      if abs(trim_guess - 125k) - abs(trim_f0[trim_best] - 125k) > 1.25k
         let trim_next = -1
       end
     end

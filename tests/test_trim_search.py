@@ -46,8 +46,8 @@ def test_search_finds_the_closest_code_and_its_coil_gain(tmp_path):
     assert found["trim_f0_khz"] == pytest.approx(110 * 27 / 24, rel=2e-3)
     assert found["trim_q"] == pytest.approx(5.0, rel=0.02)
     assert found["trim_coil_gain"] == pytest.approx(2.5, rel=1e-6)
-    # code 8 predicts 11, and 11 is confirmed by 12
-    assert found["trim_sweeps"] == 3
+    # code 8 predicts 11, and the law puts 12 at 3.33 kHz from 125 kHz against 1.25 kHz for 11, so 12 is not swept
+    assert found["trim_sweeps"] == 2
 
 
 def test_search_from_above_steps_down(tmp_path):
@@ -55,7 +55,21 @@ def test_search_from_above_steps_down(tmp_path):
     # code 4 gives 126.67 kHz and code 3 120.33 kHz
     assert found["trim_code"] == 4
     assert found["trim_coil_gain"] == pytest.approx(0.4, rel=1e-6)
+    assert found["trim_sweeps"] == 2
+
+
+def test_search_sweeps_a_neighbour_nearly_as_close(tmp_path):
+    found = search(tmp_path, centre=109.3e3)
+    # code 11 gives 122.96 kHz and code 12 127.52 kHz, 2.04 and 2.52 kHz from 125 kHz, so 12 is swept to decide
+    assert found["trim_code"] == 11
     assert found["trim_sweeps"] == 3
+
+
+def test_search_steps_back_past_a_steeper_law(tmp_path):
+    found = search(tmp_path, exponent=1.3)
+    # code 11 gives 128.20 kHz and code 10 122.06 kHz, so the search steps down from the predicted code
+    assert found["trim_code"] == 10
+    assert found["trim_f0_khz"] == pytest.approx(110 * (26 / 24) ** 1.3, rel=2e-3)
 
 
 def test_search_steps_past_a_wrong_prediction(tmp_path):

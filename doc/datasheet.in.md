@@ -117,11 +117,12 @@ Each part is trimmed once at 27 C and 3.3 V, powered and listening with no carri
 
 1. The band-pass response is measured at code 8, and f0 is taken as the geometric mean of its -3 dB points.
 2. The next code is predicted from the trim law.
-3. The search steps one code at a time toward 125 kHz until the neighbour on that side has been measured.
-4. The code whose f0 lies closest to 125 kHz is kept, usually after two to four measurements.
+3. The search steps one code at a time toward 125 kHz until the neighbour on that side has been measured, or
+   until the trim law, with its exponent fitted to the two nearest measured codes, puts that neighbour at least
+   1.25 kHz further from 125 kHz than the best code so far.
+4. The code whose f0 lies closest to 125 kHz is kept, usually after two or three measurements.
 
-The code is then held over temperature and supply. The prediction uses an exponent of 0.75, lower than the one
-measured above, so it may land one code further out than needed, and the stepping that follows corrects it.
+The code is then held over temperature and supply.
 
 ### f0 over temperature and supply after trim
 
