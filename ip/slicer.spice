@@ -41,11 +41,13 @@ xpbl blank elapsed vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
 xnbl blank elapsed vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * hold and output logic
+* o2 drives the pull-up device next to trip, and the enables sit above it at vdd. with o2 at the top, n1 and n2
+* idled a threshold above trip on leakage and snapped to vdd inside the regenerative data edge, where a transient stopped
 xpi pdb pd vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xni pdb pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
-xpn1 n1 o2 vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xpn1 n1 pd vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 ; enable at the top, n1 at vdd once released
 xpn2 n2 blank n1 vdd sg13_hv_pmos w=1u l=0.4u ng=1
-xpn3 trip pd n2 vdd sg13_hv_pmos w=1u l=0.4u ng=1
+xpn3 trip o2 n2 vdd sg13_hv_pmos w=1u l=0.4u ng=1 ; the only pull-up device that switches with data
 xnn1 trip o2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xnn2 trip blank vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xnn3 trip pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -68,6 +70,9 @@ xsw10 btail pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; at vss, so the pair co
 xsw11 bfold pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsw12 bout pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xsw13 elapsed hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; held until run, because the timer sees ramp and ith both near vss while the bias starts
+* last of the transistors, so the mismatch draws of the others stay
+xsw14 n1 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ; n1 at vdd in power-down, so release does not move it
+xsw15 n2 blank vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ; n2 at vss while blank, not floating between two off devices
 
 * wire loads
 xwire_a a vss cparasitic c=5f
