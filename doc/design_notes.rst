@@ -544,13 +544,27 @@ Blank at release while ith rises
    is kept.
 
 Timestep collapse at a data edge
-   In the R5 run of the pattern bench at slow (runs/review.md) mismatch sample 1 stopped with 'timestep too small'
-   at 458.49 us, naming trim_lv0, the first free node of the matrix. The stop is at the first rising edge of data
-   in the third bit, 57 us after the carrier starts, and a copy of the deck with its own search reproduces it at
-   the same instant. In the last accepted steps the slicer's first stage o1 rises from 0.59 V to 0.86 V and o2
-   falls from 2.70 V to 2.59 V while the step shrinks to 57 ns, so the step that fails is the regenerative edge
-   of the comparator and its hysteresis switch. The diverging node of the failed Newton iterate was not traced.
-   This is open (signoff/pending).
+   In the review run R5 of the pattern bench at slow, mismatch sample 1 stopped with 'timestep too small' at
+   458.49 us, at the first rising edge of data in the third bit, naming trim_lv0, the first free node of the
+   matrix. On the netlists of 7b1e0f5 it stops at the same instant in signoff sim of the review configuration, in a
+   copy of its deck with the trim search replaced by one .ac at the chosen code 12, and in that copy with a
+   zero-current Verilog-A probe on each of 527 nodes that prints every Newton iterate from 458.3 us. The last point
+   accepted is 458.493 us, and the next step of 94 ns failed in 101 iterations. o1 and o2 moved first, then the stack
+   nodes of the slicer's NOR left the supply, n1 reaching 2.94 V at the third iterate and n2 8.0 V at the fourth,
+   and trip, tripb, o2 and hys followed until the comparator's node a stood at -1.7e5 V. Every retry from that
+   iterate gave NaN on all probed nodes. The cause is the order of the NOR's pull-up, which put o2's device at vdd
+   above the blank and pd devices. With o2 high, n1 and n2 idled at 1.0 V, a PMOS threshold above trip, held only
+   by the leakage of the two devices below them, and each rising data edge pulled them to vdd within the
+   regenerative edge of the comparator and its hysteresis switch. o2 now drives the pull-up device next to trip,
+   with pd at vdd and blank between, so n1 and n2 sit at vdd whenever the slicer runs and one device of the stack
+   switches with data. Two switches placed after the slicer's other transistors, which keeps every earlier
+   mismatch draw, hold n1 at vdd in power-down and n2 at VSS while blank, so no stack node floats. With this change
+   sample 1 at slow ran to its end with 0 bit errors, a worst pulse-width error of 8.31% and 64.57 us latency
+   (signoff sim of the review configuration on the netlists of 8931870, filter core extracted, other blocks as
+   schematics). On the same netlists the nominal pattern gave 0 bit errors at tt, slow and fast with 7.37%, 8.34%
+   and 6.62%, against 7.38%, 8.34% and 6.63% in the .ci/run of d9692dd, and the nominal threshold bench gave
+   4.738 mV at the coil at tt and 4.734 mV at slow with no idle toggle (signoff sim). Samples 2 to 9 of R5 at slow
+   have not been rerun with the change.
 
 Layout
 ------
