@@ -464,6 +464,17 @@ Wake bench held in power-down
    us, as before (signoff sim, nominal part). The idle run is released at 10 us. The two
    runs now take 768 us, 11000 time points.
 
+Level shifter latch at a pd edge
+   With the wake bench's new timeline and the slicer before its NOR stack was reordered, the skip_trim_search
+   fault's wake run at slow stopped with 'timestep too small' at 288.055 us, 55 ns after pd was asserted for the
+   second release. A copy of the deck with a probe on every node showed the failed 18.8 ns step: pd_lv crossed the
+   input inverter's threshold inside the step, and Newton swung pd_latch and pdb_latch of the pd level shifter
+   between its two states (-10 V to 5.8 V) for 101 iterations, after which every retry started from that iterate
+   and ended in NaN. With 50 fF in place of 5 fF on the shifter's four inner nodes the same copy ran through the
+   edge in three to seven iterations a step. On the present netlists the run ends with its figures (wake 93.94 us
+   at code 8, signoff sim of the patched wake bench at slow), so the shifter is unchanged. Its latch can still
+   flip inside one step where the step has grown before an edge.
+
 Rectifier
 ---------
 
