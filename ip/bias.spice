@@ -254,10 +254,16 @@ xpark_delay_out delay_out pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_delayed delayed pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_shape_series shape_series pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
+* injector hold
+* while the core runs, inject is held on vgc by running as well as by pdb. at power-down pdb opens xstart_switch
+* before sense has risen to turn the injector on, and inject then floated and stopped a transient at the pd edge.
+* the switch takes the place of the leak0 park, so every later mismatch draw keeps its order.
+xstart_hold vgc running inject vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+
 * pmos stack nodes
 * every inner node of a pmos series stack is held at vdd in power-down. left floating, the nodes sit near vss and
-* snap to vdd after release, which stops the receiver transients with 'timestep too small'.
-xpark_stack_leak0 leak0 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+* snap to vdd after release, which stops the receiver transients with 'timestep too small'. leak0 needs no park of
+* its own, because high sits at vss in power-down and xstart_leak1 ties it to leak1.
 xpark_stack_leak1 leak1 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 xpark_stack_leak2 leak2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 xpark_stack_leak3 leak3 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1

@@ -67,6 +67,17 @@ xsw10 x pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xsw11 ds pdb vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 xsw12 r pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 
+* servo range
+* env is held at vss while xmsa carries less than an eighth of its balance current, that is while the servo sits
+* at the end of its range. the servo's nanoamp branches come up last in gmin stepping, and without the hold env
+* crossed the slicer's hysteresis on the way, where the stepping of the operating point failed.
+xmse within ds vdd vdd sg13_hv_pmos w=1u l=10u ng=1 ; one unit of xmsc, 100 nA at balance
+xmsf within ibr vss vss sg13_hv_nmos w=0.6u l=80u ng=1 ; 12.5 nA
+xmsg beyond within vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
+xmsh beyond within vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmsi out beyond vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xsw13 within pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1
+
 * wire loads
 xwire_s s vss cparasitic c=10f
 xwire_dn dn vss cparasitic c=5f
@@ -74,5 +85,7 @@ xwire_dp dp vss cparasitic c=5f
 xwire_x x vss cparasitic c=5f
 xwire_gn gn vss cparasitic c=5f
 xwire_gp gp vss cparasitic c=5f
+xwire_within within vss cparasitic c=5f
+xwire_beyond beyond vss cparasitic c=5f
 
 .ends rectifier
