@@ -14,7 +14,7 @@ each corner, drives the correlator's testbench. The datasheet is doc/datasheet.m
                    3 DVCCCTA, C1, C2                       ith, 10 % hysteresis
                         ^ ib1, ib2, vcm        ^ ibr          ^ ith, ibs
                    BIAS: beta multiplier on rppd, start-up, flat ith, 4-bit trim, VCM follower, bgood
-                   PDNET: level shifters for pd and trim, run after bgood, blank timer
+                   PDNET: level shifters for pd and trim, run after bgood, park timer, blank timer
 ```
 
 ## Results

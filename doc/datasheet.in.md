@@ -19,7 +19,7 @@ release.
                    3 DVCCCTA, C1, C2                       ith, 10 % hysteresis
                         ^ ib1, ib2, vcm        ^ ibr          ^ ith, ibs
                    BIAS: beta multiplier on rppd, start-up, flat ith, 4-bit trim, VCM follower, bgood
-                   PDNET: level shifters for pd and trim, run after bgood, blank timer
+                   PDNET: level shifters for pd and trim, run after bgood, park timer, blank timer
 ```
 
 | Block | Function |
@@ -139,7 +139,8 @@ node is held at VSS and data is held low. No node floats. The supply current is 
 the characteristics.
 
 On release the bias starts first and VCM rises, carrying both capacitors with it. run releases the filter once
-bgood says that the bias is up and VCM lies within a window of its divider tap. The envelope node and data stay
+bgood says that the bias is up and VCM lies within a window of its divider tap. A trickle timer from pd releases
+it 45 to 105 us after release at the latest, long after run, so the filter's park has no loop through VCM at DC. The envelope node and data stay
 held until blank ends, which is timed by a copy of the slicer's bias current ramping a MIM capacitor against a
 reference from the flat current, so blank lengthens where the envelope path is slow. With the carrier already
 present, data rises at the first valid envelope after blank.
