@@ -471,8 +471,9 @@ Level shifter latch at a pd edge
    input inverter's threshold inside the step, and Newton swung pd_latch and pdb_latch of the pd level shifter
    between its two states (-10 V to 5.8 V) for 101 iterations, after which every retry started from that iterate
    and ended in NaN. With 50 fF in place of 5 fF on the shifter's four inner nodes the same copy ran through the
-   edge in three to seven iterations a step. On the present netlists the run ends with its figures (wake 93.94 us
-   at code 8, signoff sim of the patched wake bench at slow), so the shifter is unchanged. Its latch can still
+   edge in three to seven iterations a step. With the reordered slicer the run ends with its figures (wake 93.94 us
+   at code 8, signoff sim of the patched wake bench at slow), and with the park timer and the injector hold as well
+   (94.07 us, and 1000 us at fast, where the fault is caught), so the shifter is unchanged. Its latch can still
    flip inside one step where the step has grown before an edge.
 
 Rectifier
