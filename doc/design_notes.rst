@@ -228,6 +228,25 @@ VCM start sets the run delay
    At slow the core runs 4.7 us after release, vcp settles about 6 us later, and VCM then rises at about 0.2 V/us
    on the follower's 4.5 uA pull-up. VCM charging is most of the delay from release to run (23.6 us at slow).
 
+Injector floating at the pd edge
+   With the park timer of branch park, the wake run of the fault skip_trim_search at slow (nominal part, code 8)
+   stopped with 'timestep too small' at 480.19 us, 0.19 us after pd rose for the second release. A copy of its
+   deck run through ngspice's shared library, with a callback on every rejected step, stopped at the same instant:
+   the 65 ns step after the last accepted point failed Newton, and so did every shorter retry. A current source of
+   zero with an external value, added to the copy, left the step sequence as it was and gave a callback at every
+   Newton iteration, where the voltages of every MOS device of the schematic blocks were read. At the last
+   accepted point pdb had fallen to 2.06 V, leaving xstart_switch 0.73 V of gate drive, while sense was still at
+   7 mV with the core running, so the injector was off. In the failed step the switch was off by the third
+   Newton load, and inject, with no conducting path left, stood at -224 V at the fifth; vgc followed to -34 V at
+   the sixth and the rest of the bias after it. A second switch, xstart_hold, now holds inject on vgc while running is
+   high, so at the pd edge the injector is on before inject lets go of vgc. It takes the place of the leak0 park,
+   which is not needed because high sits at vss in power-down and xstart_leak1 ties leak0 to leak1, so every
+   mismatch draw keeps its order. The copy with the hold ran both transients through. A control copy with only the
+   leak0 park widened from 0.5 to 0.6 um also ran through, as any change moves the failed iterate, so the
+   iteration trace and not the passing run names inject. With the hold and the servo range hold (Receiver, Gmin
+   stepping through the slicer's hysteresis) the fault's wake run gave wake 94.13 us at slow and 61.46 us at tt,
+   and 1000 us at fast, where its row fails as intended (signoff sim, nominal part).
+
 Receiver
 --------
 
@@ -438,6 +457,34 @@ No operating point at ff and 27 C
    changed most on the bias's start-up injector node (inject, from -0.08 to -0.46 V/us) and on the leaker stack
    (leak1 to leak5) and the bias cascode nodes, as pdb fell at 6.5 V/us into the park switches of the bias. The
    failed Newton iterate was not traced, so the timer stays off main until it is.
+
+   The timer is now in the receiver, with the injector hold (Bias, Injector floating at the pd edge) that cures
+   that stop and the servo range hold (Gmin stepping through the slicer's hysteresis) that cures the failed
+   operating points of the nominal part. In the threshold bench at fast (signoff sim, 20 mismatch samples,
+   netlists of 81e3f0a) the thresholds at the coil lay within 4.308 to 5.425 mV with no idle toggle, and the trim
+   searches took the transient fallback at 5 of their 60 operating points (one in sample 9, one in sample 14 and
+   all three in sample 17), against 29 with the timer alone and 60 without it. At code 8 of sample 17 the stepping
+   failed at 2.805e-8 S, where the bias core starts, and in samples 9 and 14 at 1.40e-8 and 1.49e-8 S, where sense
+   sits near mid-supply and the bgood chain switches. Those are open (signoff/pending). The wake bench (nominal
+   part) gave wake 77.18 us at slow and 52.87 us at fast with no glitch and no transient fallback.
+
+Gmin stepping through the slicer's hysteresis
+   With the park timer alone, runs/receiver_op.py on the netlists of 8f5a0ed converged by dynamic gmin stepping
+   at every code at slow and fast and at 15 codes at tt, while code 13 at tt took the transient fallback. Hand
+   operating points of fast mismatch samples 1 to 6 at codes 8 and 3 took it at code 8 in samples 1 and 5 and at
+   code 3 in samples 3, 5 and 6. With ``set ngdebug`` the stepping at tt and code 13 stopped at a gmin of
+   1.661e-8 S. Operating points with gshunt held at values along the way show the order in which the blocks come
+   up. The bias core starts near 3e-8 S, and bgood and run rise near 1.66e-8 S and end blank. env, released, then
+   runs to the rail, because the rectifier's servo node s still sits at vss and the servo sinks its full 1.6 uA
+   from iop. The servo's branches carry a few nanoamperes against the gshunt of every node, and s comes back only
+   below about 1e-9 S, where env falls to 0.2 V. On the way env crosses the slicer's thresholds twice, and with
+   the hysteresis each crossing is a fold that the stepping can't follow. With the hysteresis switch tied off, or
+   with blank held, the failing cases converged. The rectifier now holds env at vss while xmsa carries less than
+   an eighth of its balance current, that is while the servo corrects more than about 1.4 uA of its 1.6 uA, far
+   beyond the iop offsets of the mismatch samples (Rectifier, Servo range below the filter offset). At balance
+   the check passes 12 nA and leaves env alone. The six failing cases then converged by dynamic gmin stepping, and
+   on the netlists of 81e3f0a runs/receiver_op.py converged by dynamic gmin stepping at all 16 codes at tt, slow
+   and fast, in 20 to 38 s each (Receiver operating point at every trim code).
 
 Power-up for the core bench
    In slow mismatch sample 5 of the core bench Newton, gmin stepping and source stepping failed at the first point
