@@ -236,16 +236,17 @@ Injector floating at the pd edge
    zero with an external value, added to the copy, left the step sequence as it was and gave a callback at every
    Newton iteration, where the voltages of every MOS device of the schematic blocks were read. At the last
    accepted point pdb had fallen to 2.06 V, leaving xstart_switch 0.73 V of gate drive, while sense was still at
-   7 mV with the core running, so the injector was off. In the failed step the switch was off by the third
-   Newton load, and inject, with no conducting path left, stood at -224 V at the fifth; vgc followed to -34 V at
-   the sixth and the rest of the bias after it. A second switch, xstart_hold, now holds inject on vgc while running is
+   7 mV with the core running, so the injector was off. In the failed step the switch was off by the third Newton
+   load, and inject, with no conducting path left, stood at -224 V at the fifth; vgc followed to -34 V at the
+   sixth and the rest of the bias after it. A second switch, xstart_hold, now holds inject on vgc while running is
    high, so at the pd edge the injector is on before inject lets go of vgc. It takes the place of the leak0 park,
    which is not needed because high sits at vss in power-down and xstart_leak1 ties leak0 to leak1, so every
    mismatch draw keeps its order. The copy with the hold ran both transients through. A control copy with only the
    leak0 park widened from 0.5 to 0.6 um also ran through, as any change moves the failed iterate, so the
    iteration trace and not the passing run names inject. With the hold and the servo range hold (Receiver, Gmin
    stepping through the slicer's hysteresis) the fault's wake run gave wake 94.13 us at slow and 61.46 us at tt,
-   and 1000 us at fast, where its row fails as intended (signoff sim, nominal part).
+   and 1000 us at fast, where its row fails as intended (signoff sim, nominal part). The startup bench with the
+   hold settled in 10.13 us at slow and 5.09 us at fast and drew 0.0019 and 0.013 uA in power-down (signoff sim).
 
 Receiver
 --------
@@ -469,8 +470,8 @@ No operating point at ff and 27 C
    part) gave wake 77.18 us at slow and 52.87 us at fast with no glitch and no transient fallback.
 
 Gmin stepping through the slicer's hysteresis
-   With the park timer alone, runs/receiver_op.py on the netlists of 8f5a0ed converged by dynamic gmin stepping
-   at every code at slow and fast and at 15 codes at tt, while code 13 at tt took the transient fallback. Hand
+   With the park timer alone, runs/receiver_op.py on the netlists of 8f5a0ed converged by dynamic gmin stepping at
+   every code at slow and fast and at 15 codes at tt, while code 13 at tt took the transient fallback. Hand
    operating points of fast mismatch samples 1 to 6 at codes 8 and 3 took it at code 8 in samples 1 and 5 and at
    code 3 in samples 3, 5 and 6. With ``set ngdebug`` the stepping at tt and code 13 stopped at a gmin of
    1.661e-8 S. Operating points with gshunt held at values along the way show the order in which the blocks come
@@ -481,10 +482,11 @@ Gmin stepping through the slicer's hysteresis
    the hysteresis each crossing is a fold that the stepping can't follow. With the hysteresis switch tied off, or
    with blank held, the failing cases converged. The rectifier now holds env at vss while xmsa carries less than
    an eighth of its balance current, that is while the servo corrects more than about 1.4 uA of its 1.6 uA, far
-   beyond the iop offsets of the mismatch samples (Rectifier, Servo range below the filter offset). At balance
-   the check passes 12 nA and leaves env alone. The six failing cases then converged by dynamic gmin stepping, and
-   on the netlists of 81e3f0a runs/receiver_op.py converged by dynamic gmin stepping at all 16 codes at tt, slow
-   and fast, in 20 to 38 s each (Receiver operating point at every trim code).
+   beyond the iop offsets of the mismatch samples (Rectifier, Servo range below the filter offset). At balance the
+   check passes 12 nA and leaves env alone. The six failing cases then converged by dynamic gmin stepping, and on
+   the netlists of 81e3f0a runs/receiver_op.py converged by dynamic gmin stepping at all 16 codes at tt, slow and
+   fast, in 20 to 38 s each (Receiver operating point at every trim code). The check loads ds with one more unit,
+   and the stability bench at tt still gives the servo loop 63.2 degrees at 32.6 kHz (signoff sim).
 
 Power-up for the core bench
    In slow mismatch sample 5 of the core bench Newton, gmin stepping and source stepping failed at the first point
