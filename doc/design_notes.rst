@@ -378,6 +378,13 @@ Operating points of the trim search
    finds the active state at code 8 at all three corners, and the search's own sweeps at codes 6 to 9 found
    valid responses at tt. The second DC solution away from code 8 is open (signoff/pending).
 
+Confirming sweep of the trim search
+   The search swept the neighbour of its best code on the side of 125 kHz in every part, which made three sweeps
+   at slow and fast, each with its own operating point. It now leaves that neighbour out where the trim law, with
+   its exponent taken from the two nearest measured codes, puts it at least 1.25 kHz further from 125 kHz than the
+   best code, a quarter of one code step. Slow mismatch samples 1 to 3 chose code 12 after two sweeps, with the
+   same f0 and thresholds as after three (signoff sim, 4.712 to 4.747 mV).
+
 Blank short at ss with bcs passives
    make crossings on 3376f7a ran every block's shortest bench at four crossings of process, passives,
    temperature and supply, with the filter core extracted and the other blocks as schematics. At ss, -40 C and 2.7 V with the rppd and cmim bcs corners the wake bench's idle
