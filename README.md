@@ -21,7 +21,7 @@ each corner, drives the correlator's testbench. The datasheet is doc/datasheet.m
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
 schematic, in ngspice with the kit's models. The figures below come from the `signoff run` of both configurations
-in the .ci/run of commit d9692dd in a fresh clone, which ended SIGNOFF PASS on both, in the nominal sample without
+in the .ci/run of commit f3ce69e in a fresh clone, which ended SIGNOFF PASS on both, in the nominal sample without
 mismatch unless a row says otherwise. Items still open stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
@@ -32,13 +32,13 @@ mismatch unless a row says otherwise. Items still open stand in `signoff/pending
 | rejection at 250 kHz, 2.7 V / 3.6 V (dB) | 14 | 19.3 / 19.2 | 19.1 / 19.0 | 19.8 / 19.7 | bandpass |
 | f0 at code 0 / code 15, 27 C, 3.3 V (kHz) | reach 125 | 86.3 / 165.6 | 71.4 / 137.2 | 106.4 / 203.8 | bandpass |
 | pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
-| largest pulse-width error | 40 % | 7.4 % | 8.3 % | 6.6 % | pattern |
-| wake time after release, carrier present, first / second release (us) | 100 | 63.8 / 61.5 | 77.5 / 74.6 | 52.8 / 50.4 | wake |
+| largest pulse-width error | 40 % | 7.4 % | 8.4 % | 6.6 % | pattern |
+| wake time after release, carrier present, first / second release (us) | 100 | 63.7 / 61.5 | 77.1 / 74.6 | 52.8 / 50.5 | wake |
 | slicer edges after an idle release, both releases | 0 | 0 | 0 | 0 | wake |
-| run after release / blank after run (us) | | 19.7 / 25.8 | 23.6 / 38.4 | 15.0 / 16.9 | wake |
+| run after release / blank after run (us) | | 19.6 / 25.8 | 23.6 / 38.4 | 15.1 / 16.9 | wake |
 | data low after pd is asserted (us) | | 0.17 | 0.25 | 0.15 | wake |
-| active supply current (uA) | 80 | 24.3 | | | supply |
-| power-down current (uA) | 0.5 | | | 0.035 | supply |
+| active supply current (uA) | 80 | 24.4 | | | supply |
+| power-down current (uA) | 0.5 | | | 0.036 | supply |
 | smallest phase margin (VCM follower, rectifier input loop and servo, deg) | 45 | 49.7 | 50.5 | 48.9 | stability |
 | VCM output impedance at 125 kHz (Ohm) | | 87 | 126 | 65 | stability |
 | bias settling after release, ramp or dip (us) | 20 | 7.0 | 10.1 | 5.1 | startup |
@@ -50,13 +50,14 @@ receiver with its coil. The trim law is (16 + code)/23. gm R of D2's X pair (gmr
 by sign-off.
 
 The threshold bench of the same run (20 mismatch samples at each corner, filter core extracted) gave a value in
-every sample, with no idle toggle and no stop:
+every sample, with no idle toggle and no stop. The trim searches of the 60 samples took ngspice's transient
+fallback at 6 operating points (2 at tt, 3 at slow, 1 at fast), against 60 at fast alone in the run of d9692dd:
 
 | corner | coil-referred threshold at 125 kHz (mV) | trim codes chosen | idle toggles |
 |---|---|---|---|
 | tt | 4.08 to 5.37 | 7 and 8 | 0 in every sample |
-| slow | 3.93 to 5.37 | 12 and 13 | 0 in every sample |
-| fast | 4.30 to 5.57 | 2 to 4 | 0 in every sample |
+| slow | 3.94 to 5.37 | 12 and 13 | 0 in every sample |
+| fast | 4.31 to 5.43 | 2 to 4 | 0 in every sample |
 
 The specification's limit is 2 to 6 mV, and every sample lies in the plan's band of 3.8 to 5.6 mV.
 
@@ -79,18 +80,22 @@ routes 226 standard cells, 64 of them flip-flops, on a 138 um square die. In the
 (skip_trim_search on the wake bench, short_zero_resistor on the stability bench, startup_injector_phase on the
 startup bench, schematic_cap_edited on the model bench, correlator_bit_order on the logic bench) and the layout
 fault of the core (tail_via_missing) were caught, the datasheet was generated from the run, and the tests passed
-(226). The whole of .ci/run took 4883 s (81.4 minutes) on 8 cores, with one other simulation running beside it on
-the machine for about 30 minutes (signoff/pending, ci_time).
+(228). The whole of .ci/run took 4280 s (71.3 minutes) on 8 cores, with three other simulations beside it for its
+first five minutes: 3130 s for the receiver's rows, 1128 s for its planted faults, and 1438 s for the core's
+configuration beside them (signoff/pending, ci_time).
 
-The recorded runs outside sign-off are in runs/, made on the netlists of commit 2c983c6, whose circuits are those
-of d9692dd: the crossings of process, passives, temperature and supply (runs/crossings.md, every row met at all
-four, the wake bench's idle release included), the design review's runs (runs/review.md: R2, R3, R7 and the bursts
-at slow and fast passed; R5, the pattern on samples 1 to 9 and the nominal part, passed at tt and fast, and failed
-at slow because sample 1 stopped with 'timestep too small' at 458.49 us, the other slow parts within 23.6 %;
-sample 9 is the lowest-threshold sample at every corner in the .ci/run of d9692dd; a signoff sim of the pattern
-bench at slow on the same circuits stopped sample 1 again at 458.49 us) and the receiver's operating point at every
-trim code (runs/receiver_op.md). The model against the transistors at tt is in runs/model_check.md, and the f0
-sweep over temperature and supply and the pattern trace of the datasheet in runs/datasheet_runs.md.
+The recorded runs outside sign-off are in runs/. Except for the operating-point record, they were made on the
+netlists of commit 2c983c6, before the slicer's NOR stack was reordered and before the park timer, the injector hold
+and the servo range hold were added, and they were not rerun on the netlists of f3ce69e. They hold the crossings of
+process, passives, temperature and supply (runs/crossings.md, every row met at all four, the wake bench's idle
+release included) and the design review's runs (runs/review.md: R2, R3, R7 and the bursts at slow and fast passed;
+R5, the pattern on samples 1 to 9 and the nominal part, passed at tt and fast, and failed at slow because sample 1
+stopped with 'timestep too small' at 458.49 us, the other slow parts within 23.6 %). With the reordered slicer that
+sample runs to its end with 0 bit errors and 8.31 % (signoff sim of the review configuration at slow), but R5 at
+slow has not been rerun as a whole. The receiver's operating point at every trim code (runs/receiver_op.md) was
+recorded on the netlists of 81e3f0a, whose circuits are those of f3ce69e apart from the slicer. The model against
+the transistors at tt is in runs/model_check.md, and the f0 sweep over temperature and supply and the pattern trace
+of the datasheet in runs/datasheet_runs.md.
 
 ## Layout of the filter core
 
