@@ -90,9 +90,9 @@ and the servo range hold were added, and they were not rerun on the netlists of 
 process, passives, temperature and supply (runs/crossings.md, every row met at all four, the wake bench's idle
 release included) and the design review's runs (runs/review.md: R2, R3, R7 and the bursts at slow and fast passed;
 R5, the pattern on samples 1 to 9 and the nominal part, passed at tt and fast, and failed at slow because sample 1
-stopped with 'timestep too small' at 458.49 us, the other slow parts within 23.6 %). With the reordered slicer that
-sample runs to its end with 0 bit errors and 8.31 % (signoff sim of the review configuration at slow), but R5 at
-slow has not been rerun as a whole. The receiver's operating point at every trim code (runs/receiver_op.md) was
+stopped with 'timestep too small' at 458.49 us, the other slow parts within 23.6 %). On the netlists of f3ce69e, R5 at
+slow ran every part to its end with 0 bit errors and a worst pulse-width error of 22.95 % in sample 9 (signoff sim
+of the review configuration at slow, samples 1 to 9 and nominal), but runs/review.md has not been regenerated. The receiver's operating point at every trim code (runs/receiver_op.md) was
 recorded on the netlists of 81e3f0a, whose circuits are those of f3ce69e apart from the slicer. The model against
 the transistors at tt is in runs/model_check.md, and the f0 sweep over temperature and supply and the pattern trace
 of the datasheet in runs/datasheet_runs.md.
