@@ -1,13 +1,65 @@
 #!/usr/bin/env python3
-"""Stability bench: loop gain of the VCM follower and of the rectifier's input loop and servo."""
+"""Stability bench: loop gain of the VCM follower in the receiver and of the rectifier's input loop and servo."""
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from bandpass import read  # noqa: E402
+from measure import loop  # noqa: E402
+
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
+
+# the follower's inn pin taken out of the bias and the receiver as follower_inn, beside vcm
+FOLLOWER_PIN = "xbuffer middle_tap vcm vcm buffer_bias vdd vss pd pdb vcmbuf"
+RECEIVER_BIAS = "ibs ith vcm bgood bias"
+RECEIVER_PORTS = "data vdd vddd vss"
+DRIVEN = "data vdd vddd 0 receiver"
+
+# the whole receiver with its coil, no carrier, pd low and listening at the trimmed code; the loop opened between
+# vcm (a) and the follower's inn pin (b) by a series source, and a current injected into vcm
+FOLLOWER = """* vcm follower loop in the receiver
+.include "{header}"
+.include "{netlist}"
+.include "{root}/ip/pdnet.spice"
+.include follower_open.spice
+.include "{root}/benches/coil.spice"
+.param release_run=10u park_again=1
+{drive}
+vmod modulation 0 0
+vinject follower_inn vcm 0 ac 0
+iinject 0 vcm 0 ac 0
+.include "{root}/benches/trim_search.inc"
+.control
+if trim_ok = 1
+  alter vpd dc = 0
+  alter vac acmag = 0
+  save v(vcm) v(follower_inn) i(vinject) v(xrx.pd) v(xrx.run)
+  op
+  let pd_v = v(xrx.pd)
+  let vcm_v = v(vcm)
+  let run_v = v(xrx.run)
+  echo pd_v = $&pd_v
+  echo vcm_v = $&vcm_v
+  echo run_v = $&run_v
+  set wr_singlescale
+  set wr_vecnames
+  alter vinject acmag = 1
+  ac dec 40 10 100meg
+  wrdata voltage_run v(vcm) v(follower_inn)
+  alter vinject acmag = 0
+  alter iinject acmag = 1
+  ac dec 40 10 100meg
+  wrdata current_run v(vcm) i(vinject)
+end
+.endc
+.end
+"""
 
 # rectifier with two gates taken out to ports (the input loop's sense device and the servo pair's gate), and the
 # servo capacitor's node s as a third port
@@ -126,6 +178,66 @@ def number(figures, name, deck):
         raise SystemExit(f"{deck} printed no {name}")
 
 
+def replaced(text, old, new, what):
+    if text.count(old) != 1:
+        raise SystemExit(f"{what} holds '{old}' {text.count(old)} times, not once")
+    return text.replace(old, new)
+
+
+def follower_open():
+    """bias_open and receiver_open: the bias and the receiver with the follower's inn pin on a port of its own."""
+    bias = (ROOT / "ip" / "bias.spice").read_text()
+    bias = replaced(bias, FOLLOWER_PIN, FOLLOWER_PIN.replace("vcm vcm", "follower_inn vcm"), "ip/bias.spice")
+    bias = replaced(bias, f".subckt bias {bias.split(chr(10))[0].split(' ', 2)[2]}",
+                    f".subckt bias_open {bias.split(chr(10))[0].split(' ', 2)[2]} follower_inn", "ip/bias.spice")
+    bias = replaced(bias, ".ends bias", ".ends bias_open", "ip/bias.spice")
+    receiver = (ROOT / "ip" / "receiver.spice").read_text()
+    receiver = replaced(receiver, RECEIVER_BIAS, RECEIVER_BIAS.replace(" bias", " follower_inn bias_open"),
+                        "ip/receiver.spice")
+    receiver = replaced(receiver, f"{RECEIVER_PORTS}\n", f"{RECEIVER_PORTS} vcm follower_inn\n", "ip/receiver.spice")
+    receiver = replaced(receiver, ".subckt receiver ", ".subckt receiver_open ", "ip/receiver.spice")
+    receiver = replaced(receiver, ".ends receiver", ".ends receiver_open", "ip/receiver.spice")
+    return bias + receiver
+
+
+def follower(folder, header, netlist):
+    """Phase margin of the vcm follower's loop in the receiver; prints its figures and vcm's output impedance."""
+    (folder / "follower_open.spice").write_text(follower_open())
+    drive = (ROOT / "benches" / "receiver_drive.inc").read_text()
+    drive = replaced(drive, ".include drive.inc", f".include \"{ROOT}/benches/drive.inc\"", "receiver_drive.inc")
+    drive = replaced(drive, DRIVEN, DRIVEN.replace(" receiver", " vcm follower_inn receiver_open"),
+                     "receiver_drive.inc")
+    drive = replaced(drive, 'set trim_vcm = "xrx.vcm"', 'set trim_vcm = "vcm"', "receiver_drive.inc")
+    figures = ngspice(folder, "follower", FOLLOWER.format(header=header, netlist=netlist, root=ROOT, drive=drive))
+    if number(figures, "trim_code", "follower") < 0:
+        raise SystemExit("the trim search in the follower run found no code")
+    if number(figures, "pd_v", "follower") > 0.1:
+        raise SystemExit("the follower's loop was measured with pd high")
+    voltage = read(folder / "voltage_run", 5)
+    current = read(folder / "current_run", 5)
+    frequency = voltage[:, 0]
+    if not numpy.allclose(current[:, 0], frequency, rtol=1e-9):
+        raise SystemExit("the voltage and current runs were swept at different frequencies")
+    va = voltage[:, 1] + 1j * voltage[:, 2]
+    vb = voltage[:, 3] + 1j * voltage[:, 4]
+    # the source's current flows from b into it, and out of it into vcm with the injected 1 A
+    ib = -(current[:, 3] + 1j * current[:, 4])
+    ia = 1 - ib
+    try:
+        gain = loop.double_injection(va, vb, ia, ib)
+        margin, unity = loop.phase_margin(frequency, gain)
+        impedance = loop.at_frequency(frequency, current[:, 1] + 1j * current[:, 2], 125e3)
+    except loop.LoopError as error:
+        raise SystemExit(f"follower loop: {error}")
+    print(f"trim_code = {number(figures, 'trim_code', 'follower'):.0f}")
+    print(f"vcm_v = {number(figures, 'vcm_v', 'follower'):.4f}")
+    print(f"vcm_follower_margin_deg = {margin:.2f}")
+    print(f"vcm_follower_unity_khz = {unity / 1e3:.2f}")
+    print(f"vcm_follower_dc_gain_db = {20 * numpy.log10(abs(gain[0])):.2f}")
+    print(f"vcm_zout_ohm = {impedance:.2f}")
+    return margin
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -133,14 +245,8 @@ def main():
     (folder / "rectifier_open.spice").write_text(opened(cells))
     start = f".include \"{header}\"\n.include \"{netlist}\"\n.include \"{ROOT}/ip/bias.spice\"\n"
 
-    follower = (ROOT / "benches" / "stability.sp").read_text()
-    follower = re.sub(r"(?m)^\.include \.\./ip/(bias|vcmbuf)\.spice\n", "", follower)
-    title, rest = follower.split("\n", 1)
-    figures = ngspice(folder, "follower", f"{title}\n{start}{rest}")
-    margins = {"vcm_follower": number(figures, "phase_margin_deg", "follower")}
-    print(f"vcm_follower_margin_deg = {margins['vcm_follower']:.2f}")
-    print(f"vcm_follower_unity_khz = {number(figures, 'unity_gain_khz', 'follower'):.2f}")
-    print(f"vcm_zout_ohm = {number(figures, 'vcm_zout_ohm', 'follower'):.2f}")
+
+    margins = {"vcm_follower": follower(folder, header, netlist)}
 
     for name, loop, load in CASES:
         text = f"* rectifier {name} loop gain\n{start}.include rectifier_open.spice\n"
