@@ -87,6 +87,19 @@ VCM buffer margin
    node sat near the crossover. The currents were doubled, the pair and mirror made short and narrow, and the
    zero network changed to 156 kOhm and 1 pF, giving 46 to 50 degrees.
 
+VCM follower margin in the receiver
+   The zero network of the follower (260 kOhm and 0.66 pF at x) was sized on a bench that opened a second copy of
+   the follower with 20 pF on its output. In the receiver vcm carries only the X returns of the conveyors and the
+   bottom plates of C1 and C2, so the loop gain stayed near 20 dB above the zero and crossed at 22 to 26 MHz on
+   the poles of x and vcm: 32.3, 32.4 and 32.5 degrees at tt, slow and fast (stability bench with the loop opened
+   at the follower's inn pin in the whole receiver, trimmed code, extracted core, double injection). In hand runs
+   at tt, code 7, 20 pF added on vcm gave 52.8 degrees and 5 pF gave 40.0; 130 kOhm gave 45.6; 1 pF and 2 pF at x
+   raised vcm's impedance at 125 kHz to 104 and 170 Ohm. rz is now 50 kOhm with the same 0.66 pF, so the loop
+   rolls off at -20 dB a decade from 30 kHz to the crossing and the zero near 5 MHz holds the phase there: 72.4 to
+   74.2 degrees at 14.6 to 17.6 MHz, and 62 to 118 Ohm at 125 kHz, at tt, slow and fast (signoff sim of the
+   stability bench). Hand runs at slow and fast with the other supply, at the other temperature and with the
+   other passives gave 71.7 to 75.3 degrees and at most 127 Ohm.
+
 bgood before the bias
    bgood rose 0.16 us after release, because the buffer charged vcm faster than the divider taps rose, so the
    window passed against an unsettled reference. A 10 nA into 0.1 pF delay only moved it to 2 to 11 us, because

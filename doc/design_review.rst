@@ -229,3 +229,9 @@ sign-off decks. The figures of the failing cases are from those runs.
      - The slicer's reference resistors are 20% longer, which moves the band to about 3.8 to 5.6 mV at the coil.
      - The threshold row over 20 samples at every corner, and R5 (the pattern on the lowest-threshold sample at
        tt, slow and fast) in runs/review.md.
+   * - G7
+     - The stability bench loaded a follower copy with 20 pF; the receiver presents far less, leaving the VCM
+       follower 32 degrees.
+     - serious
+     - Zero resistor 260 to 50 kOhm.
+     - The stability row, with the loop opened inside the receiver.

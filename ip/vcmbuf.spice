@@ -12,9 +12,9 @@ xpullup out pbias vdd vdd sg13_hv_pmos w=90u l=2u ng=45 $ 4.5 uA, leaves 2.5 uA 
 xfollower x gate inn inn sg13_hv_pmos w=40u l=0.5u ng=4 $ weak inversion for gm, own well on its source
 xshunt out x vss vss sg13_hv_nmos w=40u l=0.5u ng=4 $ weak inversion for gm, small gate at x
 
-* x sets the dominant pole and rz the zero that holds the 20 pf load
-xzero x comp vss rppd w=0.5u l=500u b=0 $ 260 kohm
-xcomp comp vss cap_cmim w=21u l=21u $ 0.66 pf
+* x sets the dominant pole; rz holds the gain above the zero low, so the loop crosses near 16 mhz at -20 db/decade
+xzero x comp vss rppd w=0.5u l=96u b=0 $ 50 kohm, zero near 5 mhz on the x and vcm poles
+xcomp comp vss cap_cmim w=21u l=21u $ 0.66 pf, vcm held below 250 ohm at 125 khz
 xwire_x x vss cparasitic c=20f
 
 * gate servo
@@ -31,6 +31,6 @@ xpark_ib ib pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_mirror mirror pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_gate gate pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xpark_x x pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-xpark_out out pd vss vss sg13_hv_nmos w=4u l=0.5u ng=1 $ holds vcm with 20 pf on it
+xpark_out out pd vss vss sg13_hv_nmos w=4u l=0.5u ng=1 $ holds vcm at vss in power-down
 
 .ends vcmbuf

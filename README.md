@@ -189,14 +189,14 @@ The last 64 samples are kept, and each bit is the majority of samples 3, 4 and 5
 compared at every clock, so the bit boundaries are found without a counter aligned to reset. The pattern 8'h00
 matches idle and 8'hFF a held carrier.
 
-The blocks keep the ports of the architecture with these changes. The conveyor has a vcm port, because its O
-stage and references need the filter ground. Its X stage is a weak-inversion PMOS pair whose output current is
-conveyed to X, Z and ZC; this holds as a conveyor only while X sits on vcm, which every instance does. The VCM
-follower is a cell of its own (vcmbuf), so that its loop can be opened in the stability bench. Every bias output
-sources its current from vdd into a diode of the consumer, except ith, which ends on the slicer's reference
-resistor. D1's rectifier drive, a subcircuit of its own beside D1 fed from D1's O-stage mirror gates, carries 24
-units of the O+ stage (48.5 uS from BP to iop at 125 kHz at tt) to the rectifier, while D2 and D3 keep unit O
-stages.
+The blocks keep the ports of the architecture with these changes. The conveyor has a vcm port, because its O stage
+and references need the filter ground. Its X stage is a weak-inversion PMOS pair whose output current is conveyed
+to X, Z and ZC; this holds as a conveyor only while X sits on vcm, which every instance does. The VCM follower is a
+cell of its own (vcmbuf), and the stability bench opens its loop at its inn pin inside the whole receiver, at the
+trimmed code. Every bias output sources its current from vdd into a diode of the consumer, except ith, which ends
+on the slicer's reference resistor. D1's rectifier drive, a subcircuit of its own beside D1 fed from D1's O-stage
+mirror gates, carries 24 units of the O+ stage (48.5 uS from BP to iop at 125 kHz at tt) to the rectifier, while D2
+and D3 keep unit O stages.
 
 ## Use
 
