@@ -21,7 +21,7 @@ each corner, drives the correlator's testbench. The datasheet is doc/datasheet.m
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
 schematic, in ngspice with the kit's models. The figures below come from the `signoff run` of both configurations
-in the .ci/run of commit f3ce69e in a fresh clone, which ended SIGNOFF PASS on both, in the nominal sample without
+in the .ci/run of commit 98f86eb in a fresh clone, which ended SIGNOFF PASS on both, in the nominal sample without
 mismatch unless a row says otherwise. Items still open stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
@@ -33,14 +33,15 @@ mismatch unless a row says otherwise. Items still open stand in `signoff/pending
 | f0 at code 0 / code 15, 27 C, 3.3 V (kHz) | reach 125 | 86.3 / 165.6 | 71.4 / 137.2 | 106.4 / 203.8 | bandpass |
 | pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
 | largest pulse-width error | 40 % | 7.4 % | 8.4 % | 6.6 % | pattern |
-| wake time after release, carrier present, first / second release (us) | 100 | 63.7 / 61.5 | 77.1 / 74.6 | 52.8 / 50.5 | wake |
+| wake time after release, carrier present, first / second release (us) | 100 | 63.7 / 61.5 | 77.2 / 74.6 | 52.8 / 50.5 | wake |
 | slicer edges after an idle release, both releases | 0 | 0 | 0 | 0 | wake |
 | run after release / blank after run (us) | | 19.6 / 25.8 | 23.6 / 38.4 | 15.1 / 16.9 | wake |
 | data low after pd is asserted (us) | | 0.17 | 0.25 | 0.15 | wake |
 | active supply current (uA) | 80 | 24.4 | | | supply |
 | power-down current (uA) | 0.5 | | | 0.036 | supply |
-| smallest phase margin (VCM follower, rectifier input loop and servo, deg) | 45 | 49.7 | 50.5 | 48.9 | stability |
-| VCM output impedance at 125 kHz (Ohm) | | 87 | 126 | 65 | stability |
+| smallest phase margin (VCM follower in the receiver, rectifier input loop and servo, deg) | 45 | 56.4 | 66.3 | 53.0 | stability |
+| VCM follower phase margin in the receiver (deg) | | 73.3 | 74.2 | 72.4 | stability |
+| VCM output impedance at 125 kHz (Ohm) | | 82 | 118 | 62 | stability |
 | bias settling after release, ramp or dip (us) | 20 | 7.0 | 10.1 | 5.1 | startup |
 | model f0 against the extracted core at code 8 (%) | 3 | 1.18 | 0.98 | 1.42 | model |
 | pattern at 3 mV on the model, bit errors (stretch) | 0 | 8 | | | model |
@@ -51,7 +52,8 @@ by sign-off.
 
 The threshold bench of the same run (20 mismatch samples at each corner, filter core extracted) gave a value in
 every sample, with no idle toggle and no stop. The trim searches of the 60 samples took ngspice's transient
-fallback at 6 operating points (2 at tt, 3 at slow, 1 at fast), against 60 at fast alone in the run of d9692dd:
+fallback at 8 operating points in 4 samples (2 at tt, 3 at slow, 3 at fast), against 60 at fast alone in the run of
+d9692dd:
 
 | corner | coil-referred threshold at 125 kHz (mV) | trim codes chosen | idle toggles |
 |---|---|---|---|
@@ -80,13 +82,17 @@ routes 226 standard cells, 64 of them flip-flops, on a 138 um square die. In the
 (skip_trim_search on the wake bench, short_zero_resistor on the stability bench, startup_injector_phase on the
 startup bench, schematic_cap_edited on the model bench, correlator_bit_order on the logic bench) and the layout
 fault of the core (tail_via_missing) were caught, the datasheet was generated from the run, and the tests passed
-(228). The whole of .ci/run took 4280 s (71.3 minutes) on 8 cores, with three other simulations beside it for its
-first five minutes: 3130 s for the receiver's rows, 1128 s for its planted faults, and 1438 s for the core's
-configuration beside them (signoff/pending, ci_time).
+(249). The whole of .ci/run took 7081 s (118.0 minutes) on 8 cores with nothing beside it: 4997 s for the
+receiver's rows, 2049 s for its planted faults, and 1804 s for the core's configuration beside them
+(signoff/pending, ci_time). Its transients ran at about 65 ms a time step, against about 35 ms in the .ci/run of
+f3ce69e (4280 s): the skip_trim_search fault's three wake runs, one after another with nothing beside them, took
+556 to 759 s each against about 360 s. The same shortened wake deck on the netlists of f3ce69e and of 98f86eb, run
+side by side on this machine, took 220 and 225 s, so the change of 98f86eb does not account for it.
 
 The recorded runs outside sign-off are in runs/. Except for the operating-point record, they were made on the
 netlists of commit 2c983c6, before the slicer's NOR stack was reordered and before the park timer, the injector hold
-and the servo range hold were added, and they were not rerun on the netlists of f3ce69e. They hold the crossings of
+and the servo range hold were added, and they were not rerun on the netlists of f3ce69e or 98f86eb; the stability
+rows of runs/crossings.md come from the former bench, which loaded a copy of the VCM follower with 20 pF. They hold the crossings of
 process, passives, temperature and supply (runs/crossings.md, every row met at all four, the wake bench's idle
 release included) and the design review's runs (runs/review.md: R2, R3, R7 and the bursts at slow and fast passed;
 R5, the pattern on samples 1 to 9 and the nominal part, passed at tt and fast, and failed at slow because sample 1
