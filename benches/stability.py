@@ -18,7 +18,6 @@ FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 # the follower's inn pin taken out of the bias and the receiver as follower_inn, beside vcm
 FOLLOWER_PIN = "xbuffer middle_tap vcm vcm buffer_bias vdd vss pd pdb vcmbuf"
 RECEIVER_BIAS = "ibs ith vcm bgood bias"
-RECEIVER_PORTS = "data vdd vddd vss"
 DRIVEN = "data vdd vddd 0 receiver"
 
 # the whole receiver with its coil, no carrier, pd low and listening at the trimmed code; the loop opened between
@@ -39,14 +38,12 @@ iinject 0 vcm 0 ac 0
 if trim_ok = 1
   alter vpd dc = 0
   alter vac acmag = 0
-  save v(vcm) v(follower_inn) i(vinject) v(xrx.pd) v(xrx.run)
+  save v(vcm) v(follower_inn) i(vinject) v(xrx.pd)
   op
   let pd_v = v(xrx.pd)
   let vcm_v = v(vcm)
-  let run_v = v(xrx.run)
   echo pd_v = $&pd_v
   echo vcm_v = $&vcm_v
-  echo run_v = $&run_v
   set wr_singlescale
   set wr_vecnames
   alter vinject acmag = 1
@@ -143,18 +140,23 @@ CASES = [("input_idle", INPUT_LOOP, 0.0), ("input_sourcing", INPUT_LOOP, 400e-9)
          ("input_sinking", INPUT_LOOP, -400e-9), ("servo", SERVO_LOOP, 0.0)]
 
 
+def subcircuit(text, name):
+    """(ports, body) of the subcircuit name in text."""
+    found = re.search(rf"(?ms)^\.subckt {name} (.*?)$(.*?)^\.ends\b", text)
+    if not found:
+        raise SystemExit(f"the netlist holds no {name} subcircuit")
+    return found[1].strip(), found[2]
+
+
 def opened(netlist):
     """The rectifier subcircuit of the netlist as rectifier_open, with the broken gates on two more ports."""
-    found = re.search(r"(?ms)^\.subckt rectifier (.*?)$(.*?)^\.ends\b", netlist)
-    if not found:
-        raise SystemExit("the netlist holds no rectifier subcircuit")
-    body = found[2]
+    ports, body = subcircuit(netlist, "rectifier")
     for device, port in BREAKS.items():
         pattern = re.compile(rf"(?m)^({device} \S+ )(\S+)( )")
         if len(pattern.findall(body)) != 1:
             raise SystemExit(f"the rectifier holds no single device {device}")
         body = pattern.sub(rf"\g<1>{port}\3", body)
-    return f".subckt rectifier_open {found[1].strip()} {' '.join(BREAKS.values())} s{body}.ends rectifier_open\n"
+    return f".subckt rectifier_open {ports} {' '.join(BREAKS.values())} s{body}.ends rectifier_open\n"
 
 
 def ngspice(folder, name, text):
@@ -186,18 +188,12 @@ def replaced(text, old, new, what):
 
 def follower_open():
     """bias_open and receiver_open: the bias and the receiver with the follower's inn pin on a port of its own."""
-    bias = (ROOT / "ip" / "bias.spice").read_text()
-    bias = replaced(bias, FOLLOWER_PIN, FOLLOWER_PIN.replace("vcm vcm", "follower_inn vcm"), "ip/bias.spice")
-    bias = replaced(bias, f".subckt bias {bias.split(chr(10))[0].split(' ', 2)[2]}",
-                    f".subckt bias_open {bias.split(chr(10))[0].split(' ', 2)[2]} follower_inn", "ip/bias.spice")
-    bias = replaced(bias, ".ends bias", ".ends bias_open", "ip/bias.spice")
-    receiver = (ROOT / "ip" / "receiver.spice").read_text()
-    receiver = replaced(receiver, RECEIVER_BIAS, RECEIVER_BIAS.replace(" bias", " follower_inn bias_open"),
-                        "ip/receiver.spice")
-    receiver = replaced(receiver, f"{RECEIVER_PORTS}\n", f"{RECEIVER_PORTS} vcm follower_inn\n", "ip/receiver.spice")
-    receiver = replaced(receiver, ".subckt receiver ", ".subckt receiver_open ", "ip/receiver.spice")
-    receiver = replaced(receiver, ".ends receiver", ".ends receiver_open", "ip/receiver.spice")
-    return bias + receiver
+    ports, body = subcircuit((ROOT / "ip" / "bias.spice").read_text(), "bias")
+    body = replaced(body, FOLLOWER_PIN, FOLLOWER_PIN.replace("vcm vcm", "follower_inn vcm"), "ip/bias.spice")
+    text = f".subckt bias_open {ports} follower_inn{body}.ends bias_open\n"
+    ports, body = subcircuit((ROOT / "ip" / "receiver.spice").read_text(), "receiver")
+    body = replaced(body, RECEIVER_BIAS, RECEIVER_BIAS.replace(" bias", " follower_inn bias_open"), "ip/receiver.spice")
+    return text + f".subckt receiver_open {ports} vcm follower_inn{body}.ends receiver_open\n"
 
 
 def follower(folder, header, netlist):

@@ -96,9 +96,9 @@ VCM follower margin in the receiver
    at tt, code 7, 20 pF added on vcm gave 52.8 degrees and 5 pF gave 40.0; 130 kOhm gave 45.6; 1 pF and 2 pF at x
    raised vcm's impedance at 125 kHz to 104 and 170 Ohm. rz is now 50 kOhm with the same 0.66 pF, so the loop
    rolls off at -20 dB a decade from 30 kHz to the crossing and the zero near 5 MHz holds the phase there: 72.4 to
-   74.2 degrees at 14.6 to 17.6 MHz, and 62 to 118 Ohm at 125 kHz, at tt, slow and fast (signoff sim of the
-   stability bench). Hand runs at slow and fast with the other supply, at the other temperature and with the
-   other passives gave 71.7 to 75.3 degrees and at most 127 Ohm.
+   74.2 degrees at 14.6 to 17.6 MHz, and 62 to 118 Ohm at 125 kHz, at tt, slow and fast (stability bench in the
+   .ci/run of 98f86eb, extracted core). Hand runs of the same deck at slow and fast with the other supply, at the
+   other temperature and with the other passives gave 71.7 to 75.3 degrees and at most 127 Ohm.
 
 bgood before the bias
    bgood rose 0.16 us after release, because the buffer charged vcm faster than the divider taps rose, so the
