@@ -6,10 +6,11 @@ VDD ?=
 SIZED ?= ip
 CORE_GDS = build/layout/filter_core.gds
 RUN ?= build
+CELLS ?= build/signoff/hoist_wake/spec/supply/tt/cells.spice
 
 sim_conditions = --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD))
 
-.PHONY: all tables size sim signoff test crossings gds layout layout-image model logic datasheet clean review
+.PHONY: all tables size sim signoff test crossings gds layout layout-image model logic datasheet clean review nodeset
 
 all: size
 
@@ -45,6 +46,9 @@ layout: gds
 
 layout-image: $(CORE_GDS)
 	$(PYTHON) layout/image.py $(CORE_GDS) doc/filter_core_layout.png
+
+nodeset:
+	$(PYTHON) benches/nodeset.py $(CELLS)
 
 review:
 	$(PYTHON) runs/review.py

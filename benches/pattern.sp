@@ -24,6 +24,7 @@ if trim_ok = 1
   let emf_peak = 10m / trim_coil_gain
   alterparam emf = $&emf_peak
   reset
+  option klu
   save v(data) v(inp) v(inn)
   * the run ends one bit after the word, which leaves the decoder its latency of up to one bit
   tran 0.1u 1.275m 0 0.1u

@@ -64,6 +64,7 @@ cfilter3 vcm3 0 20p
 ifilter3 vcm3 0 sin(0 0.3u 125k)
 
 .control
+option klu
 save i(vsense1) i(vsense2) i(vsense3) i(vsupply1) v(bgood1) v(vdd1) v(bgood2) v(vdd2) v(bgood3) v(vcm1)
 tran 50n 1.25m 0 0.2u
 

@@ -19,6 +19,7 @@ vmod modulation 0 dc 0
 
 .control
 if trim_ok = 1
+  option klu
   save i(vsup) i(vlogic)
   tran 0.1u 200u 0 0.1u
   meas tran active_supply avg i(vsup) from=150u to=200u
@@ -28,6 +29,7 @@ if trim_ok = 1
 
   alterparam release_run = 1
   reset
+  option klu
   save i(vsup) i(vlogic)
   tran 0.1u 80u 0 0.1u
   meas tran powerdown_supply avg i(vsup) from=40u to=80u

@@ -27,16 +27,18 @@ if trim_ok = 1
   let emf_peak = 10m / trim_coil_gain
   alterparam emf = $&emf_peak
   reset
+  option klu
   save v(data) v(xrx.run) v(xrx.blank)
-  tran 0.1u 538u 0 0.1u
+  tran 0.1u 538u 0 0.2u
   wrdata wake_carrier.txt v(data) v(xrx.run) v(xrx.blank)
 
   alterparam emf = 0
   alterparam release_run = 10u
   alterparam park_again = 30u
   reset
+  option klu
   save v(data)
-  tran 0.1u 230u 0 0.1u
+  tran 0.1u 230u 0 0.2u
   wrdata wake_idle.txt v(data)
 end
 if trim_ok = 0

@@ -545,6 +545,27 @@ Level shifter latch at a pd edge
    (94.07 us, and 1000 us at fast, where the fault is caught), so the shifter is unchanged. Its latch can still
    flip inside one step where the step has grown before an edge.
 
+Sign-off run over two hours
+   The .ci/run of 88ecd0f took 7212 s on 8 cores, 12 s over the limit, and 70% of the receiver's spec time was
+   the 60 threshold runs. In a hand copy of a typical threshold run (sample 1) the trim search took 97 s, almost
+   all of it in two operating points by dynamic gmin stepping (about 3300 Newton iterations, 41 s each; plain
+   Newton fails from zero, and itl1, gminfactor and source stepping do not help), and the transient 213 s. The
+   search now includes benches/search_nodeset.inc, the listening receiver at tt, 27 C, 3.3 V and code 8, written
+   by benches/nodeset.py. Newton converges from it in 20 to 85 iterations at codes 0 to 15 and at slow and fast,
+   provided that the nodes that follow the code are left out. Each such iteration takes about
+   0.3 s, because ngspice loads every nodeset row at every iteration of that phase, so an operating point takes
+   28 s instead of 41 s. Where Newton still fails (a slow sample at code 15), gmin stepping follows as before.
+   KLU stops Newton from the nodeset and even dynamic gmin stepping, so it is set for the transients alone, where
+   it cut the time of 250 us of the threshold deck from 142 to 116 s with the same steps and iterations.
+
+   The step limits were compared on the same sample. Threshold at tt sample 1 with the maximum step of 0.05,
+   0.1, 0.15 and 0.2 us: 4.841, 4.899, 4.892 and 4.991 mV, with 8860, 5086, 3948 and 3517 time points, so the
+   threshold bench now steps at most 0.15 us. A ramp of 0.04 mV/us in place of 0.02 read 4.935 mV at tt sample 1
+   but 4.900 against 4.737 mV at slow sample 2, because the lag model of the post script falls short at -40 C, so
+   the ramp stays. The wake bench at 0.2 us gave 64.15 and 62.04 us at tt against 63.74 and 61.45 us at 0.1 us,
+   so it now steps at most 0.2 us. The pattern bench at 0.2 us read a width error of 4.76% against 7.44%, so it
+   keeps 0.1 us.
+
 Rectifier
 ---------
 
@@ -595,12 +616,10 @@ Threshold bench run time
    cores (signoff sim, about 1.3 minutes a sample), the nominal part at fast 1.4 minutes and at slow 2.6 minutes.
 
 Solver settings of the transients
-   KLU in place of the default sparse solver, set before the transient of the threshold bench, left the nominal
-   part at tt unchanged (trip at 399.78 us, 4.737 mV) and shortened a 100 us transient of the receiver by about
-   13% (hand runs). KLU with reltol 1e-3 for the transient alone cut its Newton iterations by 37%, but slow
+   KLU with reltol 1e-3 for the transient alone cut the Newton iterations of the threshold bench by 37%, but slow
    mismatch sample 3 then stopped with 'timestep too small' at 24.08 us, 14 us after the release, while the same
    three samples ran through with the project's settings (signoff sim, slow, samples 1 to 3: 4.712 to 4.747 mV).
-   The transients keep the settings of signoff/hoist_wake.toml.
+   The transients keep reltol 1e-4 and take KLU alone (Receiver: Sign-off run over two hours).
 
 Blank timer on the bias current
    The blank timer discharged a precharged cmim through rppd to a trip near the NMOS threshold, so it was shortest

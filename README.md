@@ -231,6 +231,7 @@ Other targets:
 | `make layout` | `make gds`, then `signoff run signoff/filter_core.toml` on the drawn core |
 | `make layout-image` | redraws doc/filter_core_layout.png from the GDS |
 | `make crossings` | runs the shortest bench of each block at the four crossings of runs/crossings.toml into runs/crossings.md |
+| `make nodeset` | rewrites benches/search_nodeset.inc, the starting point of every trim-search sweep, from the cells of a sign-off run (`CELLS=FILE`, default the supply bench at tt); run it after a change to a netlist |
 | `make review` | runs the design review's recorded runs of runs/review.toml into runs/review.md |
 | `make model` | fits the Verilog-A model at `CORNER` with the model bench and compiles it with OpenVAF into build/model |
 | `make logic` | runs the correlator's testbench with the model and its reset test in Icarus, then the OpenROAD flow |
