@@ -6,8 +6,8 @@
 * measured codes, puts that neighbour at least 1.25 kHz further from 125 kHz than the best code. One code step is
 * about 5 kHz there, so the code closest to 125 kHz is found with two to four sweeps.
 * Each sweep also gives the coil gain v(inp, inn) at 125 kHz, which the benches use to set the carrier.
-* newton starts every sweep from the listening receiver at code 8 (benches/nodeset.py), which spares about 3000
-* iterations of gmin stepping wherever it converges
+* newton starts every sweep from the listening receiver at the sweep's code (benches/nodeset.py), which spares
+* about 3000 iterations of gmin stepping
 .include search_nodeset.inc
 
 .control

@@ -31,10 +31,26 @@ def test_nodes_are_read_with_their_values(tmp_path):
     assert len(found) == 9
 
 
-def test_coded_and_driven_nodes_are_left_out(tmp_path):
+def test_driven_nodes_are_left_out(tmp_path):
     (tmp_path / "nodes.ic").write_text(WRITTEN)
     kept = [name for name in nodeset.nodes(tmp_path / "nodes.ic") if not nodeset.LEFT_OUT.match(name)]
-    assert kept == ["xrx.vcm", "xrx.xbias.vg", "xcoil.a"]
+    assert "vdd" not in kept
+    assert kept[0] == "trim_lv3"
+    assert len(kept) == 8
+
+
+def test_bit_nodes_follow_their_bit():
+    found = {0: {"xrx.xbias.bit3a": 1e-8, "xrx.vcm": 1.60}, 8: {"xrx.xbias.bit3a": 0.0764, "xrx.vcm": 1.65},
+             15: {"xrx.xbias.bit3a": 0.0763, "xrx.vcm": 1.70}}
+    assert nodeset.nodeset_line("xrx.xbias.bit3a", found) == ".nodeset v(xrx.xbias.bit3a)={1e-08+(0.0763)*bit3}"
+    assert nodeset.nodeset_line("xrx.vcm", found) == ".nodeset v(xrx.vcm)=1.65"
+
+
+@pytest.mark.parametrize("name,bit", [("xrx.trim2", "2"), ("xrx.xpdnet.xlt0.ina", "0"), ("xrx.xbias.fbit1b", "1"),
+                                      ("trim_lv3", "3"), ("xrx.xpdnet.trimb1", "1")])
+def test_each_coded_node_names_its_bit(name, bit):
+    found = {code: {name: float(code)} for code in (0, 8, 15)}
+    assert nodeset.nodeset_line(name, found).endswith(f"*bit{bit}}}")
 
 
 @pytest.mark.parametrize("text", ["", "* no solution\n", ".ic v(xrx.vcm) = high\n"])
