@@ -37,6 +37,8 @@ ROWS = {
     "pulse_width": ("Largest pulse-width error", "10 mV peak at the coil"),
     "threshold": ("Detection threshold at the coil, peak", "125 kHz, 20 mismatch samples"),
     "idle_toggles": ("Toggles with the input idle", "20 mismatch samples"),
+    "threshold_hot": ("Detection threshold at the coil at 125 C, peak", "tt and slow parts at 125 C, code held"),
+    "idle_toggles_hot": ("Toggles with the input idle at 125 C", "tt and slow parts at 125 C, code held"),
     "wake_time": ("Wake-up time after release", "carrier present, worse of two releases"),
     "wake_glitches": ("Data edges after an idle release", "input idle, worse of two releases"),
     "active_current": ("Active supply current", "VDD and VDDD"),
@@ -380,16 +382,19 @@ class Sheet:
 
     def threshold(self):
         out = []
-        for corner in CORNERS:
-            values = [v.value for v in self.of("threshold", corner)]
-            toggles = [v.value for v in self.of("idle_toggles", corner)]
+        # typical and slow samples run again at 125 C with their code held
+        passes = [(corner, corner, "threshold", "idle_toggles") for corner in CORNERS]
+        passes += [(f"{corner} at 125 C", corner, "threshold_hot", "idle_toggles_hot") for corner in ("tt", "slow")]
+        for label, corner, row, toggle_row in passes:
+            values = [v.value for v in self.of(row, corner)]
+            toggles = [v.value for v in self.of(toggle_row, corner)]
             codes = sorted({int(read_figures(folder).get("trim_code", [-1])[-1])
                             for folder in self.folders("threshold", corner)} - {-1})
             if not values:
-                out.append([corner] + [NOT_RUN] * 7)
+                out.append([label] + [NOT_RUN] * 7)
                 continue
             sigma = statistics.stdev(values) if len(values) > 1 else 0.0
-            out.append([corner, len(values), number(min(values)), number(statistics.fmean(values)),
+            out.append([label, len(values), number(min(values)), number(statistics.fmean(values)),
                         number(max(values)), f"{sigma:.3f}", ", ".join(map(str, codes)) or NOT_RUN,
                         number(max(toggles)) if toggles else NOT_RUN])
         return table(["Corner", "Samples", "Lowest (mV)", "Mean (mV)", "Highest (mV)", "Sigma (mV)", "Trim codes",
@@ -641,6 +646,10 @@ def plots(sheet, folder, record, note):
         if values:
             axis.plot([v.sample for v in values], [v.value for v in values], "o", markersize=3, color=colours[corner],
                       label=corner)
+        values = sheet.of("threshold_hot", corner)
+        if values:
+            axis.plot([v.sample for v in values], [v.value for v in values], "^", markersize=3, color=colours[corner],
+                      label=f"{corner} at 125 C")
     for edge in (2, 6):
         axis.axhline(edge, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("mismatch sample")

@@ -550,19 +550,23 @@ Sign-off run over two hours
    the 60 threshold runs. In a hand copy of a typical threshold run (sample 1) the trim search took 97 s, almost
    all of it in two operating points by dynamic gmin stepping (about 3300 Newton iterations, 41 s each; plain
    Newton fails from zero, and itl1, gminfactor and source stepping do not help), and the transient 213 s. The
-   search now includes benches/search_nodeset.inc, the listening receiver at tt, 27 C, 3.3 V and code 8, written
-   by benches/nodeset.py. Newton converges from it in 20 to 85 iterations at codes 0 to 15 and at slow and fast,
-   provided that the nodes that follow the code are left out. Each such iteration takes about
-   0.3 s, because ngspice loads every nodeset row at every iteration of that phase, so an operating point takes
-   28 s instead of 41 s. Where Newton still fails (a slow sample at code 15), gmin stepping follows as before.
+   search now includes benches/search_nodeset.inc, the listening receiver at tt, 27 C and 3.3 V, written by
+   benches/nodeset.py. The nodes of each trim bit (its level shifter, trim line and mirror branch) take their
+   value at code 0 or code 15 by the bit's parameter, the rest their value at code 8. From these lines Newton
+   converges in 17 to 23 iterations (about 7 s) at codes 3 to 15 and at tt, slow and fast mismatch samples. With
+   the bit nodes left out instead, it took 57 to 85 iterations of 0.3 s each (ngspice loads every nodeset row at
+   every iteration of that phase) and failed at slow and code 15, and with subsets of the nodes it failed.
+   Where Newton fails, gmin stepping follows as before.
    KLU stops Newton from the nodeset and even dynamic gmin stepping, so it is set for the transients alone, where
    it cut the time of 250 us of the threshold deck from 142 to 116 s with the same steps and iterations.
 
    The step limits were compared on the same sample. Threshold at tt sample 1 with the maximum step of 0.05,
    0.1, 0.15 and 0.2 us: 4.841, 4.899, 4.892 and 4.991 mV, with 8860, 5086, 3948 and 3517 time points, so the
-   threshold bench now steps at most 0.15 us. A ramp of 0.04 mV/us in place of 0.02 read 4.935 mV at tt sample 1
-   but 4.900 against 4.737 mV at slow sample 2, because the lag model of the post script falls short at -40 C, so
-   the ramp stays. The wake bench at 0.2 us gave 64.15 and 62.04 us at tt against 63.74 and 61.45 us at 0.1 us,
+   threshold bench now steps at most 0.15 us. A ramp of 0.04 mV/us in place of 0.02 read 4.935 against 4.899 mV
+   at tt sample 1 (0.1 us), and 4.900 against 4.824 and 4.811 mV at slow samples 1 and 2 (0.15 us), 6.163 against
+   6.010 and 6.035 against 5.976 mV for the same samples at 125 C, because the post script's lag model falls
+   short at -40 C and when hot. The steeper ramp reaches the threshold 85 us sooner and is taken, so the bench
+   reads up to 2.5% high. The wake bench at 0.2 us gave 64.15 and 62.04 us at tt against 63.74 and 61.45 us at 0.1 us,
    so it now steps at most 0.2 us. The pattern bench at 0.2 us read a width error of 4.76% against 7.44%, so it
    keeps 0.1 us.
 

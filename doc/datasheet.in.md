@@ -90,12 +90,13 @@ sample, with the number of samples.
 
 The threshold is measured on the whole receiver with its coil, and each sample searches its own trim code. After
 blank the input is held idle for at least 100 us while slicer edges are counted. The carrier at the coil then rises
-by 0.02 mV a microsecond until data rises, and the threshold is the carrier's peak at the coil at that moment, taken
-back by the delay of the filter and the envelope.
+by 0.04 mV a microsecond until data rises, and the threshold is the carrier's peak at the coil at that moment, taken
+back by the delay of the filter and the envelope. Each typical and slow sample is run a second time at 125 C with
+its code held, because the threshold is highest with slow transistors when hot.
 
 {{ threshold }}
 
-![Detection threshold at the coil over 20 mismatch samples at each corner](threshold_mismatch.png)
+![Detection threshold at the coil over 20 mismatch samples at each corner and at 125 C](threshold_mismatch.png)
 
 ## Filter response
 
