@@ -66,12 +66,14 @@ def main():
         sys.exit("the trim search printed no f0 and Q, so the filter delay and detuning are unknown")
     measure(folder, "threshold.txt", "", centre, quality, logic, supply)
 
-    # the deck repeats the ramp at 125 C for corners below 100 C
+    # the deck repeats the ramp at 125 C for corners below 100 C, and a hot corner's own run stands for it
     if float(os.environ["SIGNOFF_TEMP"]) < 100:
         hot = printed(log, "hot_temperature")
         if hot is None or abs(hot - HOT) > 0.5:
             sys.exit(f"the second run printed {hot} C, not {HOT:g} C")
         measure(folder, "threshold_hot.txt", "hot_", centre, quality, logic, supply)
+    else:
+        measure(folder, "threshold.txt", "hot_", centre, quality, logic, supply)
 
 
 if __name__ == "__main__":

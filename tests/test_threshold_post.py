@@ -142,11 +142,12 @@ def test_hot_run_is_measured_apart(tmp_path, corner_trip, hot_trip):
     assert figures["hot_idle_toggles"] == "2"
 
 
-def test_fast_corner_needs_no_hot_run(tmp_path):
+def test_fast_corner_stands_for_its_hot_run(tmp_path):
     write_run(tmp_path)
     done, figures = post(tmp_path, temperature="125")
     assert done.returncode == 0, done.stderr
-    assert "hot_coil_mv" not in figures
+    assert figures["hot_coil_mv"] == figures["coil_mv"]
+    assert figures["hot_idle_toggles"] == figures["idle_toggles"]
 
 
 @pytest.mark.parametrize("broken", ["missing", "cold", "garbled"])
