@@ -82,6 +82,20 @@ Threshold current not flat
    ith was 170 nA and fell slightly with temperature, because the V_GS/R part was too large. Its resistor was raised
    from 1.3 MOhm to 1.6 MOhm, which gives 150 nA within 1.1% from -40 C to 125 C.
 
+Threshold above 6 mV with slow parts at 125 C
+   With ith flat, the coil-referred threshold rose by 0.15 to 0.2% a kelvin with the code held, because the gain
+   from the coil to the envelope falls when hot (BP over the coil voltage alone fell from 0.920 at -40 C to 0.816
+   at 125 C for the slow part at 2.7 V). The threshold bench's run at 125 C (threshold_hot) read 6.163 and 6.035 mV
+   in slow samples 1 and 2 (signoff sim at slow, extracted core), where the same samples read 4.900 mV at -40 C.
+   The threshold current now falls with temperature like that gain. Three quarters of the V_GS/R current in place
+   of half, half the former PTAT share and an output 14% narrower give, with the schematic core and the nominal
+   part (benches/run.py), 5.41, 5.33 and 5.02 mV at slow (-40, 27 and 125 C, 2.7 V), 4.77, 4.78 and 4.69 mV at
+   tt (3.3 V) and 4.30, 4.31 and 4.06 mV at fast (3.6 V), against 5.58 to 6.76, 4.94 to 6.44 and 4.61 to 5.80 mV
+   before. With the extracted core slow samples 1 and 2 read 4.747 and 4.725 mV at -40 C and 4.598 and 4.548 mV at
+   125 C, tt samples 1 and 2 4.242 and 4.116 mV (4.276 and 4.201 mV at 125 C), fast samples 1 and 2 3.626 and
+   3.589 mV (signoff sim). Blank, which ends when a ramp passes the threshold reference, ends 5 us earlier at
+   fast (37.2 against 41.7 us after the start of the run).
+
 VCM buffer margin
    The first VCM buffer had 17 degrees of phase margin and 439 Ohm at 125 kHz, because the pole at its folding
    node sat near the crossover. The currents were doubled, the pair and mirror made short and narrow, and the

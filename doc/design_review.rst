@@ -235,3 +235,8 @@ sign-off decks. The figures of the failing cases are from those runs.
      - serious
      - Zero resistor 260 to 50 kOhm.
      - The stability row, with the loop opened inside the receiver.
+   * - G8
+     - Slow parts read above 6 mV at 125 C, because the threshold rose about 0.2% a kelvin with ith flat.
+     - serious
+     - ith falls with temperature like the coil-to-envelope gain.
+     - threshold_hot and idle_toggles_hot at 125 C.

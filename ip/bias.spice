@@ -115,16 +115,16 @@ xctat_resistor follow vss vss rppd w=0.5u l=3100u b=0 $ 1.6 mohm
 xctat_cascode ctat_drain vpc ctat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
 xctat_diode1 ctat_top ctat_drain vdd vdd sg13_hv_pmos w=7.6u l=10u ng=1
 xctat_diode2 ctat_source ctat_drain ctat_top vdd sg13_hv_pmos w=7.6u l=10u ng=1
-xctat_copy1 cc1 ctat_drain vdd vdd sg13_hv_pmos w=3.8u l=10u ng=1 $ half the v_gs/r current
-xctat_copy2 cc2 ctat_drain cc1 vdd sg13_hv_pmos w=3.8u l=10u ng=1
-xctat_copy_cascode fcn vpc cc2 vdd sg13_hv_pmos w=1.8u l=2u ng=1
+xctat_copy1 cc1 ctat_drain vdd vdd sg13_hv_pmos w=5.7u l=10u ng=1 $ three quarters of the v_gs/r current
+xctat_copy2 cc2 ctat_drain cc1 vdd sg13_hv_pmos w=5.7u l=10u ng=1
+xctat_copy_cascode fcn vpc cc2 vdd sg13_hv_pmos w=2.7u l=2u ng=1
 
-* ptat share of the flat current
-xflat_ptat1 fp1 vcp vdd vdd sg13_hv_pmos w=3.4u l=10u ng=1 $ balances the ctat slope
-xflat_ptat2 fp2 vcp fp1 vdd sg13_hv_pmos w=3.4u l=10u ng=1
-xflat_ptat_cascode fcn vpc fp2 vdd sg13_hv_pmos w=1.7u l=2u ng=1
+* ptat share of the threshold current
+xflat_ptat1 fp1 vcp vdd vdd sg13_hv_pmos w=1.7u l=10u ng=1 $ leaves a falling slope that tracks the signal path
+xflat_ptat2 fp2 vcp fp1 vdd sg13_hv_pmos w=1.7u l=10u ng=1
+xflat_ptat_cascode fcn vpc fp2 vdd sg13_hv_pmos w=0.85u l=2u ng=1
 
-* flat trim mirror, identical to the ptat one
+* threshold trim mirror, identical to the ptat one
 xflat_stack fcn fcn fn vss sg13_hv_nmos w=12u l=2u ng=4
 xflat_sink1 fn fn fsink1 vss sg13_hv_nmos w=6.9u l=10u ng=23
 xflat_sink2 fsink1 fn fsink2 vss sg13_hv_nmos w=6.9u l=10u ng=23
@@ -150,14 +150,14 @@ xflat_switch2 fbit2 trim2 flat_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xflat_switch3 fbit3 trim3 flat_sum vss sg13_hv_nmos w=0.5u l=0.45u ng=1
 xflat_cascode vfp fcn flat_sum vss sg13_hv_nmos w=12u l=2u ng=4
 
-* flat output
+* threshold current output
 xflat_diode1 flat_top vfp vdd vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xflat_diode2 flat_source vfp flat_top vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xflat_diode_cascode vfp vpc flat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
 xwire_vfp vfp vss cparasitic c=100f
-xout_ith_a ota vfp vdd vdd sg13_hv_pmos w=3.93u l=10u ng=1 $ 175 na, 1.5 times ib2_1 holds the threshold at the coil
-xout_ith_b otb vfp ota vdd sg13_hv_pmos w=3.93u l=10u ng=1
-xout_ith_c ith vpc otb vdd sg13_hv_pmos w=2u l=2u ng=1
+xout_ith_a ota vfp vdd vdd sg13_hv_pmos w=3.37u l=10u ng=1 $ sets the threshold at the coil
+xout_ith_b otb vfp ota vdd sg13_hv_pmos w=3.37u l=10u ng=1
+xout_ith_c ith vpc otb vdd sg13_hv_pmos w=1.7u l=2u ng=1
 
 * vcm divider, twenty equal units
 xdivider_switch top_tap pd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1

@@ -13,7 +13,7 @@ each corner, drives the correlator's testbench. The datasheet is doc/datasheet.m
  coil --inp/inn--> FILTER CORE --iop--> RECTIFIER --|i|--> SLICER --data--> correlator (VDDD)
                    3 DVCCCTA, C1, C2                       ith, 10 % hysteresis
                         ^ ib1, ib2, vcm        ^ ibr          ^ ith, ibs
-                   BIAS: beta multiplier on rppd, start-up, flat ith, 4-bit trim, VCM follower, bgood
+                   BIAS: beta multiplier on rppd, start-up, ith, 4-bit trim, VCM follower, bgood
                    PDNET: level shifters for pd and trim, run after bgood, park timer, blank timer
 ```
 

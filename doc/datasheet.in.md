@@ -2,7 +2,7 @@
 
 hoist-wake is a low-frequency wake-up receiver macro for IHP SG13G2, built on sg13_hv MOS, rppd resistors and
 cap_cmim capacitors. It listens on a resonant pickup coil, passes a 125 kHz on-off-keyed carrier through a
-current-mode KHN bandpass biquad, rectifies the band-pass current and slices its envelope against a flat threshold
+current-mode KHN bandpass biquad, rectifies the band-pass current and slices its envelope against a threshold
 with hysteresis. The sliced data is delivered on the 1.2 V logic supply within 100 us of leaving power-down. The
 macro runs from 2.7 V to 3.6 V over -40 C to 125 C.
 
@@ -18,14 +18,14 @@ release.
  coil --inp/inn--> FILTER CORE --iop--> RECTIFIER --|i|--> SLICER --data--> correlator (VDDD)
                    3 DVCCCTA, C1, C2                       ith, 10 % hysteresis
                         ^ ib1, ib2, vcm        ^ ibr          ^ ith, ibs
-                   BIAS: beta multiplier on rppd, start-up, flat ith, 4-bit trim, VCM follower, bgood
+                   BIAS: beta multiplier on rppd, start-up, ith, 4-bit trim, VCM follower, bgood
                    PDNET: level shifters for pd and trim, run after bgood, park timer, blank timer
 ```
 
 | Block | Function |
 |---|---|
 | Filter core | KHN biquad of D1 (input and damping), D2 (second integrator) and D3 (loop feedback), with C1 from BP and C2 from LP to VCM, and a 24-unit copy of D1's damping current to the rectifier (iop) |
-| Bias | beta multiplier on rppd with its pair in weak inversion, continuous start-up, flat threshold current ith, 4-bit trim mirrors, VCM divider and follower, bgood |
+| Bias | beta multiplier on rppd with its pair in weak inversion, continuous start-up, threshold current ith that falls with temperature like the signal path, 4-bit trim mirrors, VCM divider and follower, bgood |
 | Rectifier | current-mode full-wave rectifier with a servo that removes DC below about 20 kHz |
 | Slicer | envelope node with a 10 us time constant, continuous-time comparator against ith with 10% hysteresis, blank timer, output shifted to VDDD |
 | Power-down network | level shifters for pd and trim, run once bgood is high, park switches |
@@ -144,7 +144,7 @@ On release the bias starts first and VCM rises, carrying both capacitors with it
 bgood says that the bias is up and VCM lies within a window of its divider tap. A trickle timer from pd releases
 it 45 to 105 us after release at the latest, long after run, so the filter's park has no loop through VCM at DC. The envelope node and data stay
 held until blank ends, which is timed by a copy of the slicer's bias current ramping a MIM capacitor against a
-reference from the flat current, so blank lengthens where the envelope path is slow. With the carrier already
+reference from the threshold current, so blank lengthens where the envelope path is slow. With the carrier already
 present, data rises at the first valid envelope after blank.
 
 Asserting pd_lv at any moment parks every block again through the same starved drivers, and data falls within
