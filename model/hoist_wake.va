@@ -6,21 +6,21 @@ module hoist_wake(inp, inn, data, vddd, vss);
     electrical inp, inn, data, vddd, vss;
     electrical bp, lp, env, trip;
 
-    // defaults: the model bench at tt and trim code 8 on 9855b0a (signoff sim signoff/hoist_wake.toml model --corner tt)
+    // defaults: the model bench at tt and trim code 8 on 40c4936 (signoff sim signoff/hoist_wake.toml model --corner tt)
     parameter real filter_f0 = 130.57e3 from (0:inf);
     parameter real filter_q = 4.691 from (0:inf);
     parameter real filter_gain = 0.7263 from (0:inf);
     parameter real iop_transconductance = 53.58e-6 from (0:inf);
     parameter real filter_limit = 67.25e-3 from (0:inf);
     parameter real input_resistance = 2.394e6 from (0:inf);
-    parameter real input_capacitance = 0.1579e-12 from [0:inf);
-    parameter real rectifier_gain = 1.046 from (0:inf);
+    parameter real input_capacitance = 0.1580e-12 from [0:inf);
+    parameter real rectifier_gain = 1.047 from (0:inf);
     parameter real rectifier_offset = 12.81e-9;
-    parameter real rectifier_smoothing = 3.284e-9 from (0:inf);
-    parameter real envelope_resistance = 2.521e6 from (0:inf);
-    parameter real envelope_tau = 10.59e-6 from (0:inf);
-    parameter real slicer_rise = 0.3538 from (0:inf);
-    parameter real slicer_fall = 0.3185 from (0:inf);
+    parameter real rectifier_smoothing = 3.290e-9 from (0:inf);
+    parameter real envelope_resistance = 2.522e6 from (0:inf);
+    parameter real envelope_tau = 10.60e-6 from (0:inf);
+    parameter real slicer_rise = 0.3034 from (0:inf);
+    parameter real slicer_fall = 0.2731 from (0:inf);
     parameter real slicer_tau = 0.2e-6 from (0:inf);
     parameter real output_resistance = 1e3 from (0:inf);
 
