@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "benches" / "search_nodeset.inc"
 RESET_CODE = 8
 
-# nodes of one trim bit take the value that they have with the bit off (code 0) or on (code 15), by the bit's
-# parameter of receiver_drive.inc, so the same lines serve every code; the rest take their value at code 8
+# nodes of one trim bit take the value that they have with the bit off (code 0) or on (code 15), by the bit of
+# the code parameter, so the same lines serve every code; the rest take their value at code 8
 CODED = re.compile(r"^(trim_lv|xrx\.trim|xrx\.xpdnet\.trimb|xrx\.xpdnet\.xlt|xrx\.xbias\.f?bit)(\d)")
 CODES = (0, RESET_CODE, 15)
 # nodes that a source sets, and the benches' own stimulus nodes
@@ -28,7 +28,7 @@ DECK = """* listening receiver for the search nodeset
 .include {root}/ip/receiver.spice
 .include {root}/benches/coil.spice
 .param release_run=10u park_again=1
-.include {root}/benches/receiver_drive.inc
+{drive}
 vmod modulation 0 0
 .control
 alterparam search = 1
@@ -57,13 +57,23 @@ def nodes(path):
     return found
 
 
+def drive():
+    """receiver_drive.inc without its nodeset, which this script writes, and with drive.inc found from anywhere."""
+    text = (ROOT / "benches" / "receiver_drive.inc").read_text()
+    for old, new in ((".include search_nodeset.inc\n", ""), (".include drive.inc\n", f".include {ROOT}/benches/drive.inc\n")):
+        if text.count(old) != 1:
+            raise SystemExit(f"receiver_drive.inc holds '{old.strip()}' {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    return text
+
+
 def solve(folder, cells, code):
     """Starts the operating point of the listening receiver at one code."""
     run = folder / f"code{code}"
     run.mkdir(parents=True, exist_ok=True)
     (run / "header.spice").write_text(header.header("tt"))
     (run / ".spiceinit").write_text(header.spiceinit())
-    (run / "nodeset.sp").write_text(DECK.format(cells=cells, root=ROOT, code=code))
+    (run / "nodeset.sp").write_text(DECK.format(cells=cells, root=ROOT, code=code, drive=drive()))
     with open(run / "nodeset.log", "w") as log:
         return run, subprocess.Popen(["ngspice", "-b", "nodeset.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
                                      env=os.environ | {"SPICE_USERINIT_DIR": str(run)})
@@ -74,8 +84,8 @@ def nodeset_line(name, found):
     coded = CODED.match(name)
     if not coded:
         return f".nodeset v({name})={found[RESET_CODE][name]:.6g}"
-    off, on = found[0][name], found[15][name]
-    return f".nodeset v({name})={{{off:.6g}+({on - off:.6g})*bit{coded.group(2)}}}"
+    off, on, bit = found[0][name], found[15][name], int(coded.group(2))
+    return f".nodeset v({name})={{{off:.6g}+({on - off:.6g})*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}"
 
 
 def main():

@@ -13,3 +13,7 @@ xdata_load data 0 cparasitic c=10f
 set trim_bp = "xrx.bp"
 set trim_vcm = "xrx.vcm"
 .endc
+
+* newton starts every operating point from the listening receiver at the code's own trim lines
+* (benches/nodeset.py), which spares the trim search about 3000 iterations of gmin stepping a sweep
+.include search_nodeset.inc

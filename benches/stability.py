@@ -201,6 +201,8 @@ def follower(folder, header, netlist):
     (folder / "follower_open.spice").write_text(follower_open())
     drive = (ROOT / "benches" / "receiver_drive.inc").read_text()
     drive = replaced(drive, ".include drive.inc", f".include \"{ROOT}/benches/drive.inc\"", "receiver_drive.inc")
+    drive = replaced(drive, ".include search_nodeset.inc", f".include \"{ROOT}/benches/search_nodeset.inc\"",
+                     "receiver_drive.inc")
     drive = replaced(drive, DRIVEN, DRIVEN.replace(" receiver", " vcm follower_inn receiver_open"),
                      "receiver_drive.inc")
     drive = replaced(drive, 'set trim_vcm = "xrx.vcm"', 'set trim_vcm = "vcm"', "receiver_drive.inc")

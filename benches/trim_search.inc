@@ -6,10 +6,6 @@
 * measured codes, puts that neighbour at least 1.25 kHz further from 125 kHz than the best code. One code step is
 * about 5 kHz there, so the code closest to 125 kHz is found with two to four sweeps.
 * Each sweep also gives the coil gain v(inp, inn) at 125 kHz, which the benches use to set the carrier.
-* newton starts every sweep from the listening receiver at the sweep's code (benches/nodeset.py), which spares
-* about 3000 iterations of gmin stepping
-.include search_nodeset.inc
-
 .control
 * a sweep whose newton iteration fails falls back to ngspice's transient operating point. 80 us let bgood,
 * blank, vcm and the servos settle, where the default of 10 us leaves vcm low. The supplies ramp over the

@@ -87,14 +87,18 @@ Threshold above 6 mV with slow parts at 125 C
    from the coil to the envelope falls when hot (BP over the coil voltage alone fell from 0.920 at -40 C to 0.816
    at 125 C for the slow part at 2.7 V). The threshold bench's run at 125 C (threshold_hot) read 6.163 and 6.035 mV
    in slow samples 1 and 2 (signoff sim at slow, extracted core), where the same samples read 4.900 mV at -40 C.
-   The threshold current now falls with temperature like that gain. Three quarters of the V_GS/R current in place
-   of half, half the former PTAT share and an output 14% narrower give, with the schematic core and the nominal
-   part (benches/run.py), 5.41, 5.33 and 5.02 mV at slow (-40, 27 and 125 C, 2.7 V), 4.77, 4.78 and 4.69 mV at
-   tt (3.3 V) and 4.30, 4.31 and 4.06 mV at fast (3.6 V), against 5.58 to 6.76, 4.94 to 6.44 and 4.61 to 5.80 mV
-   before. With the extracted core slow samples 1 and 2 read 4.747 and 4.725 mV at -40 C and 4.598 and 4.548 mV at
-   125 C, tt samples 1 and 2 4.242 and 4.116 mV (4.276 and 4.201 mV at 125 C), fast samples 1 and 2 3.626 and
-   3.589 mV (signoff sim). Blank, which ends when a ramp passes the threshold reference, ends 5 us earlier at
-   fast (37.2 against 41.7 us after the start of the run).
+   A first mend gave ith three quarters of the V_GS/R current in place of half, half the former PTAT share and an
+   output 14% narrower (40c4936). The threshold then fell slightly with temperature, 4.747 and 4.725 mV at slow and
+   -40 C, 4.598 and 4.548 mV at 125 C, but the spread between the processes stayed: fast samples read 3.626 and
+   3.589 mV, and the pattern bench at fast read a pulse-width error of 31.41% against 6.63% before (a low
+   threshold stretches a '1', as in review finding G6). Much of that spread is the trim's. The code is 12 at slow
+   and 3 at fast, and a fully trimmed ith scaled with it by (16 + code)/23. Part of ith is now an untrimmed copy
+   of a third of the V_GS/R current, and the trimmed part takes 0.15 of it beside the PTAT share, through half the
+   former output. With the extracted core (signoff sim, samples 1 and 2, whose mismatch draws moved with the five
+   new devices) slow reads 4.534 and 5.032 mV at -40 C and 4.433 and 4.865 mV at 125 C, tt 4.548 and 4.740 mV
+   (4.538 and 4.548 mV at 125 C) and fast 4.395 and 4.838 mV, with no idle toggle. The pattern bench at fast reads
+   a pulse-width error of 14.06%, the wake bench at fast 52.41 us with no glitch, and blank at fast ends at 40.1 to
+   40.8 us.
 
 VCM buffer margin
    The first VCM buffer had 17 degrees of phase margin and 439 Ohm at 125 kHz, because the pole at its folding

@@ -115,14 +115,14 @@ xctat_resistor follow vss vss rppd w=0.5u l=3100u b=0 $ 1.6 mohm
 xctat_cascode ctat_drain vpc ctat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
 xctat_diode1 ctat_top ctat_drain vdd vdd sg13_hv_pmos w=7.6u l=10u ng=1
 xctat_diode2 ctat_source ctat_drain ctat_top vdd sg13_hv_pmos w=7.6u l=10u ng=1
-xctat_copy1 cc1 ctat_drain vdd vdd sg13_hv_pmos w=5.7u l=10u ng=1 $ three quarters of the v_gs/r current
-xctat_copy2 cc2 ctat_drain cc1 vdd sg13_hv_pmos w=5.7u l=10u ng=1
-xctat_copy_cascode fcn vpc cc2 vdd sg13_hv_pmos w=2.7u l=2u ng=1
+xctat_copy1 cc1 ctat_drain vdd vdd sg13_hv_pmos w=1.14u l=10u ng=1 $ 0.15 of the v_gs/r current
+xctat_copy2 cc2 ctat_drain cc1 vdd sg13_hv_pmos w=1.14u l=10u ng=1
+xctat_copy_cascode fcn vpc cc2 vdd sg13_hv_pmos w=0.57u l=2u ng=1
 
 * ptat share of the threshold current
-xflat_ptat1 fp1 vcp vdd vdd sg13_hv_pmos w=1.7u l=10u ng=1 $ leaves a falling slope that tracks the signal path
-xflat_ptat2 fp2 vcp fp1 vdd sg13_hv_pmos w=1.7u l=10u ng=1
-xflat_ptat_cascode fcn vpc fp2 vdd sg13_hv_pmos w=0.85u l=2u ng=1
+xflat_ptat1 fp1 vcp vdd vdd sg13_hv_pmos w=3.4u l=10u ng=1 $ the trimmed part rises with temperature
+xflat_ptat2 fp2 vcp fp1 vdd sg13_hv_pmos w=3.4u l=10u ng=1
+xflat_ptat_cascode fcn vpc fp2 vdd sg13_hv_pmos w=1.7u l=2u ng=1
 
 * threshold trim mirror, identical to the ptat one
 xflat_stack fcn fcn fn vss sg13_hv_nmos w=12u l=2u ng=4
@@ -155,9 +155,9 @@ xflat_diode1 flat_top vfp vdd vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xflat_diode2 flat_source vfp flat_top vdd sg13_hv_pmos w=7.2u l=10u ng=3
 xflat_diode_cascode vfp vpc flat_source vdd sg13_hv_pmos w=3.6u l=2u ng=1
 xwire_vfp vfp vss cparasitic c=100f
-xout_ith_a ota vfp vdd vdd sg13_hv_pmos w=3.37u l=10u ng=1 $ sets the threshold at the coil
-xout_ith_b otb vfp ota vdd sg13_hv_pmos w=3.37u l=10u ng=1
-xout_ith_c ith vpc otb vdd sg13_hv_pmos w=1.7u l=2u ng=1
+xout_ith_a ota vfp vdd vdd sg13_hv_pmos w=1.95u l=10u ng=1 $ trimmed part of ith
+xout_ith_b otb vfp ota vdd sg13_hv_pmos w=1.95u l=10u ng=1
+xout_ith_c ith vpc otb vdd sg13_hv_pmos w=1u l=2u ng=1
 
 * vcm divider, twenty equal units
 xdivider_switch top_tap pd vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1
@@ -320,5 +320,14 @@ xwire_shaped shaped vss cparasitic c=5f
 xwire_bgood bgood vss cparasitic c=5f
 xwire_low_out low_out vss cparasitic c=5f
 xwire_high_out high_out vss cparasitic c=5f
+
+* untrimmed ctat part of ith
+* the code rises at slow and falls at fast, so a fully trimmed ith spread the coil-referred threshold with the
+* process; this part holds ith at the same v_gs/r current at every code, and falls with temperature
+xith_ctat1 ith_ctat1 ctat_drain vdd vdd sg13_hv_pmos w=2.54u l=10u ng=1 $ a third of the v_gs/r current
+xith_ctat2 ith_ctat2 ctat_drain ith_ctat1 vdd sg13_hv_pmos w=2.54u l=10u ng=1
+xith_ctat_cascode ith vpc ith_ctat2 vdd sg13_hv_pmos w=1.27u l=2u ng=1
+xpark_stack_ith_ctat1 ith_ctat1 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
+xpark_stack_ith_ctat2 ith_ctat2 pdb vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1
 
 .ends bias

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -42,15 +43,26 @@ def test_driven_nodes_are_left_out(tmp_path):
 def test_bit_nodes_follow_their_bit():
     found = {0: {"xrx.xbias.bit3a": 1e-8, "xrx.vcm": 1.60}, 8: {"xrx.xbias.bit3a": 0.0764, "xrx.vcm": 1.65},
              15: {"xrx.xbias.bit3a": 0.0763, "xrx.vcm": 1.70}}
-    assert nodeset.nodeset_line("xrx.xbias.bit3a", found) == ".nodeset v(xrx.xbias.bit3a)={1e-08+(0.0763)*bit3}"
+    assert nodeset.nodeset_line("xrx.xbias.bit3a", found) == \
+        ".nodeset v(xrx.xbias.bit3a)={1e-08+(0.0763)*(floor(code/8)-2*floor(code/16))}"
     assert nodeset.nodeset_line("xrx.vcm", found) == ".nodeset v(xrx.vcm)=1.65"
 
 
-@pytest.mark.parametrize("name,bit", [("xrx.trim2", "2"), ("xrx.xpdnet.xlt0.ina", "0"), ("xrx.xbias.fbit1b", "1"),
-                                      ("trim_lv3", "3"), ("xrx.xpdnet.trimb1", "1")])
-def test_each_coded_node_names_its_bit(name, bit):
+@pytest.mark.parametrize("name,weight", [("xrx.trim2", 4), ("xrx.xpdnet.xlt0.ina", 1), ("xrx.xbias.fbit1b", 2),
+                                         ("trim_lv3", 8), ("xrx.xpdnet.trimb1", 2)])
+def test_each_coded_node_takes_its_bit(name, weight):
     found = {code: {name: float(code)} for code in (0, 8, 15)}
-    assert nodeset.nodeset_line(name, found).endswith(f"*bit{bit}}}")
+    assert nodeset.nodeset_line(name, found).endswith(f"*(floor(code/{weight})-2*floor(code/{2 * weight}))}}")
+
+
+@pytest.mark.parametrize("code", [0, 5, 10, 15])
+def test_bit_expression_reads_the_code(code):
+    found = {point: {"xrx.xbias.bit2": 0.0, "trim_lv0": 0.0} for point in (0, 8)}
+    found[15] = {"xrx.xbias.bit2": 1.0, "trim_lv0": 1.0}
+    for name, bit in (("xrx.xbias.bit2", 2), ("trim_lv0", 0)):
+        expression = nodeset.nodeset_line(name, found).split("=", 1)[1].strip("{}")
+        value = eval(expression, {"floor": math.floor, "code": code})
+        assert value == (code >> bit) & 1
 
 
 @pytest.mark.parametrize("text", ["", "* no solution\n", ".ic v(xrx.vcm) = high\n"])
