@@ -6,7 +6,7 @@ module hoist_wake(inp, inn, data, vddd, vss);
     electrical inp, inn, data, vddd, vss;
     electrical bp, lp, env, trip;
 
-    // defaults: the model bench at tt and trim code 8 on 40c4936 (signoff sim signoff/hoist_wake.toml model --corner tt)
+    // defaults: the model bench at tt and trim code 8 on a2eb52b (signoff sim signoff/hoist_wake.toml model --corner tt)
     parameter real filter_f0 = 130.57e3 from (0:inf);
     parameter real filter_q = 4.691 from (0:inf);
     parameter real filter_gain = 0.7263 from (0:inf);
@@ -16,11 +16,11 @@ module hoist_wake(inp, inn, data, vddd, vss);
     parameter real input_capacitance = 0.1580e-12 from [0:inf);
     parameter real rectifier_gain = 1.047 from (0:inf);
     parameter real rectifier_offset = 12.81e-9;
-    parameter real rectifier_smoothing = 3.290e-9 from (0:inf);
+    parameter real rectifier_smoothing = 3.291e-9 from (0:inf);
     parameter real envelope_resistance = 2.522e6 from (0:inf);
     parameter real envelope_tau = 10.60e-6 from (0:inf);
-    parameter real slicer_rise = 0.3034 from (0:inf);
-    parameter real slicer_fall = 0.2731 from (0:inf);
+    parameter real slicer_rise = 0.3311 from (0:inf);
+    parameter real slicer_fall = 0.2984 from (0:inf);
     parameter real slicer_tau = 0.2e-6 from (0:inf);
     parameter real output_resistance = 1e3 from (0:inf);
 
