@@ -98,7 +98,24 @@ Threshold above 6 mV with slow parts at 125 C
    new devices) slow reads 4.534 and 5.032 mV at -40 C and 4.433 and 4.865 mV at 125 C, tt 4.548 and 4.740 mV
    (4.538 and 4.548 mV at 125 C) and fast 4.395 and 4.838 mV, with no idle toggle. The pattern bench at fast reads
    a pulse-width error of 14.06%, the wake bench at fast 52.41 us with no glitch, and blank at fast ends at 40.1 to
-   40.8 us.
+   40.8 us. The nominal parts at the crossings, by signoff sim with --at temp and vdd on the extracted core and the
+   threshold bench of 2511da0 (one ramp of 0.02 mV/us at steps of 0.1 us):
+
+   ====================  =========  =========  =========
+   part                  -40 C      27 C       125 C
+   ====================  =========  =========  =========
+   slow, 2.7 V           4.421 mV   4.490 mV   4.346 mV
+   slow, 3.6 V           4.272 mV
+   tt, 3.3 V             4.420 mV   4.572 mV   4.634 mV
+   fast, 3.6 V           4.552 mV   4.558 mV   4.320 mV
+   fast, 2.7 V                                 4.326 mV
+   ====================  =========  =========  =========
+
+   Mismatch samples 1 to 3 on the same bench read 4.301, 4.785 and 4.793 mV at fast and 125 C, 4.700, 4.876 and
+   4.395 mV at fast and -40 C (3.6 V), and 4.471 and 4.477 mV (samples 1 and 2) at tt and 125 C. ith itself, on
+   the bias alone with the slicer's reference resistors as its load, falls by 8.5% at slow, 11.4% at tt and 14.1% at
+   fast from -40 C to 125 C, where the flat design rose by 13.5 to 15.6%. No run showed an idle toggle. The other
+   crossings were not run.
 
 VCM buffer margin
    The first VCM buffer had 17 degrees of phase margin and 439 Ohm at 125 kHz, because the pole at its folding
