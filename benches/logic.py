@@ -17,7 +17,7 @@ from measure.biquad import MeasureError  # noqa: E402
 PATTERN = "10110010"
 FIRST_SLOT = 5e-6 + 16 * correlator.CLOCK
 STRETCH = 0.4
-TRIALS = [-0.5, -0.2, 0.0, 0.3, 0.6]
+TRIALS = [-0.5, -0.2, 0.0, 0.25, 0.45]
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
 

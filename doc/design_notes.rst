@@ -825,3 +825,10 @@ First logic fault too weak
    A slip that decided each bit from its first, middle and last samples failed 1 of the bench's 41 cases at 40%
    widths. The planted fault compares the pattern in reversed bit order instead, which every pattern case
    catches.
+
+Trial bursts after the lower model threshold
+   With the model's slicer thresholds refitted to the new ith (0.3311 and 0.2984 V in place of 0.3538 and
+   0.3185 V), the widest trial burst of the logic bench, 60% longer, merged two lone ones into one data pulse, and
+   the bench printed 1000 failures in the .ci/run of f586944. The model now stretches a burst by 0.5% (against
+   -5.9%), so the trials end at 45%, and the lone ones reach 40% wide at 36.9% and 40% narrow at -33.6% (signoff
+   sim of the logic bench). The planted fault correlator_bit_order still gives 25 failures on a copy.
