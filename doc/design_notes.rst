@@ -773,6 +773,13 @@ Pattern at 3 mV on the model
    threshold, not the noise: the coil-referred threshold lies at about 4.7 mV, in the middle of the plan's band of
    3.8 to 5.6 mV, so a 3 mV carrier never trips the slicer. The stretch row stays unmet (signoff/pending).
 
+Supply sweep of the blocks at fast
+   Since the untrimmed ith part (a2eb52b) the model bench's supply sweep of the blocks stops at fast at 2.75 V
+   with 'timestep too small' at pd_lv, and the blocks' operating point comes from the 80 us power-up transient.
+   In the .ci/run of f586944 that took about 6 minutes beside the receiver's rows, and the planted fault
+   schematic_cap_edited ran past the bench's 10 minutes at fast beside the other faults, so the fault was not
+   caught. The bench now has 20 minutes. The stop itself is not traced yet.
+
 Datasheet runs
 --------------
 

@@ -21,8 +21,11 @@ each corner, drives the correlator's testbench. The datasheet is doc/datasheet.m
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
 schematic, in ngspice with the kit's models. The figures below come from the `signoff run` of both configurations
-in the .ci/run of commit 98f86eb in a fresh clone, which ended SIGNOFF PASS on both, in the nominal sample without
-mismatch unless a row says otherwise. Items still open stand in `signoff/pending`.
+in the .ci/run of commit f586944 in a fresh clone, in the nominal sample without mismatch unless a row says
+otherwise. filter_core ended SIGNOFF PASS. hoist_wake ended SIGNOFF FAIL, because its logic bench printed no value
+(the model's new slicer thresholds merged its widest trial burst) and two planted faults were not caught (below);
+a32523e and the next commit mend both, and were checked by the single runs named below, not by a whole .ci/run.
+Items still open stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -30,14 +33,14 @@ mismatch unless a row says otherwise. Items still open stand in `signoff/pending
 | f0 after trim, 2.7 V / 3.6 V (kHz) | 115 to 135 | 123.6 / 123.8 | 124.8 / 125.0 | 123.7 / 124.0 | bandpass |
 | Q at code 8, 2.7 V / 3.6 V | 4 to 8 | 5.83 / 5.80 | 5.52 / 5.50 | 6.56 / 6.52 | bandpass |
 | rejection at 250 kHz, 2.7 V / 3.6 V (dB) | 14 | 19.3 / 19.2 | 19.1 / 19.0 | 19.8 / 19.7 | bandpass |
-| f0 at code 0 / code 15, 27 C, 3.3 V (kHz) | reach 125 | 86.3 / 165.6 | 71.4 / 137.2 | 106.4 / 203.8 | bandpass |
+| f0 at code 0 / code 15, 27 C, 3.3 V (kHz) | reach 125 | 86.3 / 165.7 | 71.4 / 137.2 | 106.4 / 203.8 | bandpass |
 | pattern bit errors, 10 mV at the coil | 0 | 0 | 0 | 0 | pattern |
-| largest pulse-width error | 40 % | 7.4 % | 8.4 % | 6.6 % | pattern |
-| wake time after release, carrier present, first / second release (us) | 100 | 63.7 / 61.5 | 77.2 / 74.6 | 52.8 / 50.5 | wake |
+| largest pulse-width error | 40 % | 12.1 % | 13.1 % | 14.1 % | pattern |
+| wake time after release, carrier present, first / second release (us) | 100 | 63.6 / 61.3 | 76.5 / 74.0 | 52.4 / 50.1 | wake |
 | slicer edges after an idle release, both releases | 0 | 0 | 0 | 0 | wake |
-| run after release / blank after run (us) | | 19.6 / 25.8 | 23.6 / 38.4 | 15.1 / 16.9 | wake |
+| run after release / blank after run (us) | | 19.6 / 24.9 | 23.6 / 36.2 | 15.1 / 15.4 | wake |
 | data low after pd is asserted (us) | | 0.17 | 0.25 | 0.15 | wake |
-| active supply current (uA) | 80 | 24.4 | | | supply |
+| active supply current (uA) | 80 | 24.1 | | | supply |
 | power-down current (uA) | 0.5 | | | 0.036 | supply |
 | smallest phase margin (VCM follower in the receiver, rectifier input loop and servo, deg) | 45 | 56.4 | 66.3 | 53.0 | stability |
 | VCM follower phase margin in the receiver (deg) | | 73.3 | 74.2 | 72.4 | stability |
@@ -51,47 +54,50 @@ receiver with its coil. The trim law is (16 + code)/23. gm R of D2's X pair (gmr
 by sign-off.
 
 The threshold bench of the same run (20 mismatch samples at each corner, filter core extracted) gave a value in
-every sample, with no idle toggle and no stop. The trim searches of the 60 samples took ngspice's transient
-fallback at 8 operating points in 4 samples (2 at tt, 3 at slow, 3 at fast), against 60 at fast alone in the run of
-d9692dd:
+every sample, with no idle toggle and no stop, and no trim search took ngspice's transient fallback. Each typical
+and slow sample ran its ramp a second time at 125 C with its code held (rows threshold_hot and idle_toggles_hot):
 
 | corner | coil-referred threshold at 125 kHz (mV) | trim codes chosen | idle toggles |
 |---|---|---|---|
-| tt | 4.08 to 5.37 | 7 and 8 | 0 in every sample |
-| slow | 3.94 to 5.37 | 12 and 13 | 0 in every sample |
-| fast | 4.31 to 5.43 | 2 to 4 | 0 in every sample |
+| tt, 27 C | 4.09 to 5.05 | 7 and 8 | 0 in every sample |
+| tt, 125 C | 4.19 to 4.87 | 7 and 8 | 0 in every sample |
+| slow, -40 C | 4.08 to 5.07 | 11 to 14 | 0 in every sample |
+| slow, 125 C | 4.12 to 4.88 | 11 to 14 | 0 in every sample |
+| fast, 125 C | 4.10 to 5.77 | 2 to 4 | 0 in every sample |
 
-The specification's limit is 2 to 6 mV, and every sample lies in the plan's band of 3.8 to 5.6 mV.
+The specification's limit is 2 to 6 mV. The nominal parts at the other crossings of temperature and supply, run by
+hand on the extracted core, lie between 4.27 and 4.63 mV (doc/design_notes.rst, Threshold above 6 mV with slow
+parts at 125 C).
 
 The wake bench releases each run twice: the carrier run again after 20 us of power-down while data is high, the
 idle run after 20 us of power-down that starts 30 us into its first release. The wake time and the idle edges are
 the worse of the two releases.
 
-The model and correlator rows of the same run:
+The model and correlator rows come from `signoff sim signoff/hoist_wake.toml logic` on a32523e, because the logic
+bench of the .ci/run printed no value:
 
 | figure | limit | result | bench |
 |---|---|---|---|
 | failed checks of the correlator testbench (41 cases: the word at eight start phases at nominal, 40% wide and 40% narrow lone pulses; eight flipped bits, seven rotations, idle, a held carrier) | 0 | 0 | logic |
-| wake after the word reaches data (bits) | | 7.77 to 8.27 | logic |
+| wake after the word reaches data (bits) | | 7.77 to 8.29 | logic |
 | unknown outputs after reset in Icarus (603 checked clocks) | 0 | 0 | logic |
 | routing, DRC, antenna, slew, capacitance and fanout violations after the flow | 0 | 0 | flow |
 | worst setup / hold slack, slow and fast Liberty, 5% derate (ns) | 0 | 12499 / 0.123 | flow |
 
 The correlator testbench drives the coil and the Verilog-A model at its typical parameters. The flow places and
-routes 226 standard cells, 64 of them flip-flops, on a 138 um square die. In the same run the five planted faults
-(skip_trim_search on the wake bench, short_zero_resistor on the stability bench, startup_injector_phase on the
-startup bench, schematic_cap_edited on the model bench, correlator_bit_order on the logic bench) and the layout
-fault of the core (tail_via_missing) were caught, the datasheet was generated from the run, and the tests passed
-(249). The whole of .ci/run took 7081 s (118.0 minutes) on 8 cores with nothing beside it: 4997 s for the
-receiver's rows, 2049 s for its planted faults, and 1804 s for the core's configuration beside them
-(signoff/pending, ci_time). Its transients ran at about 65 ms a time step, against about 35 ms in the .ci/run of
-f3ce69e (4280 s): the skip_trim_search fault's three wake runs, one after another with nothing beside them, took
-556 to 759 s each against about 360 s. The same shortened wake deck on the netlists of f3ce69e and of 98f86eb, run
-side by side on this machine, took 220 and 225 s, so the change of 98f86eb does not account for it.
+routes 226 standard cells, 64 of them flip-flops, on a 138 um square die. In the .ci/run the planted faults
+skip_trim_search (wake bench), short_zero_resistor (stability bench) and startup_injector_phase (startup bench),
+and the core's layout fault tail_via_missing, were caught. correlator_bit_order was not, because the logic bench
+failed without it too; on a copy with a32523e it gives 25 failed checks. schematic_cap_edited was not, because the
+model bench at fast ran past its 10 minutes beside the other faults; the bench now has 20 minutes
+(doc/design_notes.rst, Supply sweep of the blocks at fast). The tests passed (272). The whole of .ci/run took
+5547 s (92.5 minutes) on 8 cores, with three hand runs of the threshold bench at the lowest priority beside it:
+4213 s for the receiver's rows, 1294 s for its planted faults, and 3024 s for the core's rows beside them. The
+.ci/run of 88ecd0f, without the runs at 125 C, took 7212 s.
 
 The recorded runs outside sign-off are in runs/. Except for the operating-point record, they were made on the
 netlists of commit 2c983c6, before the slicer's NOR stack was reordered and before the park timer, the injector hold
-and the servo range hold were added, and they were not rerun on the netlists of f3ce69e or 98f86eb; the stability
+and the servo range hold were added, and they were not rerun on later netlists, the threshold current of a2eb52b included; the stability
 rows of runs/crossings.md come from the former bench, which loaded a copy of the VCM follower with 20 pF. They hold the crossings of
 process, passives, temperature and supply (runs/crossings.md, every row met at all four, the wake bench's idle
 release included) and the design review's runs (runs/review.md: R2, R3, R7 and the bursts at slow and fast passed;
