@@ -778,7 +778,8 @@ Supply sweep of the blocks at fast
    with 'timestep too small' at pd_lv, and the blocks' operating point comes from the 80 us power-up transient.
    In the .ci/run of f586944 that took about 6 minutes beside the receiver's rows, and the planted fault
    schematic_cap_edited ran past the bench's 10 minutes at fast beside the other faults, so the fault was not
-   caught. The bench now has 20 minutes. The stop itself is not traced yet.
+   caught. The bench now has 30 minutes, and the planted patch on a copy then read a model f0 error of 12.489% at
+   fast after 10.7 minutes (signoff sim). The stop itself is not traced yet.
 
 Datasheet runs
 --------------

@@ -24,7 +24,8 @@ schematic, in ngspice with the kit's models. The figures below come from the `si
 in the .ci/run of commit f586944 in a fresh clone, in the nominal sample without mismatch unless a row says
 otherwise. filter_core ended SIGNOFF PASS. hoist_wake ended SIGNOFF FAIL, because its logic bench printed no value
 (the model's new slicer thresholds merged its widest trial burst) and two planted faults were not caught (below);
-a32523e and the next commit mend both, and were checked by the single runs named below, not by a whole .ci/run.
+a32523e and the model bench's longer time limit mend both, and were checked by the single runs named below,
+not by a whole .ci/run.
 Items still open stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
@@ -89,7 +90,8 @@ routes 226 standard cells, 64 of them flip-flops, on a 138 um square die. In the
 skip_trim_search (wake bench), short_zero_resistor (stability bench) and startup_injector_phase (startup bench),
 and the core's layout fault tail_via_missing, were caught. correlator_bit_order was not, because the logic bench
 failed without it too; on a copy with a32523e it gives 25 failed checks. schematic_cap_edited was not, because the
-model bench at fast ran past its 10 minutes beside the other faults; the bench now has 20 minutes
+model bench at fast ran past its 10 minutes beside the other faults; the bench now has 30 minutes, and the
+planted patch on a copy reads a model f0 error of 12.489% at fast after 10.7 minutes (signoff sim)
 (doc/design_notes.rst, Supply sweep of the blocks at fast). The tests passed (272). The whole of .ci/run took
 5547 s (92.5 minutes) on 8 cores, with three hand runs of the threshold bench at the lowest priority beside it:
 4213 s for the receiver's rows, 1294 s for its planted faults, and 3024 s for the core's rows beside them. The
