@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import header
+from stability import replaced
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "benches" / "search_nodeset.inc"
@@ -60,11 +61,8 @@ def nodes(path):
 def drive():
     """receiver_drive.inc without its nodeset, which this script writes, and with drive.inc found from anywhere."""
     text = (ROOT / "benches" / "receiver_drive.inc").read_text()
-    for old, new in ((".include search_nodeset.inc\n", ""), (".include drive.inc\n", f".include {ROOT}/benches/drive.inc\n")):
-        if text.count(old) != 1:
-            raise SystemExit(f"receiver_drive.inc holds '{old.strip()}' {text.count(old)} times, not once")
-        text = text.replace(old, new)
-    return text
+    text = replaced(text, ".include search_nodeset.inc\n", "", "receiver_drive.inc")
+    return replaced(text, ".include drive.inc\n", f".include {ROOT}/benches/drive.inc\n", "receiver_drive.inc")
 
 
 def solve(folder, cells, code):

@@ -323,7 +323,7 @@ xwire_high_out high_out vss cparasitic c=5f
 
 * untrimmed ctat part of ith
 * the code rises at slow and falls at fast, so a fully trimmed ith spread the coil-referred threshold with the
-* process; this part holds ith at the same v_gs/r current at every code, and falls with temperature
+* process. This part gives ith the same v_gs/r current at every code, and falls with temperature.
 xith_ctat1 ith_ctat1 ctat_drain vdd vdd sg13_hv_pmos w=2.54u l=10u ng=1 $ a third of the v_gs/r current
 xith_ctat2 ith_ctat2 ctat_drain ith_ctat1 vdd sg13_hv_pmos w=2.54u l=10u ng=1
 xith_ctat_cascode ith vpc ith_ctat2 vdd sg13_hv_pmos w=1.27u l=2u ng=1
