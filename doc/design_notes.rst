@@ -591,7 +591,9 @@ Sign-off run over two hours
    converges in 17 to 23 iterations (about 7 s) at codes 3 to 15 and at tt, slow and fast mismatch samples. With
    the bit nodes left out instead, it took 57 to 85 iterations of 0.3 s each (ngspice loads every nodeset row at
    every iteration of that phase) and failed at slow and code 15, and with subsets of the nodes it failed.
-   Where Newton fails, gmin stepping follows as before.
+   Where Newton fails, gmin stepping follows as before. ngspice refuses a nodeset expression on a node that the
+   deck lacks, which stopped the trim search's own test deck, so the nodeset is included by receiver_drive.inc,
+   with the receiver it describes, and not by trim_search.inc.
    KLU stops Newton from the nodeset and even dynamic gmin stepping, so it is set for the transients alone, where
    it cut the time of 250 us of the threshold deck from 142 to 116 s with the same steps and iterations.
 
