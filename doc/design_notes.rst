@@ -776,12 +776,14 @@ Pattern at 3 mV on the model
    3.8 to 5.6 mV, so a 3 mV carrier never trips the slicer. The stretch row stays unmet (signoff/pending).
 
 Supply sweep of the blocks at fast
-   Since the untrimmed ith part (a2eb52b) the model bench's supply sweep of the blocks stops at fast at 2.75 V
-   with 'timestep too small' at pd_lv, and the blocks' operating point comes from the 80 us power-up transient.
-   In the .ci/run of f586944 that took about 6 minutes beside the receiver's rows, and the planted fault
-   schematic_cap_edited ran past the bench's 10 minutes at fast beside the other faults, so the fault was not
-   caught. The bench now has 30 minutes, and the planted patch on a copy then read a model f0 error of 12.489% at
-   fast after 10.7 minutes (signoff sim). The stop itself is not traced yet.
+   Since the untrimmed ith part (a2eb52b) the first point of the model bench's supply sweep of the blocks at
+   fast (2.7 V, 125 C) fails gmin and source stepping and takes ngspice's transient operating point. The bench
+   does not start from a sweep whose first point fell back, so the blocks' nodes come from the 80 us power-up
+   transient. In the .ci/run of f586944 the model bench took 5.6 minutes at fast and 2.5 at tt. In the same
+   run's planted fault schematic_cap_edited the transient operating point stopped with 'timestep too small', the
+   sweep stopped at 2.75 V with trouble at pd_lv after 6.8 minutes, and the fault ran past the bench's 10
+   minutes at fast, so it was not caught. The bench now has 30 minutes, and the planted patch on a copy then read
+   a model f0 error of 12.489% at fast after 10.7 minutes (signoff sim). Neither stop is traced yet.
 
 Datasheet runs
 --------------
