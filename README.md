@@ -21,11 +21,8 @@ each corner, drives the correlator's testbench. The datasheet is doc/datasheet.m
 
 The filter core is simulated as its extracted layout (Magic, capacitance only) and every other block as its
 schematic, in ngspice with the kit's models. The figures below come from the `signoff run` of both configurations
-in the .ci/run of commit f586944 in a fresh clone, in the nominal sample without mismatch unless a row says
-otherwise. filter_core ended SIGNOFF PASS. hoist_wake ended SIGNOFF FAIL, because its logic bench printed no value
-(the model's new slicer thresholds merged its widest trial burst) and two planted faults were not caught (below);
-a32523e and the model bench's longer time limit mend both, and were checked by the single runs named below,
-not by a whole .ci/run.
+in the .ci/run of commit 4b50c94 in a fresh clone, in the nominal sample without mismatch unless a row says
+otherwise. filter_core and hoist_wake both ended SIGNOFF PASS.
 Items still open stand in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
@@ -87,15 +84,11 @@ bench of the .ci/run printed no value:
 
 The correlator testbench drives the coil and the Verilog-A model at its typical parameters. The flow places and
 routes 226 standard cells, 64 of them flip-flops, on a 138 um square die. In the .ci/run the planted faults
-skip_trim_search (wake bench), short_zero_resistor (stability bench) and startup_injector_phase (startup bench),
-and the core's layout fault tail_via_missing, were caught. correlator_bit_order was not, because the logic bench
-failed without it too; on a copy with a32523e it gives 25 failed checks. schematic_cap_edited was not, because the
-model bench at fast ran past its 10 minutes beside the other faults; the bench now has 30 minutes, and the
-planted patch on a copy reads a model f0 error of 12.489% at fast after 10.7 minutes (signoff sim)
-(doc/design_notes.rst, Supply sweep of the blocks at fast). The tests passed (272). The whole of .ci/run took
-5547 s (92.5 minutes) on 8 cores, with three hand runs of the threshold bench at the lowest priority beside it:
-4213 s for the receiver's rows, 1294 s for its planted faults, and 3024 s for the core's rows beside them. The
-.ci/run of 88ecd0f, without the runs at 125 C, took 7212 s.
+skip_trim_search (wake bench), short_zero_resistor (stability bench), startup_injector_phase (startup bench),
+correlator_bit_order (logic bench) and schematic_cap_edited (model bench), and the core's layout fault
+tail_via_missing, were caught. The tests passed (272). The whole of .ci/run took 5192 s (86.5 minutes) on 8 cores
+with nothing else running: 3751 s for the receiver's rows, 1402 s for its planted faults, and 2423 s for the core's
+rows beside them.
 
 The recorded runs outside sign-off are in runs/. Except for the operating-point record, they were made on the
 netlists of commit 2c983c6, before the slicer's NOR stack was reordered and before the park timer, the injector hold
