@@ -116,6 +116,9 @@ Threshold above 6 mV with slow parts at 125 C
    the bias alone with the slicer's reference resistors as its load, falls by 8.5% at slow, 11.4% at tt and 14.1% at
    fast from -40 C to 125 C, where the flat design rose by 13.5 to 15.6%. No run showed an idle toggle. The other
    crossings were not run.
+   In a hand run of the bias alone at tt, 27 C and 3.3 V (schematic, the gmr bench's loads), the untrimmed part gives
+   109.8 nA of ith at every code, and the trimmed part 40.6, 60.8 and 78.6 nA at codes 0, 8 and 15, so 0.73, 0.64
+   and 0.58 of ith do not follow the code.
 
 VCM buffer margin
    The first VCM buffer had 17 degrees of phase margin and 439 Ohm at 125 kHz, because the pole at its folding
@@ -782,8 +785,9 @@ Supply sweep of the blocks at fast
    transient. In the .ci/run of f586944 the model bench took 5.6 minutes at fast and 2.5 at tt. In the same
    run's planted fault schematic_cap_edited the transient operating point stopped with 'timestep too small', the
    sweep stopped at 2.75 V with trouble at pd_lv after 6.8 minutes, and the fault ran past the bench's 10
-   minutes at fast, so it was not caught. The bench now has 30 minutes, and the planted patch on a copy then read
-   a model f0 error of 12.489% at fast after 10.7 minutes (signoff sim). Neither stop is traced yet.
+   minutes at fast, so it was not caught. The bench now has 30 minutes. In the .ci/run of 4b50c94 the same two
+   stops came back (the fault's sweep after 6.0 minutes), the fault's model run at fast spanned 12.9 minutes and
+   the fault was caught. Neither stop is traced yet.
 
 Datasheet runs
 --------------

@@ -171,9 +171,10 @@ corner chose, at 2.7 V (solid) and 3.6 V (dashed). The grey lines mark 125 kHz a
 ## Trim
 
 The code sets the trim mirrors of the bias to (16 + code)/23 of its core current, from 0.70 at code 0 to 1.35 at
-code 15, and every filter current and ith follow. f0 follows the current with the exponent given below, which is
-taken from the responses at codes 0 and 15 at 27 C and 3.3 V. About two thirds of ith do not follow the code, which
-holds the coil-referred threshold of slow and fast parts together. The reset code is 8.
+code 15, and every filter current and the trimmed part of ith follow. f0 follows the current with the exponent
+given below, which is taken from the responses at codes 0 and 15 at 27 C and 3.3 V. At the reset code 0.64 of ith
+does not follow the code (tt, schematic bias, design notes), which holds the coil-referred threshold of slow and
+fast parts together. The reset code is 8.
 
 | Corner | f0 at code 0 (kHz) | f0 at code 15 (kHz) | Exponent | Code found | f0 at that code (kHz) | Step to the next code (%) |
 |---|---|---|---|---|---|---|
